@@ -1,0 +1,36 @@
+* ============================================================================
+* glodub_powerdown.spice  Pump header, output pull-down and bias cut
+* ============================================================================
+
+.subckt glodub_powerdown PD VPUMP VOUT IBIAS BIASN VDD VSS
+
+XPDI  PDB   PD    VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ local enable
+XPDN  PDB   PD    VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ local enable
+
+* ----------------------------------------------------------------------------
+* Pump header
+* ----------------------------------------------------------------------------
+* hvt, so the header leaks about 0.1 uA at ff and 125 C. With the drivers'
+* PMOS sources behind it, it is the one leakage path of the pump.
+
+XHDR  VPUMP PD    VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=120  l=0.15 ad=34.8 as=34.8 pd=240.6 ps=240.6  $ 36 ohm at tt, 60 mV droop per transition
+XDEC1 VPUMP VSS   sky130_fd_pr__cap_mim_m3_1 w=50 l=50                                           $ 5 pF, carries the plate edges
+XDEC2 VPUMP VSS   sky130_fd_pr__cap_mim_m3_1 w=50 l=50                                           $ 5 pF, carries the plate edges
+
+* ----------------------------------------------------------------------------
+* Output pull-down
+* ----------------------------------------------------------------------------
+* 5 V device, because VOUT reaches 3 VDD with the clock held on.
+
+XPULL VOUT  PD    VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 0.2 mA at 1.62 V gate, VOUT below 2 V in 2 us
+
+* ----------------------------------------------------------------------------
+* Bias cut
+* ----------------------------------------------------------------------------
+* The series switch lets the bench mirror saturate when it opens, so its
+* current collapses to leakage. The mirror gate is then held at VSS.
+
+XSW   IBIAS PDB   BIASN VSS   sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 1 uA with a few mV drop
+XCLR  BIASN PD    VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds the mirror off
+
+.ends glodub_powerdown

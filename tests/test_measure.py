@@ -1,0 +1,223 @@
+# ============================================================================
+# test_measure.py  Known-answer tests of the bench measurements
+# ============================================================================
+
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from glodub import measure  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+VDD   = 1.8
+HIGH  = 1.8
+
+# ----------------------------------------------------------------------------
+# Synthetic load20 record
+# ----------------------------------------------------------------------------
+# Times are whole nanoseconds. Every logic edge is a 2 ns ramp centred on its
+# nominal time, so the interpolated crossing lands exactly on it.
+
+
+def piecewise(points):
+    def value(t):
+        for (t0, v0), (t1, v1) in zip(points, points[1:]):
+            if t0 <= t <= t1:
+                return v0 + (v1 - v0) * (t - t0) / (t1 - t0)
+        return points[-1][1] if t > points[-1][0] else points[0][1]
+    return value
+
+
+def logic(edges, end):
+    points, level = [(0, 0.0)], 0.0
+    for edge in sorted(edges):
+        points += [(edge - 1, level), (edge + 1, HIGH - level)]
+        level = HIGH - level
+    return piecewise(points + [(end, level)])
+
+
+def load20_columns(ready_at=1300, early_pulse=True, extra=(0, 0, 2), end=2100):
+    rises = [1400, 1600, 1800, 2000]
+    pulses = ([1200] if early_pulse else []) + rises
+    high = [(rise, rise + 40) for rise in pulses]
+
+    # Pump edges every 50 ns, kept clear of the comparator pulses
+    phase = [t for t in range(125, end, 50)
+             if not any(rise - 5 <= t <= fall + 5 for rise, fall in high)]
+    for rise, count in zip(rises, extra):
+        phase += [rise + 10 * (n + 1) for n in range(count)]
+
+    # Edges that must never be counted
+    phase += [2010, 2020, 2030]
+    if early_pulse:
+        phase += [1205, 1210, 1215, 1220]
+
+    vout = [(0, 0.0), (100, 0.0), (1100, 3.95), (1400, 3.95)]
+    for rise in rises[:-1]:
+        vout += [(rise + 40, 4.05), (rise + 100, 4.05), (rise + 200, 3.95)]
+    vout += [(end, 4.35)]
+
+    waves = {
+        "vout":  piecewise(vout),
+        "cmp":   logic([edge for pulse in high for edge in pulse], end),
+        "ready": logic([] if ready_at is None else [ready_at], end),
+        "en":    logic([100], end),
+        "phase": logic(phase, end),
+        "qsup":  piecewise([(0, 0.0), (1400, 5.6), (end, 7.0)]),
+        "eload": piecewise([(0, 0.0), (1400, 0.0), (end, 1.89)]),
+    }
+    times = range(end + 1)
+    columns = {"time": [t * 1e-9 for t in times]}
+    columns.update({name: [wave(t) for t in times] for name, wave in waves.items()})
+    return columns
+
+
+def write_dat(path, columns):
+    names = list(columns)
+    lines = [" ".join(names)]
+    lines += [" ".join(f"{value:.12e}" for value in row) for row in zip(*columns.values())]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def run(bench, directory, capsys):
+    assert measure.main([bench, "--dir", str(directory), "--vdd", str(VDD)]) == 0
+    figures = {}
+    for line in capsys.readouterr().out.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return figures
+
+
+def assert_figures(figures, expected):
+    for name, value in expected.items():
+        if math.isnan(value):
+            assert math.isnan(figures[name]), name
+        else:
+            assert figures[name] == pytest.approx(value, rel=1e-6, abs=1e-9), name
+
+
+# ----------------------------------------------------------------------------
+# load20
+# ----------------------------------------------------------------------------
+
+def test_load20_regulating(tmp_path, capsys):
+    write_dat(tmp_path / "load20.dat", load20_columns())
+    assert_figures(run("load20", tmp_path, capsys), {
+        "regulating":        1,
+        "vout_mean":         4.015,
+        "ripple_mv":         100.0,
+        "efficiency_pct":    75.0,
+        "wake_us":           1.2,
+        "ready_error_pct":   100 * (3.95 - 4.015) / 4.015,
+        "extra_transitions": 2,
+        "cycles":            3,
+    })
+
+
+def test_load20_ready_before_output_settles(tmp_path, capsys):
+    write_dat(tmp_path / "load20.dat", load20_columns(ready_at=1000, early_pulse=False))
+    t_enter = 100 + 1000 * 0.98 * 4.015 / 3.95
+    assert_figures(run("load20", tmp_path, capsys), {
+        "regulating":      0,
+        "vout_mean":       4.015,
+        "wake_us":         (t_enter - 100) / 1000,
+        "ready_error_pct": 100 * (3.555 - 4.015) / 4.015,
+    })
+
+
+@pytest.mark.parametrize("extra", [(2, 0, 0), (0, 0, 2), (1, 0, 0)])
+def test_load20_worst_cycle(extra, tmp_path, capsys):
+    write_dat(tmp_path / "load20.dat", load20_columns(extra=extra))
+    assert run("load20", tmp_path, capsys)["extra_transitions"] == max(extra)
+
+
+@pytest.mark.parametrize("ready_at", [1700, None])
+def test_load20_not_regulating(ready_at, tmp_path, capsys):
+    write_dat(tmp_path / "load20.dat", load20_columns(ready_at=ready_at))
+    figures = run("load20", tmp_path, capsys)
+    assert figures.pop("regulating") == 0
+    assert len(figures) == 7
+    assert all(math.isnan(value) for value in figures.values())
+
+
+def test_load20_without_enable_fails(tmp_path):
+    columns = load20_columns()
+    columns["en"] = [0.0] * len(columns["en"])
+    write_dat(tmp_path / "load20.dat", columns)
+    with pytest.raises(SystemExit) as stop:
+        measure.main(["load20", "--dir", str(tmp_path), "--vdd", "1.8"])
+    assert stop.value.code not in (0, None)
+
+
+# ----------------------------------------------------------------------------
+# load0
+# ----------------------------------------------------------------------------
+
+def test_load0_case_file(capsys):
+    assert_figures(run("load0", CASES, capsys), {
+        "cycles":    2,
+        "vout_mean": 4.02,
+        "supply_ua": 22.5,
+    })
+
+
+def test_load0_single_rise(tmp_path, capsys):
+    write_dat(tmp_path / "load0.dat", {
+        "time": [0.0, 1e-6, 2e-6],
+        "vout": [4.0, 4.1, 4.0],
+        "cmp":  [0.0, 1.8, 1.8],
+        "qsup": [0.0, 0.1, 0.2],
+    })
+    assert_figures(run("load0", tmp_path, capsys),
+                   {"cycles": 0, "vout_mean": math.nan, "supply_ua": math.nan})
+
+
+def test_module_reads_environment():
+    environment = dict(os.environ, SIGNOFF_DIR=str(CASES), SIGNOFF_VDD="1.8")
+    result = subprocess.run([sys.executable, "-m", "glodub.measure", "load0"],
+                            cwd=ROOT, env=environment, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines()[0] == "cycles = 2"
+
+
+# ----------------------------------------------------------------------------
+# Broken inputs
+# ----------------------------------------------------------------------------
+
+GOOD = "time vout cmp qsup\n0 4.0 0 0\n1e-6 4.1 1.8 0.1\n2e-6 4.0 0 0.2\n"
+
+BROKEN = {
+    "missing_file":   None,
+    "missing_column": GOOD.replace("qsup", "qtot"),
+    "text_in_row":    GOOD.replace("4.1", "4.1x"),
+    "short_row":      GOOD.replace(" 0.1\n", "\n"),
+    "time_decreases": GOOD.replace("2e-6", "0.5e-6"),
+    "one_row":        "time vout cmp qsup\n0 4.0 0 0\n",
+    "empty":          "",
+}
+
+
+@pytest.mark.parametrize("case", sorted(BROKEN))
+def test_broken_input_fails(case, tmp_path):
+    if BROKEN[case] is not None:
+        (tmp_path / "load0.dat").write_text(BROKEN[case])
+    with pytest.raises(SystemExit) as stop:
+        measure.main(["load0", "--dir", str(tmp_path), "--vdd", "1.8"])
+    assert isinstance(stop.value.code, str) and "load0" in stop.value.code
+
+
+@pytest.mark.parametrize("missing", ["SIGNOFF_DIR", "SIGNOFF_VDD"])
+def test_missing_setting_fails(missing, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(CASES))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.delenv(missing)
+    with pytest.raises(SystemExit) as stop:
+        measure.main(["load0"])
+    assert stop.value.code not in (0, None)
