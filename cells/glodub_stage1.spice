@@ -48,22 +48,24 @@ XDSUB VSS  VOUT sky130_fd_pr__model__parasitic__diode_ps2dn area=1152 perim=144 
 * Plate drivers
 * ----------------------------------------------------------------------------
 * The final stage has split gates, so both devices are off while EQ shorts the
-* plates. The small pre-drivers slow the final gates, so each plate takes about
-* 15 ns at ff and its top plate moves no faster than the switch passes charge.
+* plates. It is about four times the resistance of the switch it feeds, so a
+* plate edge takes 3 Ron C (about 20 ns at ff) and its top plate moves no faster
+* than the switch passes charge. A hard edge would put up to 3.3 V across the
+* cross-coupled gates. The pre-drivers are small for the same reason.
 
-XPPA  GPA  UPA   VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=1.26 l=0.5  ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ slow final gate
-XNPA  GPA  UPA   VSS   VSS   sky130_fd_pr__nfet_01v8     w=1.26 l=0.5  ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ slow final gate
-XPNA  GNA  DNA_N VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=1.26 l=0.5  ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ slow final gate
-XNNA  GNA  DNA_N VSS   VSS   sky130_fd_pr__nfet_01v8     w=1.26 l=0.5  ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ slow final gate
-XPDA  BA   GPA   VPUMP VPUMP sky130_fd_pr__pfet_01v8     w=36   l=0.2 ad=10.44 as=10.44 pd=72.58 ps=72.58  $ lifts 24 pF by VDD in 15 ns
-XNDA  BA   GNA   VSS   VSS   sky130_fd_pr__nfet_01v8     w=12   l=0.15 ad=3.48 as=3.48 pd=24.58  ps=24.58   $ matches XPDA
+XPPA  GPA  UPA   VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=1.26 l=0.5  ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ small, slow final gate
+XNPA  GPA  UPA   VSS   VSS   sky130_fd_pr__nfet_01v8     w=1.26 l=0.5  ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ small, slow final gate
+XPNA  GNA  DNA_N VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=1.26 l=0.5  ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ small, slow final gate
+XNNA  GNA  DNA_N VSS   VSS   sky130_fd_pr__nfet_01v8     w=1.26 l=0.5  ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ small, slow final gate
+XPDA  BA   GPA   VPUMP VPUMP sky130_fd_pr__pfet_01v8     w=7.2  l=0.2 ad=2.088 as=2.088 pd=14.98 ps=14.98  $ about 0.7 kohm, four times the switch, so a plate edge takes 3 Ron C
+XNDA  BA   GNA   VSS   VSS   sky130_fd_pr__nfet_01v8     w=2.4  l=0.15 ad=0.696 as=0.696 pd=5.38  ps=5.38   $ about the same resistance as XPDA
 
-XPPB  GPB  UPB   VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=1.26 l=0.5  ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ slow final gate
-XNPB  GPB  UPB   VSS   VSS   sky130_fd_pr__nfet_01v8     w=1.26 l=0.5  ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ slow final gate
-XPNB  GNB  DNB_N VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=1.26 l=0.5  ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ slow final gate
-XNNB  GNB  DNB_N VSS   VSS   sky130_fd_pr__nfet_01v8     w=1.26 l=0.5  ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ slow final gate
-XPDB  BB   GPB   VPUMP VPUMP sky130_fd_pr__pfet_01v8     w=36   l=0.2 ad=10.44 as=10.44 pd=72.58 ps=72.58  $ lifts 24 pF by VDD in 15 ns
-XNDB  BB   GNB   VSS   VSS   sky130_fd_pr__nfet_01v8     w=12   l=0.15 ad=3.48 as=3.48 pd=24.58  ps=24.58   $ matches XPDB
+XPPB  GPB  UPB   VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=1.26 l=0.5  ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ small, slow final gate
+XNPB  GPB  UPB   VSS   VSS   sky130_fd_pr__nfet_01v8     w=1.26 l=0.5  ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ small, slow final gate
+XPNB  GNB  DNB_N VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=1.26 l=0.5  ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ small, slow final gate
+XNNB  GNB  DNB_N VSS   VSS   sky130_fd_pr__nfet_01v8     w=1.26 l=0.5  ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ small, slow final gate
+XPDB  BB   GPB   VPUMP VPUMP sky130_fd_pr__pfet_01v8     w=7.2  l=0.2 ad=2.088 as=2.088 pd=14.98 ps=14.98  $ about 0.7 kohm, four times the switch, so a plate edge takes 3 Ron C
+XNDB  BB   GNB   VSS   VSS   sky130_fd_pr__nfet_01v8     w=2.4  l=0.15 ad=0.696 as=0.696 pd=5.38  ps=5.38   $ about the same resistance as XPDB
 
 * ----------------------------------------------------------------------------
 * Equalisation switch

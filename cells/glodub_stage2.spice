@@ -48,22 +48,24 @@ XDSUB VSS  VOUT sky130_fd_pr__model__parasitic__diode_ps2dn area=384 perim=80   
 * Plate drivers
 * ----------------------------------------------------------------------------
 * The final stage has split gates, so both devices are off while EQ shorts the
-* plates. The small pre-drivers slow the final gates, so each plate takes about
-* 15 ns at ff and its top plate moves no faster than the switch passes charge.
+* plates. It is about four times the resistance of the switch it feeds, so a
+* plate edge takes 3 Ron C (about 20 ns at ff) and its top plate moves no faster
+* than the switch passes charge. A hard edge would put up to 3.3 V across the
+* cross-coupled gates. The pre-drivers are small for the same reason.
 
-XPPA  GPA  UPA   VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ slow final gate
-XNPA  GPA  UPA   VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ slow final gate
-XPNA  GNA  DNA_N VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ slow final gate
-XNNA  GNA  DNA_N VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ slow final gate
-XPDA  BA   GPA   VPUMP VPUMP sky130_fd_pr__pfet_01v8     w=12   l=0.2 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ lifts 8 pF by VDD in 15 ns
-XNDA  BA   GNA   VSS   VSS   sky130_fd_pr__nfet_01v8     w=4    l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58   $ matches XPDA
+XPPA  GPA  UPA   VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ small, slow final gate
+XNPA  GPA  UPA   VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ small, slow final gate
+XPNA  GNA  DNA_N VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ small, slow final gate
+XNNA  GNA  DNA_N VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ small, slow final gate
+XPDA  BA   GPA   VPUMP VPUMP sky130_fd_pr__pfet_01v8     w=2.4  l=0.2 ad=0.696 as=0.696 pd=5.38 ps=5.38  $ about 2 kohm, four times the switch, so a plate edge takes 3 Ron C
+XNDA  BA   GNA   VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.8  l=0.15 ad=0.232 as=0.232 pd=2.18  ps=2.18   $ about the same resistance as XPDA
 
-XPPB  GPB  UPB   VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ slow final gate
-XNPB  GPB  UPB   VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ slow final gate
-XPNB  GNB  DNB_N VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ slow final gate
-XNNB  GNB  DNB_N VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ slow final gate
-XPDB  BB   GPB   VPUMP VPUMP sky130_fd_pr__pfet_01v8     w=12   l=0.2 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ lifts 8 pF by VDD in 15 ns
-XNDB  BB   GNB   VSS   VSS   sky130_fd_pr__nfet_01v8     w=4    l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58   $ matches XPDB
+XPPB  GPB  UPB   VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ small, slow final gate
+XNPB  GPB  UPB   VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ small, slow final gate
+XPNB  GNB  DNB_N VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ small, slow final gate
+XNNB  GNB  DNB_N VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ small, slow final gate
+XPDB  BB   GPB   VPUMP VPUMP sky130_fd_pr__pfet_01v8     w=2.4  l=0.2 ad=0.696 as=0.696 pd=5.38 ps=5.38  $ about 2 kohm, four times the switch, so a plate edge takes 3 Ron C
+XNDB  BB   GNB   VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.8  l=0.15 ad=0.232 as=0.232 pd=2.18  ps=2.18   $ about the same resistance as XPDB
 
 * ----------------------------------------------------------------------------
 * Equalisation switch

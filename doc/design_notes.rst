@@ -1,0 +1,68 @@
+.. ============================================================================
+.. design_notes.rst  Design failures met while building GLODUB
+.. ============================================================================
+
+GLODUB design notes
+===================
+
+Each entry below is a failure met while building the first transistor-level
+macro, with its cause and the fix now in the sources.
+
+1 Non-overlap latched both phases low
+-------------------------------------
+
+The first phase generator held PH1 and PH2 low for good after power-down, so
+every driver was off and the bottom plates floated. The RC delay in each
+non-overlap feedback path had three inverters, so it fed back the inverse of
+its phase. The delay now has two inverters around the RC node, and EQ is 4.5 ns
+wide at tt (``ngspice`` run of the phase block alone).
+
+2 The kit's p-well junction model stalls ngspice in forward bias
+----------------------------------------------------------------
+
+With ``sky130_fd_pr__model__parasitic__diode_pw2dn`` on the p-well of each
+stage, 0.2 us of start-up did not finish in 500 s. A single pw2dn of 96 um2
+charging 10 pF through 100 ohm stalled in the same way, while a plain diode
+ran in 6 s. With the kit's area scaling, the model's series resistance comes
+out near 1e-11 ohm and its current is quantised in steps of about 8 uA, so
+Newton iterations do not settle. The p-well to deep n-well junction of each
+stage is now a diode whose saturation current and capacitance are pw2dn's,
+typed in for the planned area, with 100 ohm of well contact. The deep n-well
+to substrate junction keeps the kit's ps2dn, which is never forward biased in
+these benches and runs normally.
+
+3 Kit flops lost their state at 1 ns time steps
+-----------------------------------------------
+
+In the first load20 run READY rose at 3.87 us while CMP had been low since
+1.26 us, so ``regulating`` read 0. The controller alone, driven with the same
+EN and CMP, showed the arming flop setting four clock periods early and the
+CMP synchroniser reading high, whenever the maximum step was 1 ns with the
+default ``trtol`` of 7. At 0.1 ns steps, or with ``trtol=1`` at 1 ns or 5 ns
+steps, the flops behave and the run costs no more time. Every simulation now
+sets ``trtol=1`` through the sign-off configuration.
+
+4 Bias reference counted as supply current
+------------------------------------------
+
+The bench's bias mirror first drew its 1 uA reference from the same metered
+node as its output, which would have added 1 uA to every supply figure. The
+reference branch now has a supply of its own, and only the mirror's output
+device is metered with the VDD pin.
+
+5 Charge meters started at the operating point's current
+--------------------------------------------------------
+
+The supply charge integrator started at about 5e14 nC, the operating-point
+current times its 1e15 ohm bleed resistor, which left too few digits for the
+increments over a regulation cycle. Both meters now start from zero with an
+initial condition.
+
+6 A 0.15 um pfet_01v8 leaks 0.2 uA per um at ff and 125 C
+---------------------------------------------------------
+
+An off pfet_01v8 of 0.15 um leaks 206 nA per um at ff, 1.98 V and 125 C, and
+16 pA per um at 0.35 um (``ngspice`` operating point of one device). Logic
+PMOS in the phase generator and power-down block are pfet_01v8_hvt, the
+comparator's logic PMOS are 0.35 um long, and the stage switches and drivers
+are 0.2 um long (1.2 nA per um).

@@ -1,0 +1,157 @@
+.. ============================================================================
+.. design_review.rst  Plan review findings and the runs that cover them
+.. ============================================================================
+
+GLODUB design review
+====================
+
+1 Findings on the plan
+----------------------
+
+The plan was reviewed before design by reviewers who had only the
+specification and the plan. The table below lists each finding, the fix that
+the design carries, and the run and figure that cover it. Figures are from the
+schematic at the corners named, from ``signoff run signoff/glodub.toml``
+unless a note says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 17 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R1
+     - At fast_hot, a resynchronised RUN lets two more transitions through
+       after the crossing, and ripple reaches 150 to 170 mV.
+     - Fatal
+     - The phase generator's freeze latch holds the very edge that sees CMP
+       high. CMP reaches it with no synchroniser.
+     - load20 ripple_mv, extra_transitions at every corner; trip delay_ns
+     - STATUS_R1
+   * - R2
+     - A hard plate edge lifts the delivering top plate by V1 + VDD - VOUT and
+       puts up to 3.3 V across the cross-coupled gates.
+     - Serious
+     - Small pre-drivers slow the split-gate final drivers, so a plate moves
+       only as fast as its switch passes charge.
+     - device_stress (load20 stress_ratio), powerdown_stress
+     - STATUS_R2
+   * - R3
+     - A 10 Mohm res_xhigh_po divider draws 0.59 uA at res low and 125 C.
+     - Fatal
+     - 13 Mohm divider (9.75 over 3.25 Mohm). ngspice drops tc1, so the
+       simulated figure at fast_hot reads low.
+     - divider_current (trip divider_ua)
+     - STATUS_R3
+   * - R4
+     - Small comparator devices give about 72 mV of 3 sigma trip spread, and
+       large ones are too slow at 0.5 uA a branch.
+     - Serious
+     - Divider 0.69 um wide, input pair 6 um2, 1:3 bias mirror into the
+       input stage, speed-up capacitors on the divider.
+     - trip_sigma (30 samples), trip delay_ns
+     - STATUS_R4
+   * - R5
+     - Flops clocked in power-down draw 2 to 3 uA at fast_hot.
+     - Serious
+     - CLK enters through a clock-gating cell on EN, and every flop is held
+       in reset while EN is low.
+     - powerdown_current (powerdown supply_ua at fast_hot)
+     - STATUS_R5
+   * - R6
+     - A 50 ohm pfet_01v8 header leaks about 3 uA at ff and 125 C.
+     - Serious
+     - pfet_01v8_hvt header with a VPUMP decoupling capacitor, and the
+       drivers' PMOS sources behind it.
+     - powerdown_current
+     - STATUS_R6
+   * - R7
+     - An ideal bias source keeps its 1 uA flowing when the IBIAS path opens.
+     - Serious
+     - The bench source is a pfet_01v8 mirror from VDD. The macro opens the
+       path with a series NMOS and pulls its mirror gate to VSS.
+     - powerdown supply_ua, which counts the mirror
+     - STATUS_R7
+   * - R8
+     - With both phases low in power-down the bottom plates float and follow
+       the top plates to about -0.6 V.
+     - Serious
+     - PD forces EQ low and every driver NMOS on.
+     - powerdown min_plate_v, powerdown_stress
+     - STATUS_R8
+   * - R9
+     - READY armed within two edges of EN can set on a comparator that is
+       still settling, with VOUT under 1.5 V.
+     - Serious
+     - READY is armed 16 clock periods after EN, CMP is held high in
+       power-down, and regulating is 0 when VOUT is outside 2% at READY.
+     - function, function_tt (load20 regulating), ready_error_pct
+     - STATUS_R9
+   * - R10
+     - Reversion while the top plates sit mid-rail can cancel the
+       equalisation saving.
+     - Serious
+     - eqsave measures the reversion charge against a budget of 0.4 pC a
+       transition.
+     - eq_saving (eqsave saving_pct), reversion_pc at tt
+     - STATUS_R10
+   * - R11
+     - With Ct at 15% of C, efficiency at slow_cold falls to 40 to 51%.
+     - Serious
+     - The capm plate faces the switches, so Ct is the switch junctions,
+       gates and wiring only. The efficiency row holds at every corner.
+     - efficiency (load20 efficiency_pct)
+     - STATUS_R11
+   * - R12
+     - At no load one regulation cycle lasts 40 to 80 us, so load0 needs up
+       to 300 us.
+     - Minor
+     - load0 starts just above the lower threshold and runs 150 us. It prints
+       its count of whole cycles, and no fault is aimed at it.
+     - load0 cycles
+     - STATUS_R12
+
+2 Findings of the second review
+-------------------------------
+
+A second reading of the plan found the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 15 15
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - S1
+     - From 0 V, the PMOS drain to n-well junctions carry most of the first
+       charge. They are vertical PNPs to the substrate, so much of that
+       charge is lost, which two-terminal diodes do not show.
+     - Serious
+     - A start-up path that conducts below a junction drop, and the well
+       junctions modelled as PNPs in the start-up benches.
+     - Not built yet
+     - Open, listed in signoff/pending (not simulated)
+   * - S2
+     - READY armed after a trip that came earlier waits for the next upward
+       trip, which at no load takes over 20 us.
+     - Serious
+     - READY sets when the arming delay ends if the synchronised CMP is
+       already high, otherwise at its next rise.
+     - Controller logic; a no-load re-enable bench is not built yet
+     - Fixed in the logic, bench listed in signoff/pending
+   * - S3
+     - The wake-up and mean-output rows can pass with the schematic stage 2
+       while the drawn stage is never simulated in them.
+     - Serious
+     - load20 and load0 must instantiate the extracted stage 2 at every
+       corner and fail without it.
+     - Not built yet
+     - Open, listed in signoff/pending
