@@ -8,14 +8,18 @@
 .include "harness.spice"
 
 .param t_en    = 10n
-.param t_off   = 8u
+.param t_off   = 14u
 .param t_again = 40u
 .param hold    = 0
 .param t_eqoff = 1
 .param i_load  = 20u
 .csparam half_vdd = {vdd/2}
 
-.ic v(vout)=3.99 v(xdut.v1)=3.3
+* The macro wakes from 0 V at 20 uA and regulates before EN falls at 14 us,
+* as in load20, so every node starts from the state that power-down leaves.
+* An initial condition near 4.0 V would start stage 1 with its input at 0 V
+* behind the open header and its output held at 3.3 V, which no real
+* sequence reaches.
 
 .control
 save vout qsup en ready xdut.cmp xdut.vpump xdut.v1
@@ -23,8 +27,13 @@ save vout qsup en ready xdut.cmp xdut.vpump xdut.v1
 + @d.xdut.xs1.dpw[id] @d.xdut.xs2.dpw[id]
 tran 1n 46u
 
-* discharge below 2.0 V
+* regulating before EN falls; the measure fails if READY never rose before
 meas tran off_time when v(en)=$&half_vdd fall=1
+meas tran ready_time when v(ready)=$&half_vdd rise=1 to=$&off_time
+let ready_us = ready_time*1e6
+print ready_us
+
+* discharge below 2.0 V
 meas tran low_time when v(vout)=2.0 fall=1 from=$&off_time
 let discharge_us = (low_time-off_time)*1e6
 print discharge_us

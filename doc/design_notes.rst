@@ -66,3 +66,26 @@ An off pfet_01v8 of 0.15 um leaks 206 nA per um at ff, 1.98 V and 125 C, and
 PMOS in the phase generator and power-down block are pfet_01v8_hvt, the
 comparator's logic PMOS are 0.35 um long, and the stage switches and drivers
 are 0.2 um long (1.2 nA per um).
+
+7 Strong plate drivers over-stressed the cross-coupled switches
+---------------------------------------------------------------
+
+The first drivers, a 10 um PMOS and 3 um NMOS in stage 2 and three times
+that in stage 1, turned each plate over in a few ns. In the first load20 run
+at tt the top plates then moved faster than the switches passed charge, and
+two top plates of one stage stood 1.88 V apart: stress_ratio 1.046. The final
+drivers are now about four times the resistance of the switch they feed
+(stage 2 PMOS 2.4 um, NMOS 0.8 um; stage 1 three times that), so a plate edge
+takes about three Ron C. load20 at tt then gave a largest switch voltage of
+1.57 V (``signoff sim signoff/glodub.toml load20 --corner tt``, schematic).
+
+8 The power-down bench started from a state that no sequence reaches
+--------------------------------------------------------------------
+
+The first powerdown deck started with VOUT and V1 forced near 4.0 and 3.3 V
+while EN was still low. The operating point then had the header open, so
+stage 1 had 0 V at its input and 3.3 V at its output, and when EN rose its
+top plates stood 2.55 V apart: stress_ratio 1.42 at tt, all of it in the
+first 0.4 us. Over the power-down and re-enable that followed, no switch saw
+more than 1.66 V. The deck now wakes the macro from 0 V at 20 uA, lets it
+regulate, and takes EN low at 14 us, so the whole run is a real sequence.

@@ -53,7 +53,8 @@ module glodub_ctrl (
   // A five-bit LFSR (x^5 + x^3 + 1) replaces a counter to save the adder. It
   // holds at zero until enabled, then runs as an XNOR LFSR. Bits 0, 1 and 3
   // are first all high 15 steps after the release, so armed rises on the
-  // 16th GCLK edge after the release and holds. The LFSR then runs unused.
+  // 16th GCLK edge after the release and holds. Once armed, zeros are shifted
+  // in, so the LFSR is all zero five edges later and its flops stop toggling.
 
   assign arm_tap = arm_lfsr[0] & arm_lfsr[1] & arm_lfsr[3];
 
@@ -62,7 +63,7 @@ module glodub_ctrl (
       arm_lfsr <= '0;
       armed    <= 1'b0;
     end else begin
-      arm_lfsr <= {arm_lfsr[3:0], enabled ^ arm_lfsr[2] ^ arm_lfsr[4]};
+      arm_lfsr <= {arm_lfsr[3:0], ~armed & (enabled ^ arm_lfsr[2] ^ arm_lfsr[4])};
       armed    <= armed | arm_tap;
     end
 
