@@ -7,17 +7,28 @@
 * ----------------------------------------------------------------------------
 * Freeze latch
 * ----------------------------------------------------------------------------
-* Transparent while RUN is high, so every clock edge is a pump transition.
-* When CMP stops RUN, the latch keeps the level of the edge that sampled it,
-* and the transition in which VOUT crossed the threshold is the last one.
+* Transparent while REL is high, so every clock edge is a pump transition.
+* When CMP stops RUN, REL falls at once and the latch keeps the level of the
+* edge that sampled it, so the transition in which VOUT crossed the threshold
+* is the last one.
+*
+* REL rises again only once RUN is high and GCLK has the level that the latch
+* holds. Opening the latch while they differ would start a transition at once
+* and end it at the next GCLK edge, a runt as short as the gap to that edge;
+* at fast_hot such a runt drove a stage 2 plate to -0.10 V. Once open, REL
+* holds through each edge's brief disagreement: REL = RUN & (REL | AGREE).
 
-XRI   RUNB  RUN   VDD VSS phase_inv
-XTGN  GCLK  RUN   HOLD VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum pass gate
-XTGP  GCLK  RUNB  HOLD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum pass gate
+XGI   GCLKB GCLK  VDD VSS phase_inv
+XDIS  DIS   GCLK  HOLD GCLKB HOLDB VDD VSS phase_aoi22
+XRX   RELX  RELB  DIS  VDD VSS phase_nand2
+XRB   RELB  RUN   RELX VDD VSS phase_nand2
+XRI   REL   RELB  VDD VSS phase_inv
+XTGN  GCLK  REL   HOLD VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum pass gate
+XTGP  GCLK  RELB  HOLD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum pass gate
 XLI   HOLDB HOLD  VDD VSS phase_inv
 XFP1  FBP   HOLDB VDD  VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak keeper
-XFP2  HOLD  RUN   FBP  VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ keeper off while open
-XFN2  HOLD  RUNB  FBN  VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ keeper off while open
+XFP2  HOLD  REL   FBP  VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ keeper off while open
+XFN2  HOLD  RELB  FBN  VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ keeper off while open
 XFN1  FBN   HOLDB VSS  VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak keeper
 XQI   Q     HOLDB VDD VSS phase_inv
 
@@ -80,6 +91,17 @@ XPB   Y   B   VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29 as=0.29 
 XNA   Y   A   MID VSS sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ two in series
 XNB   MID B   VSS VSS sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ two in series
 .ends phase_nand2
+
+.subckt phase_aoi22 Y A1 A2 B1 B2 VDD VSS
+XPA1  MID A1  VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ two in series
+XPA2  MID A2  VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ two in series
+XPB1  Y   B1  MID VDD sky130_fd_pr__pfet_01v8_hvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ two in series
+XPB2  Y   B2  MID VDD sky130_fd_pr__pfet_01v8_hvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ two in series
+XNA1  Y   A1  NA  VSS sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ two in series
+XNA2  NA  A2  VSS VSS sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ two in series
+XNB1  Y   B1  NB  VSS sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ two in series
+XNB2  NB  B2  VSS VSS sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ two in series
+.ends phase_aoi22
 
 .subckt phase_delay Y A VDD VSS
 XI1   DRV  A   VDD VSS phase_inv
