@@ -89,3 +89,16 @@ top plates stood 2.55 V apart: stress_ratio 1.42 at tt, all of it in the
 first 0.4 us. Over the power-down and re-enable that followed, no switch saw
 more than 1.66 V. The deck now wakes the macro from 0 V at 20 uA, lets it
 regulate, and takes EN low at 14 us, so the whole run is a real sequence.
+
+9 The freeze latch released in the middle of a clock phase
+----------------------------------------------------------
+
+With RUN as the latch enable, a CMP fall while GCLK differed from the held
+level opened the latch at once: the plates began a transition that the next
+GCLK edge reversed after as little as a few ns. In load20 at fast_hot such a
+runt drove a stage 2 bottom plate to -0.10 V (stress_ratio 1.055, read from
+the waveforms of that run). The latch now opens only once RUN is high and
+GCLK has the level that it holds, and then stays open through each edge; RUN
+falling still closes it at once. A run of the phase block alone at tt, with
+RUN rising during either GCLK level, showed no runt, and load20 at
+fast_hot then gave stress_ratio 1.0009.

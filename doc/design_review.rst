@@ -11,8 +11,8 @@ GLODUB design review
 The plan was reviewed before design by reviewers who had only the
 specification and the plan. The table below lists each finding, the fix that
 the design carries, and the run and figure that cover it. Figures are from the
-schematic at the corners named, from ``signoff run signoff/glodub.toml``
-unless a note says otherwise.
+schematic, from ``signoff sim signoff/glodub.toml BENCH --corner CORNER`` on
+the sources of this revision, at the corners named.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +31,7 @@ unless a note says otherwise.
      - The phase generator's freeze latch holds the very edge that sees CMP
        high. CMP reaches it with no synchroniser.
      - load20 ripple_mv, extra_transitions at every corner; trip delay_ns
-     - STATUS_R1
+     - Holds: at most one transition after the crossing (1 at slow_cold, 0 at tt and fast_hot), ripple 124.4, 80.2 and 135.3 mV, delay 29.4, 33.1 and 24.3 ns (tt, slow_cold, fast_hot)
    * - R2
      - A hard plate edge lifts the delivering top plate by V1 + VDD - VOUT and
        puts up to 3.3 V across the cross-coupled gates.
@@ -39,14 +39,14 @@ unless a note says otherwise.
      - Small pre-drivers slow the split-gate final drivers, so a plate moves
        only as fast as its switch passes charge.
      - device_stress (load20 stress_ratio), powerdown_stress
-     - STATUS_R2
+     - Switches hold: at most 1.57 V at tt and 1.73 V at fast_hot. device_stress is still missed (1.0011 tt, 1.0425 slow_cold) from bottom-plate dips below VSS; listed
    * - R3
      - A 10 Mohm res_xhigh_po divider draws 0.59 uA at res low and 125 C.
      - Fatal
      - 13 Mohm divider (9.75 over 3.25 Mohm). ngspice drops tc1, so the
        simulated figure at fast_hot reads low.
      - divider_current (trip divider_ua)
-     - STATUS_R3
+     - Met: 0.308, 0.268 and 0.362 uA (tt, slow_cold, fast_hot), without tc1
    * - R4
      - Small comparator devices give about 72 mV of 3 sigma trip spread, and
        large ones are too slow at 0.5 uA a branch.
@@ -54,35 +54,35 @@ unless a note says otherwise.
      - Divider 0.69 um wide, input pair 6 um2, 1:3 bias mirror into the
        input stage, speed-up capacitors on the divider.
      - trip_sigma (30 samples), trip delay_ns
-     - STATUS_R4
+     - Sigma 10.96 mV at tt over 30 samples (10.89 and 11.15 mV at the other corners); delay at most 33.1 ns
    * - R5
      - Flops clocked in power-down draw 2 to 3 uA at fast_hot.
      - Serious
      - CLK enters through a clock-gating cell on EN, and every flop is held
        in reset while EN is low.
      - powerdown_current (powerdown supply_ua at fast_hot)
-     - STATUS_R5
+     - Met: 0.40 uA at fast_hot
    * - R6
      - A 50 ohm pfet_01v8 header leaks about 3 uA at ff and 125 C.
      - Serious
      - pfet_01v8_hvt header with a VPUMP decoupling capacitor, and the
        drivers' PMOS sources behind it.
      - powerdown_current
-     - STATUS_R6
+     - Met: 0.40 uA at fast_hot, header and drivers included
    * - R7
      - An ideal bias source keeps its 1 uA flowing when the IBIAS path opens.
      - Serious
      - The bench source is a pfet_01v8 mirror from VDD. The macro opens the
        path with a series NMOS and pulls its mirror gate to VSS.
      - powerdown supply_ua, which counts the mirror
-     - STATUS_R7
+     - Met: the mirror is metered; 0.09 uA at tt, 0.40 uA at fast_hot
    * - R8
      - With both phases low in power-down the bottom plates float and follow
        the top plates to about -0.6 V.
      - Serious
      - PD forces EQ low and every driver NMOS on.
      - powerdown min_plate_v, powerdown_stress
-     - STATUS_R8
+     - Plates held: lowest -20 mV at tt and -71 mV at slow_cold, not -0.6 V. powerdown_stress is still missed (1.0109 tt, 1.0436 slow_cold); listed
    * - R9
      - READY armed within two edges of EN can set on a comparator that is
        still settling, with VOUT under 1.5 V.
@@ -90,7 +90,7 @@ unless a note says otherwise.
      - READY is armed 16 clock periods after EN, CMP is held high in
        power-down, and regulating is 0 when VOUT is outside 2% at READY.
      - function, function_tt (load20 regulating), ready_error_pct
-     - STATUS_R9
+     - READY at 4.92 us at tt with VOUT 1.38% from its mean. At fast_hot the first overshoot leaves VOUT 2.04% high at READY, so function is missed there; listed
    * - R10
      - Reversion while the top plates sit mid-rail can cancel the
        equalisation saving.
@@ -98,14 +98,14 @@ unless a note says otherwise.
      - eqsave measures the reversion charge against a budget of 0.4 pC a
        transition.
      - eq_saving (eqsave saving_pct), reversion_pc at tt
-     - STATUS_R10
+     - Open: reversion 0.96 pC a transition, over the 0.4 pC budget, and saving 14.93%; boosted switch gates not built; listed
    * - R11
      - With Ct at 15% of C, efficiency at slow_cold falls to 40 to 51%.
      - Serious
      - The capm plate faces the switches, so Ct is the switch junctions,
        gates and wiring only. The efficiency row holds at every corner.
      - efficiency (load20 efficiency_pct)
-     - STATUS_R11
+     - Met: 58.9, 59.3 and 53.7% (tt, slow_cold, fast_hot)
    * - R12
      - At no load one regulation cycle lasts 40 to 80 us, so load0 needs up
        to 300 us.
@@ -113,7 +113,7 @@ unless a note says otherwise.
      - load0 starts just above the lower threshold and runs 150 us. It prints
        its count of whole cycles, and no fault is aimed at it.
      - load0 cycles
-     - STATUS_R12
+     - STATUS12
 
 2 Findings of the second review
 -------------------------------
@@ -138,15 +138,18 @@ A second reading of the plan found the cases below.
      - A start-up path that conducts below a junction drop, and the well
        junctions modelled as PNPs in the start-up benches.
      - Not built yet
-     - Open, listed in signoff/pending (not simulated)
+     - Open, listed in signoff/pending (not simulated). With diodes,
+       wake_us at slow_cold is already 9.82 us of the 10 us allowed, so any
+       charge lost to substrate would miss wake_up there
    * - S2
      - READY armed after a trip that came earlier waits for the next upward
        trip, which at no load takes over 20 us.
      - Serious
      - READY sets when the arming delay ends if the synchronised CMP is
        already high, otherwise at its next rise.
-     - Controller logic; a no-load re-enable bench is not built yet
-     - Fixed in the logic, bench listed in signoff/pending
+     - reenable ready_us (own row ready_reenable): trip at 1.13 us, READY
+       at 1.81 us at tt, from 3.5 V with no load
+     - Fixed in the logic; met at tt
    * - S3
      - The wake-up and mean-output rows can pass with the schematic stage 2
        while the drawn stage is never simulated in them.
