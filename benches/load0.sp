@@ -13,17 +13,38 @@
 .param hold    = 0
 .param t_eqoff = 1
 .param i_load  = 0
+.csparam half_vdd = {vdd/2}
 
-* One regulation cycle lasts 15 to 30 us, as only the divider drains the
-* output. Starting just above the lower threshold, 150 us holds at least
-* three whole cycles at every corner; glodub.measure prints how many.
+* The run starts just above the lower threshold, so the first burst comes at
+* once, and stops at the fifth upward trip: one cycle that settles V1 from
+* its initial condition, then three whole regulation cycles, which
+* glodub.measure averages. Only the divider drains the output, so a cycle
+* lasts about 50 us; the 400 us limit only ends a run that stalls, and
+* glodub.measure then fails it for want of cycles.
+.csparam rises_wanted = 5
 
 .ic v(vout)=3.99 v(xdut.v1)=3.3
 
 .control
 save vout qsup xdut.cmp
-tran 2n 150u
-linearize vout qsup xdut.cmp
+* CMP is held high in power-down, so the first stop is its fall after EN
+stop when v(xdut.cmp) < $&half_vdd
+tran 2n 400u
+let rises = 0
+while rises < rises_wanted
+  delete all
+  stop when v(xdut.cmp) > $&half_vdd
+  resume
+  let rises = rises + 1
+  if rises < rises_wanted
+    delete all
+    stop when v(xdut.cmp) < $&half_vdd
+    resume
+  end
+end
+delete all
+* The run stops before 400 us, which linearize would pad to, so the raw time
+* points are written.
 let cmp = xdut.cmp
 set wr_singlescale
 set wr_vecnames

@@ -185,13 +185,16 @@ def measure_load20(data, vdd):
 # load0
 # ----------------------------------------------------------------------------
 
-def measure_load0(data, vdd):
+def measure_load0(data, vdd, cycles_needed=3):
+    # The first cycle settles the pump from the deck's initial condition and
+    # is left out; the figures average the whole cycles after it.
     time = data["time"]
     rises = crossings(time, data["cmp"], vdd / 2, +1)
-    cycles = len(rises) - 1
-    if cycles < 1:
-        return {"cycles": 0, "vout_mean": NAN, "supply_ua": NAN}
-    start, end = rises[0], rises[-1]
+    cycles = len(rises) - 2
+    if cycles < cycles_needed:
+        raise BenchError(f"{max(cycles, 0)} whole regulation cycles after the first, "
+                         f"{cycles_needed} are needed")
+    start, end = rises[1], rises[-1]
 
     return {
         "cycles":    cycles,

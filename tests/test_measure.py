@@ -160,31 +160,69 @@ def test_load20_without_enable_fails(tmp_path):
 # load0
 # ----------------------------------------------------------------------------
 
-def test_load0_case_file(capsys):
-    assert_figures(run("load0", CASES, capsys), {
-        "cycles":    2,
+def load0_columns(rises=(1, 4, 7, 10, 13)):
+    # Times in us. CMP is high for 0.2 us from each rise. The first cycle
+    # (1 to 4 us) settles high and draws 0.1 nC a us; each later 3 us cycle
+    # averages 4.02 V and draws 0.03 nC a us, which is 30 uA.
+    end = rises[-1] + 0.5
+    vout = piecewise([(0, 3.9), (1, 4.4), (2, 4.3), (3, 4.2)]
+                     + [(4 + 3 * n + k, level) for n in range(4)
+                        for k, level in enumerate((4.1, 4.06, 3.90))])
+    qsup = piecewise([(0, 0.0), (4, 0.4), (end, 0.4 + 0.03 * (end - 4))])
+    edges = [1000 * rise + offset for rise in rises for offset in (0, 200)]
+    cmp = logic(edges, 1000 * end)
+    times = sorted({n / 2 for n in range(int(2 * end) + 1)}
+                   | {(edge + step) / 1000 for edge in edges for step in (-1, 1)})
+    return {
+        "time": [t * 1e-6 for t in times],
+        "vout": [vout(t) for t in times],
+        "cmp":  [cmp(1000 * t) for t in times],
+        "qsup": [qsup(t) for t in times],
+    }
+
+
+def test_load0_leaves_out_the_first_cycle(tmp_path, capsys):
+    write_dat(tmp_path / "load0.dat", load0_columns())
+    assert_figures(run("load0", tmp_path, capsys), {
+        "cycles":    3,
         "vout_mean": 4.02,
-        "supply_ua": 22.5,
+        "supply_ua": 30.0,
     })
 
 
-def test_load0_single_rise(tmp_path, capsys):
+def test_load0_too_few_cycles_fails(tmp_path):
+    write_dat(tmp_path / "load0.dat", load0_columns(rises=(1, 4, 7, 10)))
+    with pytest.raises(SystemExit) as stop:
+        measure.main(["load0", "--dir", str(tmp_path), "--vdd", "1.8"])
+    assert "2 whole regulation cycles" in stop.value.code
+
+
+def test_load0_case_file_too_short_fails():
+    # tests/cases/load0.dat holds three rises: two cycles, one of them settling
+    with pytest.raises(SystemExit) as stop:
+        measure.main(["load0", "--dir", str(CASES), "--vdd", "1.8"])
+    assert "1 whole regulation cycles" in stop.value.code
+
+
+def test_load0_single_rise_fails(tmp_path):
     write_dat(tmp_path / "load0.dat", {
         "time": [0.0, 1e-6, 2e-6],
         "vout": [4.0, 4.1, 4.0],
         "cmp":  [0.0, 1.8, 1.8],
         "qsup": [0.0, 0.1, 0.2],
     })
-    assert_figures(run("load0", tmp_path, capsys),
-                   {"cycles": 0, "vout_mean": math.nan, "supply_ua": math.nan})
+    with pytest.raises(SystemExit) as stop:
+        measure.main(["load0", "--dir", str(tmp_path), "--vdd", "1.8"])
+    assert "0 whole regulation cycles" in stop.value.code
 
 
-def test_module_reads_environment():
-    environment = dict(os.environ, SIGNOFF_DIR=str(CASES), SIGNOFF_VDD="1.8")
+def test_module_reads_environment(tmp_path):
+    write_dat(tmp_path / "load0.dat", load0_columns())
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.8")
     result = subprocess.run([sys.executable, "-m", "glodub.measure", "load0"],
                             cwd=ROOT, env=environment, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
-    assert result.stdout.splitlines()[0] == "cycles = 2"
+    assert result.stdout.splitlines()[0] == "cycles = 3"
 
 
 # ----------------------------------------------------------------------------
