@@ -19,8 +19,9 @@
 * once, and stops at the fifth upward trip: one cycle that settles V1 from
 * its initial condition, then three whole regulation cycles, which
 * glodub.measure averages. Only the divider drains the output, so a cycle
-* lasts about 50 us; the 400 us limit only ends a run that stalls, and
-* glodub.measure then fails it for want of cycles.
+* lasts from about 40 us (slow_cold) to about 100 us (fast_hot); the 500 us
+* limit only ends a run that stalls, and glodub.measure then fails it for
+* want of cycles.
 .csparam rises_wanted = 5
 
 .ic v(vout)=3.99 v(xdut.v1)=3.3
@@ -29,7 +30,7 @@
 save vout qsup xdut.cmp
 * CMP is held high in power-down, so the first stop is its fall after EN
 stop when v(xdut.cmp) < $&half_vdd
-tran 2n 400u
+tran 2n 500u
 let rises = 0
 while rises < rises_wanted
   delete all
@@ -43,7 +44,7 @@ while rises < rises_wanted
   end
 end
 delete all
-* The run stops before 400 us, which linearize would pad to, so the raw time
+* The run stops before 500 us, which linearize would pad to, so the raw time
 * points are written.
 let cmp = xdut.cmp
 set wr_singlescale

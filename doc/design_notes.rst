@@ -102,3 +102,15 @@ GCLK has the level that it holds, and then stays open through each edge; RUN
 falling still closes it at once. A run of the phase block alone at tt, with
 RUN rising during either GCLK level, showed no runt, and load20 at
 fast_hot then gave stress_ratio 1.0009.
+
+10 load0 held too few regulation cycles
+---------------------------------------
+
+With no load only the divider drains the output, and a burst overshoots the
+upper threshold by 50 to 150 mV. In 150 us, load0 saw upward trips at 0.38,
+69.6 and 116.2 us at tt, and at 0.37 and 103.7 us at fast_hot. The first cycle
+is also longer than the rest (69 against 46.6 us at tt, 44.4 against 37.5 us
+at slow_cold), because V1 starts from the deck's initial condition. The deck
+now stops at its fifth upward trip with ngspice breakpoints, and
+glodub.measure leaves out the first cycle, averages the three after it, and
+fails when it finds fewer.
