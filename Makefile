@@ -6,7 +6,7 @@ CONFIG ?= signoff/glodub.toml
 CORNER ?= tt
 BENCHES = load20 load0 eqsave powerdown trip
 
-.PHONY: all ctrl test signoff pytest sim $(BENCHES)
+.PHONY: all ctrl test signoff pytest sim pnp-study $(BENCHES)
 
 all: test
 
@@ -28,6 +28,26 @@ $(BENCHES):
 
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# ----------------------------------------------------------------------------
+# Model study of the start-up junctions
+# ----------------------------------------------------------------------------
+# load20 on a copy of the tree with the stage PMOS drain junctions as the kit's
+# vertical PNPs and an assumed substrate share of the p-well junction current
+# (benches/pnp_junctions.patch). Not part of the sign-off. signoff sim exits
+# non-zero while a row such as device_stress is missed; the figures are in the
+# lines that it prints. Example: make pnp-study STUDY_CORNERS=slow_cold
+# STUDY_AT=pw_alpha=0.25,0.5
+
+STUDY         = build/pnp_study
+STUDY_CORNERS ?= tt,slow_cold,fast_hot
+STUDY_AT      ?= pw_alpha=0
+
+pnp-study:
+	rm -rf $(STUDY) && mkdir -p $(STUDY)
+	tar -cf - --exclude=./build --exclude=./.git . | tar -xf - -C $(STUDY)
+	cd $(STUDY) && patch -p1 < benches/pnp_junctions.patch
+	cd $(STUDY) && signoff sim $(CONFIG) load20 --corner $(STUDY_CORNERS) --at $(STUDY_AT) -j 3
 
 # ----------------------------------------------------------------------------
 # Whole check

@@ -138,12 +138,22 @@ A second reading of the plan found the cases below.
        charge. They are vertical PNPs to the substrate, so much of that
        charge is lost, which two-terminal diodes do not show.
      - Serious
-     - A start-up path that conducts below a junction drop, and the well
-       junctions modelled as PNPs in the start-up benches.
-     - Not built yet
-     - Open, listed in signoff/pending (not simulated). With diodes,
-       wake_us at slow_cold is already 9.82 us of the 10 us allowed, so any
-       charge lost to substrate would miss wake_up there
+     - A start-up path around each stage that conducts below a junction
+       drop. Not built yet.
+     - ``make pnp-study``: load20 on a patched copy with the PMOS drain
+       junctions as the kit's vertical PNP, and with an assumed share
+       pw_alpha of the p-well junction current sent to substrate (the kit
+       has no model of the p-well, deep n-well, substrate PNP). Not a CI
+       bench: the drawn stage has no PNP device for LVS to match.
+     - Does not hold for the PMOS junctions: the channels conduct early, so
+       the PNPs pass 0.5 and 0.2 pC to substrate before READY at slow_cold
+       (12 and 41 pC at tt, 11 and 65 pC at fast_hot, of 2.7 to 3.2 nC of
+       supply charge), and wake_us is 9.62, 5.12 and 3.32 us (9.82, 4.92 and
+       3.12 us in the product bench). It does hold in
+       part for the stage 2 p-well junction, which carries 0.22 nC
+       (slow_cold) to 0.47 nC (fast_hot) from V1 to VOUT before READY. At
+       slow_cold, wake_us is 9.92 us with pw_alpha 0.25 and 10.42 us, a
+       miss, with 0.5. Open, listed in signoff/pending
    * - S2
      - READY armed after a trip that came earlier waits for the next upward
        trip, which at no load takes over 20 us.

@@ -78,6 +78,10 @@ over the 30 minutes that the specification aims at: load0 must hold three
 whole no-load regulation cycles after a settling one, about 330 us of
 simulated time at fast_hot, and that run alone is the last to finish. `make sim BENCH=trip CORNER=fast_hot` runs any bench at
 any corner, and `make ctrl` regenerates the controller netlist from its RTL.
+`make pnp-study` runs load20 on a patched copy of the sources in which the
+start-up well junctions pass part of their current to substrate, as vertical
+PNPs do (benches/pnp_junctions.patch, design review S1); it is a model study
+outside the sign-off.
 
 ## Tools
 
