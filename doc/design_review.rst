@@ -149,9 +149,9 @@ A second reading of the plan found the cases below.
        the PNPs pass 0.5 and 0.2 pC to substrate before READY at slow_cold
        (12 and 41 pC at tt, 11 and 65 pC at fast_hot, of 2.7 to 3.2 nC of
        supply charge), and wake_us is 9.62, 5.12 and 3.32 us (9.82, 4.92 and
-       3.12 us in the product bench). It does hold in
-       part for the stage 2 p-well junction, which carries 0.22 nC
-       (slow_cold) to 0.47 nC (fast_hot) from V1 to VOUT before READY. At
+       3.12 us in the product bench). It does hold in part for the p-well
+       junctions: stage 2's carries 0.22 nC (slow_cold) to 0.47 nC
+       (fast_hot) from V1 to VOUT before READY, stage 1's up to 0.21 nC. At
        slow_cold, wake_us is 9.92 us with pw_alpha 0.25 and 10.42 us, a
        miss, with 0.5. Open, listed in signoff/pending
    * - S2

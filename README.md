@@ -58,9 +58,10 @@ come from `signoff sim` with all three corners named.
 Extra figures of the same runs: READY error 1.38% (tt), 0.62% (slow_cold) and
 2.04% (fast_hot) of the final mean; at most one pump transition after the
 crossing (one at slow_cold, none at tt and fast_hot); trip centre 3.9974 V at
-tt with 32.8 mV of hysteresis and 29.4 ns of delay; reversion 0.96 pC a transition at tt; lowest plate in power-down
--20 mV (tt) and -71 mV (slow_cold); largest p-well junction current in
-power-down 1.49 mA (tt) and 3.25 mA (fast_hot).
+tt with 32.8 mV of hysteresis and 29.4 ns of delay; reversion 0.96 pC a
+transition at tt; lowest plate in power-down -20 mV (tt) and -71 mV
+(slow_cold); largest p-well junction current in power-down 1.49 mA (tt) and
+3.25 mA (fast_hot).
 
 ## Use
 
@@ -76,8 +77,9 @@ make test
 the measurement code. The sign-off run takes about 50 minutes on 8 cores,
 over the 30 minutes that the specification aims at: load0 must hold three
 whole no-load regulation cycles after a settling one, about 330 us of
-simulated time at fast_hot, and that run alone is the last to finish. `make sim BENCH=trip CORNER=fast_hot` runs any bench at
-any corner, and `make ctrl` regenerates the controller netlist from its RTL.
+simulated time at fast_hot, and that run alone is the last to finish.
+`make sim BENCH=trip CORNER=fast_hot` runs any bench at any corner, and
+`make ctrl` regenerates the controller netlist from its RTL.
 `make pnp-study` runs load20 on a patched copy of the sources in which the
 start-up well junctions pass part of their current to substrate, as vertical
 PNPs do (benches/pnp_junctions.patch, design review S1); it is a model study
