@@ -2,19 +2,51 @@
 * glodub_stage2.spice  Second cross-coupled doubler, V1 to VOUT
 * ============================================================================
 
-.subckt glodub_stage2 VIN VOUT UPA UPB DNA_N DNB_N EQ EQB VPUMP VDD VSS
+.subckt glodub_stage2 VIN VOUT UPA UPB DNA_N DNB_N DNAE_N DNBE_N EQ EQB VPUMP VDD VSS
 
 * ----------------------------------------------------------------------------
 * Cross-coupled switches
 * ----------------------------------------------------------------------------
 * The p-well sits on VIN and the deep n-well and n-well on VOUT, so no switch
-* sees more than one plate swing. PMOS length 0.2 um: at ff and 125 C a
+* sees more than one plate swing. The PMOS gates are the opposite top plates. PMOS length 0.2 um: at ff and 125 C a
 * 0.15 um pfet_01v8 leaks about 0.2 uA per um when off.
 
-XMNA  TA TB VIN  VIN  sky130_fd_pr__nfet_01v8 w=3  l=0.15 ad=0.87 as=0.87 pd=6.58  ps=6.58   $ 0.3 kohm, f Ron C2 under 0.03
-XMNB  TB TA VIN  VIN  sky130_fd_pr__nfet_01v8 w=3  l=0.15 ad=0.87 as=0.87 pd=6.58  ps=6.58   $ matches XMNA
-XMPA  TA TB VOUT VOUT sky130_fd_pr__pfet_01v8 w=10 l=0.2 ad=2.9 as=2.9  pd=20.58 ps=20.58  $ 0.5 kohm at ss, f Ron C2 0.04
-XMPB  TB TA VOUT VOUT sky130_fd_pr__pfet_01v8 w=10 l=0.2 ad=2.9 as=2.9  pd=20.58 ps=20.58  $ matches XMPA
+XMNA  TA NGA VIN  VIN  sky130_fd_pr__nfet_01v8 w=6  l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 0.15 kohm, so the plate edge fits 15 ns with a 1.5 Ron driver
+XMNB  TB NGB VIN  VIN  sky130_fd_pr__nfet_01v8 w=6  l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ matches XMNA
+XMPA  TA TB VOUT VOUT sky130_fd_pr__pfet_01v8 w=20 l=0.2  ad=5.8  as=5.8  pd=40.58 ps=40.58  $ 0.25 kohm at ss, twice the first build's width for the 15 ns edge
+XMPB  TB TA VOUT VOUT sky130_fd_pr__pfet_01v8 w=20 l=0.2  ad=5.8  as=5.8  pd=40.58 ps=40.58  $ matches XMPA
+
+* ----------------------------------------------------------------------------
+* NMOS switch gates
+* ----------------------------------------------------------------------------
+* The NMOS gates are boosted from VIN by their own capacitors, not taken from
+* the opposite top plate. A boost clock is the NOR of the early and the late
+* pull-down command, so each NMOS turns off four gate delays before EQ moves
+* the plates and turns on as its plate is pulled down. With cross-coupled
+* gates it stayed on through EQ and held its top plate at VIN, so the
+* equalising charge ran through the pump capacitors from VOUT back to VIN.
+
+XNBA  NGA  NGB  VIN   VIN   sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ holds NGA at VIN while NGB is boosted
+XNBB  NGB  NGA  VIN   VIN   sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ matches XNBA
+XCBA  NGA  KA   sky130_fd_pr__cap_mim_m3_1 w=10 l=10   $ 0.2 pF, ten times the switch gate, so NGA swings 0.9 VDD
+XCBB  NGB  KB   sky130_fd_pr__cap_mim_m3_1 w=10 l=10   $ matches XCBA
+XP1A  PKA  DNAE_N VDD VDD  sky130_fd_pr__pfet_01v8_hvt w=9    l=0.15 ad=2.61 as=2.61 pd=18.6 ps=18.6   $ two in series, hvt so the pair leaks nA in power-down at ff and 125 C
+XP2A  KA   DNA_N  PKA  VDD  sky130_fd_pr__pfet_01v8_hvt w=9    l=0.15 ad=2.61 as=2.61 pd=18.6 ps=18.6   $ two in series
+XN1A  KA   DNAE_N VSS VSS  sky130_fd_pr__nfet_01v8     w=2   l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ the early command turns the switch off ahead of EQ
+XN2A  KA   DNA_N  VSS VSS  sky130_fd_pr__nfet_01v8     w=2   l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ matches XN1A
+XP1B  PKB  DNBE_N VDD VDD  sky130_fd_pr__pfet_01v8_hvt w=9    l=0.15 ad=2.61 as=2.61 pd=18.6 ps=18.6   $ two in series, hvt so the pair leaks nA in power-down at ff and 125 C
+XP2B  KB   DNB_N  PKB  VDD  sky130_fd_pr__pfet_01v8_hvt w=9    l=0.15 ad=2.61 as=2.61 pd=18.6 ps=18.6   $ two in series
+XN1B  KB   DNBE_N VSS VSS  sky130_fd_pr__nfet_01v8     w=2   l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ the early command turns the switch off ahead of EQ
+XN2B  KB   DNB_N  VSS VSS  sky130_fd_pr__nfet_01v8     w=2   l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ matches XN1B
+
+* ----------------------------------------------------------------------------
+* Start-up bypass
+* ----------------------------------------------------------------------------
+* A low-threshold diode from VIN to VOUT in the switches' p-well. It carries
+* the start-up and power-down charge while VOUT is below VIN, at a lower drop
+* than the p-well junction, and sees Vgs = 0 in regulation.
+
+XBYP  VIN VIN VOUT VIN sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ wide enough to pass the soft-start inrush below the junction's drop at tt
 
 * ----------------------------------------------------------------------------
 * Pump capacitors
@@ -32,40 +64,26 @@ XCB3  TB BB sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5   $ 2 pF unit
 XCB4  TB BB sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5   $ 2 pF unit
 
 * ----------------------------------------------------------------------------
-* Well junctions
-* ----------------------------------------------------------------------------
-* The kit's pw2dn model does not converge in forward bias in ngspice 45: its
-* series resistance scales to about 1e-11 ohm, so one junction charging a few
-* pF stalls the run. The p-well junction is its saturation current and
-* capacitance typed in for the planned area, with 100 ohm of well contact.
-* Areas from the planned switch island, 24 um by 16 um of deep n-well.
-
-DPW   VIN  VOUT pwell_dnw                                   $ p-well of the NMOS pair
-.model pwell_dnw d is=1.7e-15 n=1.079 rs=100 cjo=52f m=0.34 vj=0.59 xti=3 eg=1.17 bv=16 ibv=1m
-XDSUB VSS  VOUT sky130_fd_pr__model__parasitic__diode_ps2dn area=384 perim=80   $ deep n-well to substrate
-
-* ----------------------------------------------------------------------------
 * Plate drivers
 * ----------------------------------------------------------------------------
 * The final stage has split gates, so both devices are off while EQ shorts the
-* plates. It is about four times the resistance of the switch it feeds, so a
-* plate edge takes 3 Ron C (about 20 ns at ff) and its top plate moves no faster
-* than the switch passes charge. A hard edge would put up to 3.3 V across the
-* cross-coupled gates. The pre-drivers are small for the same reason.
+* plates. Each final device is about 1.5 times the Ron of the switch that it
+* feeds: the plate completes its edge within 15 ns, and the top plate still
+* moves no faster than the switch passes charge.
 
-XPPA  GPA  UPA   VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ small, slow final gate
-XNPA  GPA  UPA   VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ small, slow final gate
-XPNA  GNA  DNA_N VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ small, slow final gate
-XNNA  GNA  DNA_N VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ small, slow final gate
-XPDA  BA   GPA   VPUMP VPUMP sky130_fd_pr__pfet_01v8     w=2.4  l=0.2 ad=0.696 as=0.696 pd=5.38 ps=5.38  $ about 2 kohm, four times the switch, so a plate edge takes 3 Ron C
-XNDA  BA   GNA   VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.8  l=0.15 ad=0.232 as=0.232 pd=2.18  ps=2.18   $ about the same resistance as XPDA
+XPPA  GPA  UPA   VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ final gate in about 2 ns
+XNPA  GPA  UPA   VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58   $ final gate in about 2 ns
+XPNA  GNA  DNA_N VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ final gate in about 2 ns
+XNNA  GNA  DNA_N VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58   $ final gate in about 2 ns
+XPDA  BA   GPA   VPUMP VPUMP sky130_fd_pr__pfet_01v8     w=12   l=0.2  ad=3.48  as=3.48  pd=24.58 ps=24.58  $ 1.5 times XMPA's Ron
+XNDA  BA   GNA   VSS   VSS   sky130_fd_pr__nfet_01v8     w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ 1.5 times XMNA's Ron
 
-XPPB  GPB  UPB   VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ small, slow final gate
-XNPB  GPB  UPB   VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ small, slow final gate
-XPNB  GNB  DNB_N VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ small, slow final gate
-XNNB  GNB  DNB_N VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ small, slow final gate
-XPDB  BB   GPB   VPUMP VPUMP sky130_fd_pr__pfet_01v8     w=2.4  l=0.2 ad=0.696 as=0.696 pd=5.38 ps=5.38  $ about 2 kohm, four times the switch, so a plate edge takes 3 Ron C
-XNDB  BB   GNB   VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.8  l=0.15 ad=0.232 as=0.232 pd=2.18  ps=2.18   $ about the same resistance as XPDB
+XPPB  GPB  UPB   VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ final gate in about 2 ns
+XNPB  GPB  UPB   VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58   $ final gate in about 2 ns
+XPNB  GNB  DNB_N VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ final gate in about 2 ns
+XNNB  GNB  DNB_N VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58   $ final gate in about 2 ns
+XPDB  BB   GPB   VPUMP VPUMP sky130_fd_pr__pfet_01v8     w=12   l=0.2  ad=3.48  as=3.48  pd=24.58 ps=24.58  $ 1.5 times XMPB's Ron
+XNDB  BB   GNB   VSS   VSS   sky130_fd_pr__nfet_01v8     w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ 1.5 times XMNB's Ron
 
 * ----------------------------------------------------------------------------
 * Equalisation switch
@@ -73,15 +91,5 @@ XNDB  BB   GNB   VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.8  l=0.15 ad=0.232 
 
 XNEQ  BA   EQ    BB    VSS   sky130_fd_pr__nfet_01v8     w=4    l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58   $ halves the plate swing in 3 ns
 XPEQ  BA   EQB   BB    VDD   sky130_fd_pr__pfet_01v8_hvt w=8    l=0.15 ad=2.32 as=2.32 pd=16.58  ps=16.58  $ covers mid-rail with XNEQ
-
-* ----------------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------------
-* Estimates for the drawn island, removed once the stage is extracted.
-
-CWTA  TA   VSS  20f   $ top plate A routing
-CWTB  TB   VSS  20f   $ top plate B routing
-CWBA  BA   VSS  150f  $ met3 plate A to substrate
-CWBB  BB   VSS  150f  $ met3 plate B to substrate
 
 .ends glodub_stage2
