@@ -30,7 +30,7 @@
 save vout qsup xdut.cmp
 * CMP is held high in power-down, so the first stop is its fall after EN
 stop when v(xdut.cmp) < $&half_vdd
-tran 2n 500u
+tran 5n 500u
 let rises = 0
 while rises < rises_wanted
   delete all

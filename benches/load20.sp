@@ -6,6 +6,7 @@
 .include "fixture.spice"
 .include "../cells/glodub.spice"
 .include "harness.spice"
+.include "stress.spice"
 
 .param t_en    = 1u
 .param t_off   = 1
@@ -19,60 +20,59 @@
 * Run and figures
 * ----------------------------------------------------------------------------
 * Whole-cycle figures come from glodub.measure, which reads load20.dat.
-* Device stress is taken here, on the simulator's own time points, from READY
-* to the end of the run.
+* Device stress is taken here, on the simulator's own time points, after
+* READY and from EN to READY.
 
 .control
-save vout ready en qsup eload xdut.cmp xdut.xphase.q xdut.vpump xdut.v1
-+ xdut.xs1.ta xdut.xs1.tb xdut.xs1.ba xdut.xs1.bb xdut.xs2.ta xdut.xs2.tb xdut.xs2.ba xdut.xs2.bb
-+ xdut.xs1.gpa xdut.xs1.gna xdut.xs1.gpb xdut.xs1.gnb xdut.xs2.gpa xdut.xs2.gna xdut.xs2.gpb xdut.xs2.gnb
-+ xdut.eq xdut.eqb
+save vout ready en qsup eload xdut.cmp xdut.xphase.q switch_v plate_high plate_low
++ xdut.xs1.ba xdut.xs1.bb xdut.xs2.ba xdut.xs2.bb xdut.xs2.ta xdut.xs2.tb
++ @d.xdut.xs1.dpw[id] @d.xdut.dpw2[id]
++ @m.xdut.xs1.xmpa.msky130_fd_pr__pfet_01v8[ibd] @m.xdut.xs1.xmpb.msky130_fd_pr__pfet_01v8[ibd]
 tran 2n 42u
 
+meas tran en_time when v(en)=$&half_vdd rise=1
 meas tran ready_time when v(ready)=$&half_vdd rise=1
 let stop_time = 41.9u
-
-* stage switches
-let s1 = abs(v(xdut.xs1.ta)-v(xdut.xs1.tb))
-let s1 = 0.5*(s1+abs(v(xdut.xs1.ta)-v(xdut.vpump))+abs(s1-abs(v(xdut.xs1.ta)-v(xdut.vpump))))
-let s1 = 0.5*(s1+abs(v(xdut.xs1.tb)-v(xdut.vpump))+abs(s1-abs(v(xdut.xs1.tb)-v(xdut.vpump))))
-let s1 = 0.5*(s1+abs(v(xdut.xs1.ta)-v(xdut.v1))+abs(s1-abs(v(xdut.xs1.ta)-v(xdut.v1))))
-let s1 = 0.5*(s1+abs(v(xdut.xs1.tb)-v(xdut.v1))+abs(s1-abs(v(xdut.xs1.tb)-v(xdut.v1))))
-let s2 = abs(v(xdut.xs2.ta)-v(xdut.xs2.tb))
-let s2 = 0.5*(s2+abs(v(xdut.xs2.ta)-v(xdut.v1))+abs(s2-abs(v(xdut.xs2.ta)-v(xdut.v1))))
-let s2 = 0.5*(s2+abs(v(xdut.xs2.tb)-v(xdut.v1))+abs(s2-abs(v(xdut.xs2.tb)-v(xdut.v1))))
-let s2 = 0.5*(s2+abs(v(xdut.xs2.ta)-v(vout))+abs(s2-abs(v(xdut.xs2.ta)-v(vout))))
-let s2 = 0.5*(s2+abs(v(xdut.xs2.tb)-v(vout))+abs(s2-abs(v(xdut.xs2.tb)-v(vout))))
-meas tran switch1_v max s1 from=$&ready_time to=$&stop_time
-meas tran switch2_v max s2 from=$&ready_time to=$&stop_time
-
-* plates against the driver rails, VDD as the gates' high level
 let vdd_level = 2*half_vdd
-meas tran plate1a_high max v(xdut.xs1.ba) from=$&ready_time to=$&stop_time
-meas tran plate1a_low min v(xdut.xs1.ba) from=$&ready_time to=$&stop_time
-meas tran plate1b_high max v(xdut.xs1.bb) from=$&ready_time to=$&stop_time
-meas tran plate1b_low min v(xdut.xs1.bb) from=$&ready_time to=$&stop_time
-meas tran plate2a_high max v(xdut.xs2.ba) from=$&ready_time to=$&stop_time
-meas tran plate2a_low min v(xdut.xs2.ba) from=$&ready_time to=$&stop_time
-meas tran plate2b_high max v(xdut.xs2.bb) from=$&ready_time to=$&stop_time
-meas tran plate2b_low min v(xdut.xs2.bb) from=$&ready_time to=$&stop_time
-let highest = 0.5*(plate1a_high+plate1b_high+abs(plate1a_high-plate1b_high))
-let highest = 0.5*(highest+plate2a_high+abs(highest-plate2a_high))
-let highest = 0.5*(highest+plate2b_high+abs(highest-plate2b_high))
-let lowest = 0.5*(plate1a_low+plate1b_low-abs(plate1a_low-plate1b_low))
-let lowest = 0.5*(lowest+plate2a_low-abs(lowest-plate2a_low))
-let lowest = 0.5*(lowest+plate2b_low-abs(lowest-plate2b_low))
-let plate_v = 0.5*(highest+vdd_level-lowest+abs(highest-vdd_level+lowest))
-let switch_v = 0.5*(switch1_v+switch2_v+abs(switch1_v-switch2_v))
 
-let stress_ratio = 0.5*(switch_v+plate_v+abs(switch_v-plate_v))/vdd_level
+* stress after READY
+meas tran switch_after max v(switch_v) from=$&ready_time to=$&stop_time
+meas tran high_after max v(plate_high) from=$&ready_time to=$&stop_time
+meas tran low_after min v(plate_low) from=$&ready_time to=$&stop_time
+let plate_after = 0.5*(high_after+vdd_level-low_after+abs(high_after-vdd_level+low_after))
+let stress_ratio = 0.5*(switch_after+plate_after+abs(switch_after-plate_after))/vdd_level
 print stress_ratio
 
+* stress from EN to READY
+meas tran switch_wake max v(switch_v) from=$&en_time to=$&ready_time
+meas tran high_wake max v(plate_high) from=$&en_time to=$&ready_time
+meas tran low_wake min v(plate_low) from=$&en_time to=$&ready_time
+let plate_wake = 0.5*(high_wake+vdd_level-low_wake+abs(high_wake-vdd_level+low_wake))
+let wake_stress = 0.5*(switch_wake+plate_wake+abs(switch_wake-plate_wake))/vdd_level
+print wake_stress
+
+* well and drain junctions from EN to READY
+meas tran pwell1_a max @d.xdut.xs1.dpw[id] from=$&en_time to=$&ready_time
+meas tran pwell2_a max @d.xdut.dpw2[id] from=$&en_time to=$&ready_time
+let pwell_forward_ua = 1e6*0.5*(pwell1_a+pwell2_a+abs(pwell1_a-pwell2_a))
+print pwell_forward_ua
+meas tran drain1a_a max @m.xdut.xs1.xmpa.msky130_fd_pr__pfet_01v8[ibd] from=$&en_time to=$&ready_time
+meas tran drain1b_a max @m.xdut.xs1.xmpb.msky130_fd_pr__pfet_01v8[ibd] from=$&en_time to=$&ready_time
+let drain1_ua = 1e6*0.5*(drain1a_a+drain1b_a+abs(drain1a_a-drain1b_a))
+let forward2 = 0.5*(v(xdut.xs2.ta)+v(xdut.xs2.tb)+abs(v(xdut.xs2.ta)-v(xdut.xs2.tb)))-v(vout)
+meas tran drain2_forward_v max forward2 from=$&en_time to=$&ready_time
+let drain2_forward_mv = 1e3*drain2_forward_v
+print drain1_ua drain2_forward_mv
+
 * waveforms for the whole-cycle figures
-linearize vout ready en qsup eload xdut.cmp xdut.xphase.q
+linearize vout ready en qsup eload xdut.cmp xdut.xphase.q xdut.xs1.ba xdut.xs1.bb xdut.xs2.ba xdut.xs2.bb
 let cmp = xdut.cmp
 let phase = xdut.xphase.q
+let plate1a = xdut.xs1.ba
+let plate1b = xdut.xs1.bb
+let plate2a = xdut.xs2.ba
+let plate2b = xdut.xs2.bb
 set wr_singlescale
 set wr_vecnames
-wrdata load20.dat vout cmp ready en phase qsup eload
+wrdata load20.dat vout cmp ready en phase qsup eload plate1a plate1b plate2a plate2b
 .endc

@@ -6,6 +6,7 @@
 .include "fixture.spice"
 .include "../cells/glodub.spice"
 .include "harness.spice"
+.include "stress.spice"
 
 .param t_en    = 10n
 .param t_off   = 14u
@@ -22,9 +23,8 @@
 * sequence reaches.
 
 .control
-save vout qsup en ready xdut.cmp xdut.vpump xdut.v1
-+ xdut.xs1.ta xdut.xs1.tb xdut.xs1.ba xdut.xs1.bb xdut.xs2.ta xdut.xs2.tb xdut.xs2.ba xdut.xs2.bb
-+ @d.xdut.xs1.dpw[id] @d.xdut.xs2.dpw[id]
+save vout qsup en ready xdut.cmp switch_v plate_high plate_low
++ @d.xdut.xs1.dpw[id] @d.xdut.dpw2[id]
 tran 1n 46u
 
 * regulating before EN falls; the measure fails if READY never rose before
@@ -45,41 +45,19 @@ let supply_ua = (q_pd_end-q_pd_start)*1e-9/10u*1e6
 print supply_ua
 
 * plates and junctions over the whole run
-meas tran low1a min v(xdut.xs1.ba)
-meas tran low1b min v(xdut.xs1.bb)
-meas tran low2a min v(xdut.xs2.ba)
-meas tran low2b min v(xdut.xs2.bb)
-let min_plate_v = 0.5*(low1a+low1b-abs(low1a-low1b))
-let min_plate_v = 0.5*(min_plate_v+low2a-abs(min_plate_v-low2a))
-let min_plate_v = 0.5*(min_plate_v+low2b-abs(min_plate_v-low2b))
+meas tran min_plate_v min v(plate_low)
 print min_plate_v
-meas tran junction1_a max @d.xdut.xs1.dpw[id] from=$&off_time
-meas tran junction2_a max @d.xdut.xs2.dpw[id] from=$&off_time
-let junction_ua = 1e6*0.5*(junction1_a+junction2_a+abs(junction1_a-junction2_a))
-print junction_ua
+meas tran pwell1_a max @d.xdut.xs1.dpw[id] from=$&off_time
+meas tran pwell2_a max @d.xdut.dpw2[id] from=$&off_time
+let pwell_forward_ua = 1e6*0.5*(pwell1_a+pwell2_a+abs(pwell1_a-pwell2_a))
+print pwell_forward_ua
 
 * device stress over the whole run
 let vdd_level = 2*half_vdd
-let s = abs(v(xdut.xs1.ta)-v(xdut.xs1.tb))
-let s = 0.5*(s+abs(v(xdut.xs1.ta)-v(xdut.vpump))+abs(s-abs(v(xdut.xs1.ta)-v(xdut.vpump))))
-let s = 0.5*(s+abs(v(xdut.xs1.tb)-v(xdut.vpump))+abs(s-abs(v(xdut.xs1.tb)-v(xdut.vpump))))
-let s = 0.5*(s+abs(v(xdut.xs1.ta)-v(xdut.v1))+abs(s-abs(v(xdut.xs1.ta)-v(xdut.v1))))
-let s = 0.5*(s+abs(v(xdut.xs1.tb)-v(xdut.v1))+abs(s-abs(v(xdut.xs1.tb)-v(xdut.v1))))
-let s = 0.5*(s+abs(v(xdut.xs2.ta)-v(xdut.xs2.tb))+abs(s-abs(v(xdut.xs2.ta)-v(xdut.xs2.tb))))
-let s = 0.5*(s+abs(v(xdut.xs2.ta)-v(xdut.v1))+abs(s-abs(v(xdut.xs2.ta)-v(xdut.v1))))
-let s = 0.5*(s+abs(v(xdut.xs2.tb)-v(xdut.v1))+abs(s-abs(v(xdut.xs2.tb)-v(xdut.v1))))
-let s = 0.5*(s+abs(v(xdut.xs2.ta)-v(vout))+abs(s-abs(v(xdut.xs2.ta)-v(vout))))
-let s = 0.5*(s+abs(v(xdut.xs2.tb)-v(vout))+abs(s-abs(v(xdut.xs2.tb)-v(vout))))
-meas tran switch_v max s
-meas tran plate1a_high max v(xdut.xs1.ba)
-meas tran plate1b_high max v(xdut.xs1.bb)
-meas tran plate2a_high max v(xdut.xs2.ba)
-meas tran plate2b_high max v(xdut.xs2.bb)
-let highest = 0.5*(plate1a_high+plate1b_high+abs(plate1a_high-plate1b_high))
-let highest = 0.5*(highest+plate2a_high+abs(highest-plate2a_high))
-let highest = 0.5*(highest+plate2b_high+abs(highest-plate2b_high))
+meas tran switch_max max v(switch_v)
+meas tran highest max v(plate_high)
 let plate_v = 0.5*(highest+vdd_level-min_plate_v+abs(highest-vdd_level+min_plate_v))
-let stress_ratio = 0.5*(switch_v+plate_v+abs(switch_v-plate_v))/vdd_level
+let stress_ratio = 0.5*(switch_max+plate_v+abs(switch_max-plate_v))/vdd_level
 print stress_ratio
 
 * re-enable: the comparator must not report a trip while VOUT is low

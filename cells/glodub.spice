@@ -5,9 +5,9 @@
 .subckt glodub VDD VSS CLK EN IBIAS VREF HOLD_CLK EQ_OFF VOUT READY
 
 Xctrl  CLK EN CMP HOLD_CLK GCLK RUN PD READY VDD VSS                         glodub_ctrl
-Xphase GCLK RUN EQ_OFF PD UPA UPB DNA_N DNB_N EQ EQB VDD VSS                 glodub_phase
-Xs1    VPUMP V1 UPA UPB DNA_N DNB_N EQ EQB VPUMP VDD VSS                     glodub_stage1
-Xs2    V1 VOUT UPA UPB DNA_N DNB_N EQ EQB VPUMP VDD VSS                      glodub_stage2
+Xphase GCLK RUN EQ_OFF PD UPA UPB DNA_N DNB_N DNAE_N DNBE_N EQ EQB VDD VSS   glodub_phase
+Xs1    VPUMP V1 UPA UPB DNA_N DNB_N DNAE_N DNBE_N EQ EQB VPUMP VDD VSS       glodub_stage1
+Xs2    V1 VOUT UPA UPB DNA_N DNB_N DNAE_N DNBE_N EQ EQB VPUMP VDD VSS        glodub_stage2
 Xcmp   VOUT VREF BIASN PD CMP VDD VSS                                        glodub_comparator
 Xpd    PD VPUMP VOUT IBIAS BIASN VDD VSS                                     glodub_powerdown
 
@@ -23,6 +23,31 @@ XRES3  VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=111.6 l=111.6   $ 25 pF unit
 XRES4  VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=111.6 l=111.6   $ 25 pF unit
 
 * ----------------------------------------------------------------------------
+* V1 decoupling
+* ----------------------------------------------------------------------------
+* In the dead time before EQ, V1 meets no pump capacitor through an on
+* switch and is a node of about 1 pF. The boosted NMOS gates then kick it by
+* 10 to 15 mV as they turn off, and the plates still tied to it follow below
+* VSS.
+
+XDV1A  V1    VSS  sky130_fd_pr__cap_mim_m3_1 w=35 l=35   $ 2.5 pF unit
+XDV1B  V1    VSS  sky130_fd_pr__cap_mim_m3_1 w=35 l=35   $ 2.5 pF unit
+
+* ----------------------------------------------------------------------------
+* Stage 2 well junctions
+* ----------------------------------------------------------------------------
+* The drawn stage holds kit devices only, so its well junctions stand here at
+* its ports, with areas from the drawing: 33.2 um by 15.15 um of deep n-well
+* and 277 um2 of p-well (68.5 um of perimeter). pw2dn stalls ngspice in
+* forward bias (its series resistance scales to about 1e-11 ohm), so the
+* p-well junction is its saturation current and capacitance for that area,
+* with 100 ohm of well contact.
+
+DPW2   V1    VOUT pwell_dnw2                                                $ p-well of the NMOS pair and boosters
+XDSUB2 VSS   VOUT sky130_fd_pr__model__parasitic__diode_ps2dn area=503 perim=96.7   $ deep n-well to substrate
+.model pwell_dnw2 d is=4.6e-15 n=1.079 rs=100 cjo=134f m=0.34 vj=0.59 xti=3 eg=1.17 bv=16 ibv=1m
+
+* ----------------------------------------------------------------------------
 * Wire loads
 * ----------------------------------------------------------------------------
 
@@ -34,6 +59,8 @@ CWUA   UPA   VSS  30f    $ plate commands to both stages
 CWUB   UPB   VSS  30f
 CWDA   DNA_N VSS  30f
 CWDB   DNB_N VSS  30f
+CWEA   DNAE_N VSS 30f
+CWEB   DNBE_N VSS 30f
 CWCMP  CMP   VSS  20f    $ comparator to controller
 
 .ends glodub

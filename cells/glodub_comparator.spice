@@ -9,21 +9,31 @@
 * ----------------------------------------------------------------------------
 * Four 3.25 Mohm units, three above TAP and one below, each drawn as two equal
 * segments. The capacitors keep the same 3:1 ratio, so a step on VOUT reaches
-* TAP at once. XCB3 is one unit less the gate and poly load on TAP.
+* TAP at once.
+*
+* The string's poly-to-substrate capacitance charges through TAP after a step
+* and would hold it 16 mV low for tens of microseconds. The upper four
+* segments are drawn over an n-well tied to VOUT, so their poly capacitance
+* returns charge towards TAP and cancels four fifths of the string's load on
+* it. Poly then cancels poly at every corner, where MIM would drift from it
+* by several percent.
+* XCB3 is one unit less the input gate and the poly left uncancelled on TAP.
 
-XR1  VOUT   DIV1   VSS  sky130_fd_pr__res_xhigh_po  w=0.69 l=515  $ 1.625 Mohm, 13 Mohm stays under 0.5 uA at res low and 125 C
-XR2  DIV1   DIV2   VSS  sky130_fd_pr__res_xhigh_po  w=0.69 l=515  $ 0.69 um, narrowest width free of current crowding
-XR3  DIV2   DIV3   VSS  sky130_fd_pr__res_xhigh_po  w=0.69 l=515  $ same segment for ratio matching
-XR4  DIV3   DIV4   VSS  sky130_fd_pr__res_xhigh_po  w=0.69 l=515  $ same segment
+XR1  VOUT   DIV1   VOUT sky130_fd_pr__res_xhigh_po  w=0.69 l=515  $ 1.625 Mohm, 13 Mohm stays under 0.5 uA at res low and 125 C
+XR2  DIV1   DIV2   VOUT sky130_fd_pr__res_xhigh_po  w=0.69 l=515  $ 0.69 um, narrowest width free of current crowding
+XR3  DIV2   DIV3   VOUT sky130_fd_pr__res_xhigh_po  w=0.69 l=515  $ same segment for ratio matching
+XR4  DIV3   DIV4   VOUT sky130_fd_pr__res_xhigh_po  w=0.69 l=515  $ same segment, last over the VOUT well
 XR5  DIV4   DIV5   VSS  sky130_fd_pr__res_xhigh_po  w=0.69 l=515  $ same segment
 XR6  DIV5   TAP    VSS  sky130_fd_pr__res_xhigh_po  w=0.69 l=515  $ same segment
 XR7  TAP    DIV7   VSS  sky130_fd_pr__res_xhigh_po  w=0.69 l=515  $ same segment, lower unit
 XR8  DIV7   VSS    VSS  sky130_fd_pr__res_xhigh_po  w=0.69 l=515  $ same segment, lower unit
 
+XDNW VSS    VOUT        sky130_fd_pr__model__parasitic__diode_pd2nw area=4120 perim=260  $ the VOUT well under XR1..XR4 to substrate, 64 by 64 um planned
+
 XCT  TAP    VOUT        sky130_fd_pr__cap_mim_m3_1  w=31   l=31   $ 1.94 pF, well above the 0.28 pF poly load of the string
 XCB1 TAP    VSS         sky130_fd_pr__cap_mim_m3_1  w=31   l=31   $ same unit as XCT for ratio matching
 XCB2 TAP    VSS         sky130_fd_pr__cap_mim_m3_1  w=31   l=31   $ same unit
-XCB3 TAP    VSS         sky130_fd_pr__cap_mim_m3_1  w=30   l=30   $ trimmed for the flattest step response on TAP
+XCB3 TAP    VSS         sky130_fd_pr__cap_mim_m3_1  w=30.5 l=30.5 $ trimmed for the flattest step response on TAP
 
 * ----------------------------------------------------------------------------
 * Bias

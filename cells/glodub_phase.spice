@@ -2,7 +2,7 @@
 * glodub_phase.spice  Freeze latch and non-overlapping plate phases
 * ============================================================================
 
-.subckt glodub_phase GCLK RUN EQ_OFF PD UPA UPB DNA_N DNB_N EQ EQB VDD VSS
+.subckt glodub_phase GCLK RUN EQ_OFF PD UPA UPB DNA_N DNB_N DNAE_N DNBE_N EQ EQB VDD VSS
 
 * ----------------------------------------------------------------------------
 * Freeze latch
@@ -47,24 +47,49 @@ XD2   PH2D  PH2   VDD VSS phase_delay
 * ----------------------------------------------------------------------------
 * Equalisation pulse
 * ----------------------------------------------------------------------------
+* EQ starts one lag and two slow gate delays after the gap opens, and ends as
+* the gap closes. With two plain gate delays the low plate's driver was still
+* on as EQ started, and the pair lost its common mode to VSS through it.
 
 XGAP  GAP   PH1   PH2  VDD VSS phase_nor2
+XGD   GAPD  GAP   VDD VSS phase_lag
+XGD2  GAPX  GAPD  VDD VSS phase_slow_inv
+XGD3  GAPE  GAPX  VDD VSS phase_slow_inv
 XKEEP ALLOW EQ_OFF PD  VDD VSS phase_nor2
-XEQB  EQB   GAP   ALLOW VDD VSS phase_nand2
-XEQ   EQ    EQB   VDD VSS phase_inv
+XEQB  EQB0  GAP   GAPE ALLOW VDD VSS phase_nand3
+XEQX  EQX   EQB0  VDD VSS phase_inv
+XEQ   EQ    EQB0  VDD VSS phase_drive
+XEQBD EQB   EQX   VDD VSS phase_drive
 
 * ----------------------------------------------------------------------------
 * Plate commands
 * ----------------------------------------------------------------------------
 * Power-down forces both pull-downs on and both pull-ups off, so no bottom
 * plate floats while the pull-down discharges the top plates.
+*
+* The stages turn their NMOS switches off on the early pull-down commands
+* DNAE_N and DNBE_N, which power-down holds high. With both bottom plates low
+* and both NMOS switches on, stage 1 would tie V1 to VPUMP through its
+* switches and V1 would fall away from VOUT. The driver commands pass one lag, so the drivers let go
+* of the plates just before EQ starts to conduct and each NMOS switch is off
+* a lag earlier. A plate left floating for longer takes the drivers' gate
+* kicks, up to 25 mV past its rail at slow_cold.
 
 XPH1B PH1B  PH1   VDD VSS phase_inv
 XPH2B PH2B  PH2   VDD VSS phase_inv
-XUPA  UPA   PH1B  PD   VDD VSS phase_nor2
-XUPB  UPB   PH2B  PD   VDD VSS phase_nor2
-XDNA  DNA_N PH2   PD   VDD VSS phase_nor2
-XDNB  DNB_N PH1   PD   VDD VSS phase_nor2
+XUPA  UPAE  PH1B  PD   VDD VSS phase_nor2
+XUPB  UPBE  PH2B  PD   VDD VSS phase_nor2
+XDNA  DNAE0 PH2   PD   VDD VSS phase_nor2
+XDNB  DNBE0 PH1   PD   VDD VSS phase_nor2
+XBEA  DNAE1 DNAE0 VDD VSS phase_inv
+XBEB  DNBE1 DNBE0 VDD VSS phase_inv
+XPDB  PDB   PD    VDD VSS phase_inv
+XEA   DNAE_N DNAE1 PDB VDD VSS phase_nand2_drive
+XEB   DNBE_N DNBE1 PDB VDD VSS phase_nand2_drive
+XDUA  UPA   UPAE  VDD VSS phase_lag
+XDUB  UPB   UPBE  VDD VSS phase_lag
+XDDA  DNA_N DNAE0 VDD VSS phase_lag
+XDDB  DNB_N DNBE0 VDD VSS phase_lag
 
 .ends glodub_phase
 
@@ -92,6 +117,15 @@ XNA   Y   A   MID VSS sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 
 XNB   MID B   VSS VSS sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ two in series
 .ends phase_nand2
 
+.subckt phase_nand3 Y A B C VDD VSS
+XPA   Y   A   VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ about equal edges
+XPB   Y   B   VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ about equal edges
+XPC   Y   C   VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ about equal edges
+XNA   Y   A   M1  VSS sky130_fd_pr__nfet_01v8     w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ three in series
+XNB   M1  B   M2  VSS sky130_fd_pr__nfet_01v8     w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ three in series
+XNC   M2  C   VSS VSS sky130_fd_pr__nfet_01v8     w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ three in series
+.ends phase_nand3
+
 .subckt phase_aoi22 Y A1 A2 B1 B2 VDD VSS
 XPA1  MID A1  VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ two in series
 XPA2  MID A2  VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ two in series
@@ -103,9 +137,33 @@ XNB1  Y   B1  NB  VSS sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 
 XNB2  NB  B2  VSS VSS sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ two in series
 .ends phase_aoi22
 
+.subckt phase_drive Y A VDD VSS
+XP    Y   A   VDD VDD sky130_fd_pr__pfet_01v8_hvt w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ drives 0.1 pF of gates and wire in about 0.3 ns
+XN    Y   A   VSS VSS sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ about equal edges
+.ends phase_drive
+
+.subckt phase_nand2_drive Y A B VDD VSS
+XPA   Y   A   VDD VDD sky130_fd_pr__pfet_01v8_hvt w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ drives 0.1 pF of gates and wire in about 0.3 ns
+XPB   Y   B   VDD VDD sky130_fd_pr__pfet_01v8_hvt w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ matches XPA
+XNA   Y   A   MID VSS sky130_fd_pr__nfet_01v8     w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ two in series, as strong as phase_drive
+XNB   MID B   VSS VSS sky130_fd_pr__nfet_01v8     w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ two in series
+.ends phase_nand2_drive
+
+.subckt phase_lag Y A VDD VSS
+XI1   N1   A    VDD VSS phase_slow_inv
+XI2   N2   N1   VDD VSS phase_slow_inv
+XI3   N3   N2   VDD VSS phase_inv
+XI4   Y    N3   VDD VSS phase_drive
+.ends phase_lag
+
+.subckt phase_slow_inv Y A VDD VSS
+XP    Y   A   VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1.2  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long channel, sets the lag
+XN    Y   A   VSS VSS sky130_fd_pr__nfet_01v8     w=0.42 l=1.2  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long channel, sets the lag
+.ends phase_slow_inv
+
 .subckt phase_delay Y A VDD VSS
 XI1   DRV  A   VDD VSS phase_inv
 XR    DRV  RC  VSS sky130_fd_pr__res_xhigh_po w=0.35 l=14                  $ 80 kohm
-XC    RC   VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5                          $ 53 fF, 3 ns with XR
+XC    RC   VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6                          $ 76 fF, 4.5 ns with XR, room for the lag and EQ
 XI2   Y    RC  VDD VSS phase_inv
 .ends phase_delay

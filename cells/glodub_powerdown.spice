@@ -13,9 +13,23 @@ XPDN  PDB   PD    VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145
 * hvt, so the header leaks about 0.1 uA at ff and 125 C. With the drivers'
 * PMOS sources behind it, it is the one leakage path of the pump.
 
-XHDR  VPUMP PD    VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=120  l=0.15 ad=34.8 as=34.8 pd=240.6 ps=240.6  $ 36 ohm at tt, 60 mV droop per transition
+XHDR  VPUMP HGATE VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=120  l=0.15 ad=34.8 as=34.8 pd=240.6 ps=240.6  $ 36 ohm at tt, 60 mV droop per transition
+
+* Soft start. A unit of the bias mirror pulls the header gate down with 1 uA
+* against a Miller capacitor to VPUMP, sized by hand for a VPUMP slope of about
+* 1 V/us, so that the inrush into 200 pF through the two start-up bypasses
+* stays small. Without the capacitor VPUMP rose in 0.1 us and a p-well
+* junction carried 0.48 mA at tt; with it, 93 uA at tt and still 187 uA at
+* fast_hot. The gate is pulled up hard, so power-down opens the header at
+* once.
+
+XHUP  HGATE PDB   VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ opens the header within a few ns
+XHDN  HGATE BIASN VSS   VSS   sky130_fd_pr__nfet_01v8     w=2    l=4    ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1 uA unit of the bias mirror
+XHMC  HGATE VPUMP sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                           $ 1 pF Miller, sets the VPUMP slope with XHDN
 XDEC1 VPUMP VSS   sky130_fd_pr__cap_mim_m3_1 w=50 l=50                                           $ 5 pF, carries the plate edges
 XDEC2 VPUMP VSS   sky130_fd_pr__cap_mim_m3_1 w=50 l=50                                           $ 5 pF, carries the plate edges
+XDEC3 VPUMP VSS   sky130_fd_pr__cap_mim_m3_1 w=50 l=50                                           $ 5 pF, holds the VPUMP sag under the 15 ns edges
+XDEC4 VPUMP VSS   sky130_fd_pr__cap_mim_m3_1 w=50 l=50                                           $ 5 pF, holds the VPUMP sag under the 15 ns edges
 
 * ----------------------------------------------------------------------------
 * Output pull-down

@@ -2,19 +2,51 @@
 * glodub_stage1.spice  First cross-coupled doubler, VPUMP to V1
 * ============================================================================
 
-.subckt glodub_stage1 VIN VOUT UPA UPB DNA_N DNB_N EQ EQB VPUMP VDD VSS
+.subckt glodub_stage1 VIN VOUT UPA UPB DNA_N DNB_N DNAE_N DNBE_N EQ EQB VPUMP VDD VSS
 
 * ----------------------------------------------------------------------------
 * Cross-coupled switches
 * ----------------------------------------------------------------------------
 * The p-well sits on VIN and the deep n-well and n-well on VOUT, so no switch
-* sees more than one plate swing. PMOS length 0.2 um: at ff and 125 C a
+* sees more than one plate swing. The PMOS gates are the opposite top plates. PMOS length 0.2 um: at ff and 125 C a
 * 0.15 um pfet_01v8 leaks about 0.2 uA per um when off.
 
-XMNA  TA TB VIN  VIN  sky130_fd_pr__nfet_01v8 w=9  l=0.15 ad=2.61 as=2.61 pd=18.58  ps=18.58   $ 0.1 kohm, f Ron C1 under 0.03
-XMNB  TB TA VIN  VIN  sky130_fd_pr__nfet_01v8 w=9  l=0.15 ad=2.61 as=2.61 pd=18.58  ps=18.58   $ matches XMNA
-XMPA  TA TB VOUT VOUT sky130_fd_pr__pfet_01v8 w=30 l=0.2 ad=8.7 as=8.7  pd=60.58 ps=60.58  $ 0.17 kohm at ss, f Ron C1 0.04
-XMPB  TB TA VOUT VOUT sky130_fd_pr__pfet_01v8 w=30 l=0.2 ad=8.7 as=8.7  pd=60.58 ps=60.58  $ matches XMPA
+XMNA  TA NGA VIN  VIN  sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58  ps=24.58   $ 75 ohm, so the 24 pF plate edge fits 15 ns with a 1.5 Ron driver
+XMNB  TB NGB VIN  VIN  sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58  ps=24.58   $ matches XMNA
+XMPA  TA TB VOUT VOUT sky130_fd_pr__pfet_01v8 w=50 l=0.2  ad=14.5 as=14.5 pd=100.58 ps=100.58  $ 0.1 kohm at ss, for the same edge
+XMPB  TB TA VOUT VOUT sky130_fd_pr__pfet_01v8 w=50 l=0.2  ad=14.5 as=14.5 pd=100.58 ps=100.58  $ matches XMPA
+
+* ----------------------------------------------------------------------------
+* NMOS switch gates
+* ----------------------------------------------------------------------------
+* The NMOS gates are boosted from VIN by their own capacitors, not taken from
+* the opposite top plate. A boost clock is the NOR of the early and the late
+* pull-down command, so each NMOS turns off four gate delays before EQ moves
+* the plates and turns on as its plate is pulled down. With cross-coupled
+* gates it stayed on through EQ and held its top plate at VIN, so the
+* equalising charge ran through the pump capacitors from VOUT back to VIN.
+
+XNBA  NGA  NGB  VIN   VIN   sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ holds NGA at VIN while NGB is boosted
+XNBB  NGB  NGA  VIN   VIN   sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ matches XNBA
+XCBA  NGA  KA   sky130_fd_pr__cap_mim_m3_1 w=14 l=14   $ 0.4 pF, ten times the switch gate, so NGA swings 0.9 VDD
+XCBB  NGB  KB   sky130_fd_pr__cap_mim_m3_1 w=14 l=14   $ matches XCBA
+XP1A  PKA  DNAE_N VDD VDD  sky130_fd_pr__pfet_01v8_hvt w=18   l=0.15 ad=5.22 as=5.22 pd=36.6 ps=36.6   $ two in series, hvt so the pair leaks nA in power-down at ff and 125 C
+XP2A  KA   DNA_N  PKA  VDD  sky130_fd_pr__pfet_01v8_hvt w=18   l=0.15 ad=5.22 as=5.22 pd=36.6 ps=36.6   $ two in series
+XN1A  KA   DNAE_N VSS VSS  sky130_fd_pr__nfet_01v8     w=4   l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ the early command turns the switch off ahead of EQ
+XN2A  KA   DNA_N  VSS VSS  sky130_fd_pr__nfet_01v8     w=4   l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ matches XN1A
+XP1B  PKB  DNBE_N VDD VDD  sky130_fd_pr__pfet_01v8_hvt w=18   l=0.15 ad=5.22 as=5.22 pd=36.6 ps=36.6   $ two in series, hvt so the pair leaks nA in power-down at ff and 125 C
+XP2B  KB   DNB_N  PKB  VDD  sky130_fd_pr__pfet_01v8_hvt w=18   l=0.15 ad=5.22 as=5.22 pd=36.6 ps=36.6   $ two in series
+XN1B  KB   DNBE_N VSS VSS  sky130_fd_pr__nfet_01v8     w=4   l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ the early command turns the switch off ahead of EQ
+XN2B  KB   DNB_N  VSS VSS  sky130_fd_pr__nfet_01v8     w=4   l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ matches XN1B
+
+* ----------------------------------------------------------------------------
+* Start-up bypass
+* ----------------------------------------------------------------------------
+* A low-threshold diode from VIN to VOUT in the switches' p-well. It carries
+* the start-up and power-down charge while VOUT is below VIN, at a lower drop
+* than the p-well junction, and sees Vgs = 0 in regulation.
+
+XBYP  VIN VIN VOUT VIN sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ carries stage 2's bypass current as well as V1's own
 
 * ----------------------------------------------------------------------------
 * Pump capacitors
@@ -48,24 +80,23 @@ XDSUB VSS  VOUT sky130_fd_pr__model__parasitic__diode_ps2dn area=1152 perim=144 
 * Plate drivers
 * ----------------------------------------------------------------------------
 * The final stage has split gates, so both devices are off while EQ shorts the
-* plates. It is about four times the resistance of the switch it feeds, so a
-* plate edge takes 3 Ron C (about 20 ns at ff) and its top plate moves no faster
-* than the switch passes charge. A hard edge would put up to 3.3 V across the
-* cross-coupled gates. The pre-drivers are small for the same reason.
+* plates. Each final device is about 1.5 times the Ron of the switch that it
+* feeds: the plate completes its edge within 15 ns, and the top plate still
+* moves no faster than the switch passes charge.
 
-XPPA  GPA  UPA   VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=1.26 l=0.5  ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ small, slow final gate
-XNPA  GPA  UPA   VSS   VSS   sky130_fd_pr__nfet_01v8     w=1.26 l=0.5  ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ small, slow final gate
-XPNA  GNA  DNA_N VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=1.26 l=0.5  ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ small, slow final gate
-XNNA  GNA  DNA_N VSS   VSS   sky130_fd_pr__nfet_01v8     w=1.26 l=0.5  ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ small, slow final gate
-XPDA  BA   GPA   VPUMP VPUMP sky130_fd_pr__pfet_01v8     w=7.2  l=0.2 ad=2.088 as=2.088 pd=14.98 ps=14.98  $ about 0.7 kohm, four times the switch, so a plate edge takes 3 Ron C
-XNDA  BA   GNA   VSS   VSS   sky130_fd_pr__nfet_01v8     w=2.4  l=0.15 ad=0.696 as=0.696 pd=5.38  ps=5.38   $ about the same resistance as XPDA
+XPPA  GPA  UPA   VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=3    l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58   $ final gate in about 2 ns
+XNPA  GPA  UPA   VSS   VSS   sky130_fd_pr__nfet_01v8     w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58   $ final gate in about 2 ns
+XPNA  GNA  DNA_N VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=3    l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58   $ final gate in about 2 ns
+XNNA  GNA  DNA_N VSS   VSS   sky130_fd_pr__nfet_01v8     w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58   $ final gate in about 2 ns
+XPDA  BA   GPA   VPUMP VPUMP sky130_fd_pr__pfet_01v8     w=30   l=0.2  ad=8.7   as=8.7   pd=60.58 ps=60.58  $ 1.5 times the PMOS switch Ron
+XNDA  BA   GNA   VSS   VSS   sky130_fd_pr__nfet_01v8     w=8    l=0.15 ad=2.32  as=2.32  pd=16.58 ps=16.58  $ 1.5 times the NMOS switch Ron
 
-XPPB  GPB  UPB   VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=1.26 l=0.5  ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ small, slow final gate
-XNPB  GPB  UPB   VSS   VSS   sky130_fd_pr__nfet_01v8     w=1.26 l=0.5  ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ small, slow final gate
-XPNB  GNB  DNB_N VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=1.26 l=0.5  ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ small, slow final gate
-XNNB  GNB  DNB_N VSS   VSS   sky130_fd_pr__nfet_01v8     w=1.26 l=0.5  ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ small, slow final gate
-XPDB  BB   GPB   VPUMP VPUMP sky130_fd_pr__pfet_01v8     w=7.2  l=0.2 ad=2.088 as=2.088 pd=14.98 ps=14.98  $ about 0.7 kohm, four times the switch, so a plate edge takes 3 Ron C
-XNDB  BB   GNB   VSS   VSS   sky130_fd_pr__nfet_01v8     w=2.4  l=0.15 ad=0.696 as=0.696 pd=5.38  ps=5.38   $ about the same resistance as XPDB
+XPPB  GPB  UPB   VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=3    l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58   $ final gate in about 2 ns
+XNPB  GPB  UPB   VSS   VSS   sky130_fd_pr__nfet_01v8     w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58   $ final gate in about 2 ns
+XPNB  GNB  DNB_N VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=3    l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58   $ final gate in about 2 ns
+XNNB  GNB  DNB_N VSS   VSS   sky130_fd_pr__nfet_01v8     w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58   $ final gate in about 2 ns
+XPDB  BB   GPB   VPUMP VPUMP sky130_fd_pr__pfet_01v8     w=30   l=0.2  ad=8.7   as=8.7   pd=60.58 ps=60.58  $ 1.5 times the PMOS switch Ron
+XNDB  BB   GNB   VSS   VSS   sky130_fd_pr__nfet_01v8     w=8    l=0.15 ad=2.32  as=2.32  pd=16.58 ps=16.58  $ 1.5 times the NMOS switch Ron
 
 * ----------------------------------------------------------------------------
 * Equalisation switch
