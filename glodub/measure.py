@@ -3,14 +3,18 @@
 # ============================================================================
 
 import argparse
+import bisect
 import math
 import os
 import sys
 
 NAN = math.nan
 
+PLATES       = ("plate1a", "plate1b", "plate2a", "plate2b")
+SETTLE_LIMIT = 5e-3
+
 COLUMNS = {
-    "load20": ("time", "vout", "cmp", "ready", "en", "phase", "qsup", "eload"),
+    "load20": ("time", "vout", "cmp", "ready", "en", "phase", "qsup", "eload") + PLATES,
     "load0":  ("time", "vout", "cmp", "qsup"),
 }
 
@@ -119,6 +123,48 @@ def ratio(numerator, denominator):
 # load20
 # ----------------------------------------------------------------------------
 
+def edge_times(time, values, vdd, after, last_transition):
+    low, high = 0.1 * vdd, 0.9 * vdd
+    found = []
+    for begin, finish, direction in ((low, high, +1), (high, low, -1)):
+        ends = crossings(time, values, finish, direction)
+        returns = crossings(time, values, begin, -direction)
+        for start in crossings(time, values, begin, direction):
+            if start <= after:
+                continue
+            index = bisect.bisect_right(ends, start)
+            end = ends[index] if index < len(ends) else math.inf
+            back = bisect.bisect_right(returns, start)
+
+            # A dip that turns back through its starting level before the far
+            # one is a glitch on a settled plate, not an edge.
+            if back < len(returns) and returns[back] < end:
+                continue
+            if end < math.inf:
+                found.append(end - start)
+            elif start <= last_transition:
+                raise BenchError(f"an edge from {start * 1e6:.4f} us never completes")
+    return found
+
+
+def plate_edge(data, vdd, t_ready):
+    # An edge still open when the record ends is left out only if it started
+    # after the last pump transition, because the run can stop inside one.
+    phase_edges = crossings(data["time"], data["phase"], vdd / 2, 0)
+    last_transition = phase_edges[-1] if phase_edges else -math.inf
+
+    worst = 0.0
+    for name in PLATES:
+        try:
+            edges = edge_times(data["time"], data[name], vdd, t_ready, last_transition)
+        except BenchError as err:
+            raise BenchError(f"{name}: {err}")
+        if not edges:
+            raise BenchError(f"{name} never swings after READY, the bench is garbled")
+        worst = max(worst, max(edges))
+    return worst
+
+
 def measure_load20(data, vdd):
     time = data["time"]
     vout = data["vout"]
@@ -126,7 +172,8 @@ def measure_load20(data, vdd):
 
     figures = dict.fromkeys(
         ("regulating", "vout_mean", "ripple_mv", "efficiency_pct", "wake_us",
-         "ready_error_pct", "extra_transitions", "cycles"), NAN)
+         "ready_error_pct", "extra_transitions", "cycles", "settle_mv",
+         "plate_edge_ns"), NAN)
     figures["regulating"] = 0
 
     en_rises = crossings(time, data["en"], logic, +1)
@@ -139,11 +186,22 @@ def measure_load20(data, vdd):
         return figures
     t_ready = ready_rises[0]
 
+    # Settled window
+    # The window runs from the first upward trip after READY to the last. Each
+    # half takes half of its cycles, rounded down, from one end, so the middle
+    # cycle of an odd count is in neither half.
     rises = [t for t in crossings(time, data["cmp"], logic, +1) if t >= t_ready]
     cycles = len(rises) - 1
     if cycles < 2:
-        return figures
+        raise BenchError(f"{max(cycles, 0)} whole regulation cycles after READY, "
+                         f"2 are needed for two halves")
     start, end = rises[0], rises[-1]
+    half = cycles // 2
+    settle = (mean(time, vout, rises[cycles - half], end)
+              - mean(time, vout, start, rises[half]))
+    if abs(settle) > SETTLE_LIMIT:
+        raise BenchError(f"the window's halves differ by {settle * 1e3:.2f} mV, "
+                         f"more than {SETTLE_LIMIT * 1e3:g} mV")
 
     # Averages
     vout_mean = mean(time, vout, start, end)
@@ -177,6 +235,8 @@ def measure_load20(data, vdd):
         ready_error_pct   = ready_error_pct,
         extra_transitions = extra,
         cycles            = cycles,
+        settle_mv         = settle * 1e3,
+        plate_edge_ns     = plate_edge(data, vdd, t_ready) * 1e9,
     )
     return figures
 

@@ -43,8 +43,39 @@ def logic(edges, end):
     return piecewise(points + [(end, level)])
 
 
-def load20_columns(ready_at=1300, early_pulse=True, extra=(0, 0, 2), end=2100):
-    rises = [1400, 1600, 1800, 2000]
+def plate(toggles, rise, fall, high_first, ready_at, end):
+    # Each toggle ramps the plate to the other rail at a fixed rate and turns
+    # back if the next toggle comes first. Edges before READY take 30 ns, so
+    # the early pulse leaves runts there.
+    level, target = (HIGH, 0.0) if high_first else (0.0, HIGH)
+    points = [(0, level)]
+
+    def add(t, v):
+        if t > points[-1][0]:
+            points.append((t, v))
+
+    for start, stop in zip(toggles, toggles[1:] + [end]):
+        if ready_at is None or start < ready_at:
+            duration = 30
+        else:
+            duration = rise if target > level else fall
+        arrive = start + abs(target - level) / HIGH * duration
+        add(start, level)
+        if arrive <= stop:
+            add(arrive, target)
+            level = target
+        else:
+            level += (target - level) * (stop - start) / (arrive - start)
+            add(stop, level)
+        target = HIGH - target
+    return piecewise(points + [(end, level)])
+
+
+def load20_columns(ready_at=1300, early_pulse=True, extra=(0, 0, 2), cycles=3,
+                   tops=None, plates=None, end=None):
+    rises = [1400 + 200 * n for n in range(cycles + 1)]
+    end = rises[-1] + 100 if end is None else end
+    tops = tops or [4.05] * cycles
     pulses = ([1200] if early_pulse else []) + rises
     high = [(rise, rise + 40) for rise in pulses]
 
@@ -55,14 +86,19 @@ def load20_columns(ready_at=1300, early_pulse=True, extra=(0, 0, 2), end=2100):
         phase += [rise + 10 * (n + 1) for n in range(count)]
 
     # Edges that must never be counted
-    phase += [2010, 2020, 2030]
+    phase += [rises[-1] + 10, rises[-1] + 20, rises[-1] + 30]
     if early_pulse:
         phase += [1205, 1210, 1215, 1220]
 
     vout = [(0, 0.0), (100, 0.0), (1100, 3.95), (1400, 3.95)]
-    for rise in rises[:-1]:
-        vout += [(rise + 40, 4.05), (rise + 100, 4.05), (rise + 200, 3.95)]
+    for rise, top in zip(rises, tops):
+        vout += [(rise + 40, top), (rise + 100, top), (rise + 200, 3.95)]
     vout += [(end, 4.35)]
+
+    # Plates follow the pump edges 1 ns late, ramps in ns
+    toggles = sorted(t + 1 for t in phase)
+    ramps = dict.fromkeys(measure.PLATES, (5, 5))
+    ramps.update(plates or {})
 
     waves = {
         "vout":  piecewise(vout),
@@ -70,9 +106,12 @@ def load20_columns(ready_at=1300, early_pulse=True, extra=(0, 0, 2), end=2100):
         "ready": logic([] if ready_at is None else [ready_at], end),
         "en":    logic([100], end),
         "phase": logic(phase, end),
-        "qsup":  piecewise([(0, 0.0), (1400, 5.6), (end, 7.0)]),
-        "eload": piecewise([(0, 0.0), (1400, 0.0), (end, 1.89)]),
+        "qsup":  piecewise([(0, 0.0), (1400, 5.6), (end, 5.6 + 0.002 * (end - 1400))]),
+        "eload": piecewise([(0, 0.0), (1400, 0.0), (end, 0.0027 * (end - 1400))]),
     }
+    for name, (rise, fall) in ramps.items():
+        waves[name] = plate(toggles, rise, fall, name.endswith("b"), ready_at, end)
+
     times = range(end + 1)
     columns = {"time": [t * 1e-9 for t in times]}
     columns.update({name: [wave(t) for t in times] for name, wave in waves.items()})
@@ -138,12 +177,11 @@ def test_load20_worst_cycle(extra, tmp_path, capsys):
     assert run("load20", tmp_path, capsys)["extra_transitions"] == max(extra)
 
 
-@pytest.mark.parametrize("ready_at", [1700, None])
-def test_load20_not_regulating(ready_at, tmp_path, capsys):
-    write_dat(tmp_path / "load20.dat", load20_columns(ready_at=ready_at))
+def test_load20_not_regulating(tmp_path, capsys):
+    write_dat(tmp_path / "load20.dat", load20_columns(ready_at=None))
     figures = run("load20", tmp_path, capsys)
     assert figures.pop("regulating") == 0
-    assert len(figures) == 7
+    assert len(figures) == 9
     assert all(math.isnan(value) for value in figures.values())
 
 
@@ -154,6 +192,131 @@ def test_load20_without_enable_fails(tmp_path):
     with pytest.raises(SystemExit) as stop:
         measure.main(["load20", "--dir", str(tmp_path), "--vdd", "1.8"])
     assert stop.value.code not in (0, None)
+
+
+def load20_fails(tmp_path, columns):
+    write_dat(tmp_path / "load20.dat", columns)
+    with pytest.raises(SystemExit) as stop:
+        measure.main(["load20", "--dir", str(tmp_path), "--vdd", str(VDD)])
+    assert isinstance(stop.value.code, str) and "load20" in stop.value.code
+    return stop.value.code
+
+
+# ----------------------------------------------------------------------------
+# load20 settled window
+# ----------------------------------------------------------------------------
+# A cycle whose top is 4.05 V + d averages 4.015 V + 0.65 d.
+
+
+@pytest.mark.parametrize("tops, settle_mv", [
+    ((4.050, 4.080, 4.056), 3.9),
+    ((4.056, 4.080, 4.050), -3.9),
+])
+def test_load20_settle_leaves_out_the_middle_cycle(tops, settle_mv, tmp_path, capsys):
+    write_dat(tmp_path / "load20.dat", load20_columns(tops=tops))
+    assert_figures(run("load20", tmp_path, capsys), {
+        "settle_mv": settle_mv,
+        "vout_mean": 4.015 + 0.65 * (sum(tops) / 3 - 4.05),
+        "ripple_mv": 130.0,
+        "cycles":    3,
+    })
+
+
+@pytest.mark.parametrize("tops, settle_mv", [
+    ((4.050, 4.053, 4.056, 4.059), 3.9),
+    ((4.059, 4.056, 4.053, 4.050), -3.9),
+])
+def test_load20_settle_even_cycles(tops, settle_mv, tmp_path, capsys):
+    write_dat(tmp_path / "load20.dat", load20_columns(cycles=4, tops=tops))
+    assert_figures(run("load20", tmp_path, capsys), {
+        "settle_mv": settle_mv,
+        "vout_mean": 4.015 + 0.65 * 0.0045,
+        "cycles":    4,
+    })
+
+
+@pytest.mark.parametrize("tops, settle", [
+    ((4.050, 4.050, 4.060), "by 6.50 mV"),
+    ((4.060, 4.050, 4.050), "by -6.50 mV"),
+    ((4.050, 4.050, 4.058, 4.062), "by 6.50 mV"),
+])
+def test_load20_halves_disagree_fails(tops, settle, tmp_path):
+    assert settle in load20_fails(tmp_path, load20_columns(cycles=len(tops), tops=tops))
+
+
+@pytest.mark.parametrize("ready_at, cycles, found", [
+    (1700, 3, 1), (1900, 3, 0), (1300, 1, 1),
+])
+def test_load20_too_few_cycles_fails(ready_at, cycles, found, tmp_path):
+    message = load20_fails(tmp_path, load20_columns(ready_at=ready_at, cycles=cycles))
+    assert f"{found} whole regulation cycles after READY" in message
+
+
+# ----------------------------------------------------------------------------
+# load20 plate edges
+# ----------------------------------------------------------------------------
+# A full ramp of d ns has a 10 to 90% time of 0.8 d. The 30 ns edges before
+# READY must not count.
+
+
+def test_load20_plate_edge(tmp_path, capsys):
+    write_dat(tmp_path / "load20.dat", load20_columns())
+    assert run("load20", tmp_path, capsys)["plate_edge_ns"] == pytest.approx(4.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("name", ["plate1a", "plate2b"])
+@pytest.mark.parametrize("ramp", [(10, 5), (5, 10)])
+def test_load20_slowest_plate(name, ramp, tmp_path, capsys):
+    plates = dict.fromkeys(measure.PLATES, (6, 6))
+    plates[name] = ramp
+    write_dat(tmp_path / "load20.dat", load20_columns(plates=plates))
+    assert run("load20", tmp_path, capsys)["plate_edge_ns"] == pytest.approx(8.0, abs=1e-6)
+
+
+def test_load20_edge_cut_by_the_end_is_left_out(tmp_path, capsys):
+    # The record stops at 2080 ns, inside the edges of the last toggle (2076 ns).
+    columns = load20_columns(plates={"plate2a": (10, 10)})
+    columns = {name: values[:2081] for name, values in columns.items()}
+    write_dat(tmp_path / "load20.dat", columns)
+    assert run("load20", tmp_path, capsys)["plate_edge_ns"] == pytest.approx(8.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("name", ["plate1b", "plate2a"])
+def test_load20_plate_glitch_is_no_edge(name, tmp_path, capsys):
+    # A settled plate dips through 90% to 80% of VDD and recovers, as a high
+    # plate does when its driver takes over from EQ. The edges stay at 4 ns.
+    columns = load20_columns()
+    values = columns[name]
+    start = next(i for i in range(1500, 2000) if all(v == HIGH for v in values[i:i + 8]))
+    values[start + 2:start + 5] = [0.85 * HIGH, 0.8 * HIGH, 0.85 * HIGH]
+    write_dat(tmp_path / "load20.dat", columns)
+    assert run("load20", tmp_path, capsys)["plate_edge_ns"] == pytest.approx(4.0, abs=1e-6)
+
+
+def test_load20_stalled_plate_fails(tmp_path):
+    columns = load20_columns()
+    columns["plate2b"][1700:] = [HIGH / 2] * (len(columns["plate2b"]) - 1700)
+    assert "plate2b: an edge from 1.6992 us never completes" in load20_fails(tmp_path, columns)
+
+
+@pytest.mark.parametrize("parked_from", [0, 1270])
+def test_load20_plate_without_swing_fails(parked_from, tmp_path):
+    columns = load20_columns()
+    columns["plate1b"][parked_from:] = [0.0] * (len(columns["plate1b"]) - parked_from)
+    assert "plate1b never swings" in load20_fails(tmp_path, columns)
+
+
+@pytest.mark.parametrize("name", measure.PLATES)
+def test_load20_missing_plate_fails(name, tmp_path):
+    columns = load20_columns()
+    del columns[name]
+    assert f"no column {name}" in load20_fails(tmp_path, columns)
+
+
+def test_load20_garbled_plate_fails(tmp_path):
+    columns = load20_columns()
+    columns["plate2a"][1499] = math.nan
+    assert "line 1501 is not a row" in load20_fails(tmp_path, columns)
 
 
 # ----------------------------------------------------------------------------
