@@ -10,9 +10,9 @@ GLODUB design review
 
 The plan was reviewed before design by reviewers who had only the
 specification and the plan. The table below lists each finding, the fix that
-the design carries, and the run and figure that cover it. Figures are from the
-schematic, from ``signoff sim signoff/glodub.toml BENCH --corner CORNER`` on
-the sources of this revision, at the corners named.
+the design carries, and the run and figure that cover it. Figures are from
+``signoff run signoff/glodub.toml`` as .ci/run runs it, on the schematic with
+stage 2 extracted, at the corners named.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +31,7 @@ the sources of this revision, at the corners named.
      - The phase generator's freeze latch holds the very edge that sees CMP
        high. CMP reaches it with no synchroniser.
      - load20 ripple_mv, extra_transitions at every corner; trip delay_ns
-     - Holds: at most one transition after the crossing (1 at slow_cold, 0 at tt and fast_hot), ripple 124.4, 80.2 and 135.3 mV, delay 29.4, 33.1 and 24.3 ns (tt, slow_cold, fast_hot)
+     - Holds: one transition after the crossing at every corner, ripple 67.6, 65.5 and 111.4 mV, delay 30.3, 34.1 and 25.0 ns (tt, slow_cold, fast_hot)
    * - R2
      - A hard plate edge lifts the delivering top plate by V1 + VDD - VOUT and
        puts up to 3.3 V across the cross-coupled gates.
@@ -39,14 +39,14 @@ the sources of this revision, at the corners named.
      - Small pre-drivers slow the split-gate final drivers, so a plate moves
        only as fast as its switch passes charge.
      - device_stress (load20 stress_ratio), powerdown_stress
-     - Switches hold: at most 1.57 V at tt and 1.73 V at fast_hot. device_stress is still missed (1.0011 tt, 1.0425 slow_cold) from bottom-plate dips below VSS; listed
+     - Missed: device_stress 1.051, 1.012 and 1.083, now set by the boosted NMOS gates (section 3, B5); listed
    * - R3
      - A 10 Mohm res_xhigh_po divider draws 0.59 uA at res low and 125 C.
      - Fatal
      - 13 Mohm divider (9.75 over 3.25 Mohm). ngspice drops tc1, so the
        simulated figure at fast_hot reads low.
      - divider_current (trip divider_ua)
-     - Met: 0.308, 0.268 and 0.362 uA (tt, slow_cold, fast_hot), without tc1
+     - Met: 0.308, 0.268 and 0.364 uA (tt, slow_cold, fast_hot), without tc1
    * - R4
      - Small comparator devices give about 72 mV of 3 sigma trip spread, and
        large ones are too slow at 0.5 uA a branch.
@@ -54,35 +54,35 @@ the sources of this revision, at the corners named.
      - Divider 0.69 um wide, input pair 6 um2, 1:3 bias mirror into the
        input stage, speed-up capacitors on the divider.
      - trip_sigma (30 samples), trip delay_ns
-     - Sigma 10.96 mV at tt over 30 samples (10.89 and 11.15 mV at the other corners); delay at most 33.1 ns
+     - Sigma 13.1 mV at tt over 30 samples (10.76 and 11.00 mV at the other corners, make trip-corners); delay at most 34.1 ns
    * - R5
      - Flops clocked in power-down draw 2 to 3 uA at fast_hot.
      - Serious
      - CLK enters through a clock-gating cell on EN, and every flop is held
        in reset while EN is low.
      - powerdown_current (powerdown supply_ua at fast_hot)
-     - Met: 0.40 uA at fast_hot
+     - Met: 0.43 uA at fast_hot, after the boost clock gates' PMOS became hvt (design notes 18)
    * - R6
      - A 50 ohm pfet_01v8 header leaks about 3 uA at ff and 125 C.
      - Serious
      - pfet_01v8_hvt header with a VPUMP decoupling capacitor, and the
        drivers' PMOS sources behind it.
      - powerdown_current
-     - Met: 0.40 uA at fast_hot, header and drivers included
+     - Met: 0.43 uA at fast_hot, header and drivers included
    * - R7
      - An ideal bias source keeps its 1 uA flowing when the IBIAS path opens.
      - Serious
      - The bench source is a pfet_01v8 mirror from VDD. The macro opens the
        path with a series NMOS and pulls its mirror gate to VSS.
      - powerdown supply_ua, which counts the mirror
-     - Met: the mirror is metered; 0.09 uA at tt, 0.40 uA at fast_hot
+     - Met: the mirror is metered; 0.43 uA at fast_hot
    * - R8
      - With both phases low in power-down the bottom plates float and follow
        the top plates to about -0.6 V.
      - Serious
      - PD forces EQ low and every driver NMOS on.
      - powerdown min_plate_v, powerdown_stress
-     - Plates held: lowest -20 mV at tt and -71 mV at slow_cold, not -0.6 V. powerdown_stress is still missed (1.0109 tt, 1.0436 slow_cold); listed
+     - Plates held: lowest -85 mV at fast_hot, not -0.6 V. powerdown_stress is missed (2.24 at fast_hot) by the collapse of V1 at power-down entry (section 3, B6); listed
    * - R9
      - READY armed within two edges of EN can set on a comparator that is
        still settling, with VOUT under 1.5 V.
@@ -90,7 +90,7 @@ the sources of this revision, at the corners named.
      - READY is armed 16 clock periods after EN, CMP is held high in
        power-down, and regulating is 0 when VOUT is outside 2% at READY.
      - function, function_tt (load20 regulating), ready_error_pct
-     - READY at 4.92 us at tt with VOUT 1.38% from its mean. At fast_hot the first overshoot leaves VOUT 2.04% high at READY, so function is missed there; listed
+     - Met: regulating at every corner, READY with VOUT 0.16%, 0.16% and 0.66% from the window's mean
    * - R10
      - Reversion while the top plates sit mid-rail can cancel the
        equalisation saving.
@@ -98,14 +98,14 @@ the sources of this revision, at the corners named.
      - eqsave measures the reversion charge against a budget of 0.4 pC a
        transition.
      - eq_saving (eqsave saving_pct), reversion_pc at tt
-     - Open: reversion 0.96 pC a transition, over the 0.4 pC budget, and saving 14.93%; boosted switch gates not built; listed
+     - Reversion mended with boosted NMOS gates (0.03 pC a transition); eq_saving still missed (section 3, B4); listed
    * - R11
      - With Ct at 15% of C, efficiency at slow_cold falls to 40 to 51%.
      - Serious
      - The capm plate faces the switches, so Ct is the switch junctions,
        gates and wiring only. The efficiency row holds at every corner.
      - efficiency (load20 efficiency_pct)
-     - Met: 58.9, 59.3 and 53.7% (tt, slow_cold, fast_hot)
+     - Met: 58.8, 62.3 and 52.8% (tt, slow_cold, fast_hot)
    * - R12
      - At no load one regulation cycle lasts 40 to 80 us, so load0 needs up
        to 300 us.
@@ -138,9 +138,9 @@ A second reading of the plan found the cases below.
        charge. They are vertical PNPs to the substrate, so much of that
        charge is lost, which two-terminal diodes do not show.
      - Serious
-     - A start-up path around each stage that conducts below a junction
-       drop. Not built yet.
-     - ``make pnp-study``: load20 on a patched copy with the PMOS drain
+     - A start-up bypass around each stage that conducts below a junction
+       drop, and a slowed header (section 3, B7).
+     - ``make pnp-study`` of the first build: load20 on a patched copy with the PMOS drain
        junctions as the kit's vertical PNP, and with an assumed share
        pw_alpha of the p-well junction current sent to substrate (the kit
        has no model of the p-well, deep n-well, substrate PNP). Not a CI
@@ -153,7 +153,9 @@ A second reading of the plan found the cases below.
        junctions: stage 2's carries 0.22 nC (slow_cold) to 0.47 nC
        (fast_hot) from V1 to VOUT before READY, stage 1's up to 0.21 nC. At
        slow_cold, wake_us is 9.92 us with pw_alpha 0.25 and 10.42 us, a
-       miss, with 0.5. Open, listed in signoff/pending
+       miss, with 0.5 (figures of the first build). The study's patch does
+       not apply to the boosted stages and the drawn stage 2, so it was
+       not rerun. Open, listed in signoff/pending
    * - S2
      - READY armed after a trip that came earlier waits for the next upward
        trip, which at no load takes over 20 us.
@@ -169,5 +171,111 @@ A second reading of the plan found the cases below.
      - Serious
      - load20 and load0 must instantiate the extracted stage 2 at every
        corner and fail without it.
-     - Not built yet
-     - Open, listed in signoff/pending
+     - signoff/glodub.toml gives glodub_stage2 its layout key, so every
+       bench simulates the extraction (signoff names only the other five
+       blocks as schematic in each run)
+     - Fixed: every macro bench at every corner runs the extracted stage
+
+3 Findings on the first build
+-----------------------------
+
+The first transistor-level build was read as netlists and waveforms and
+re-simulated before its corners were closed. The table below lists each
+finding, the fix in this revision, and the run and figure that cover it.
+Unless a row says otherwise, figures are from ``signoff run
+signoff/glodub.toml`` as CI runs it, on the schematic with stage 2 extracted
+(capacitance only), at tt, slow_cold and fast_hot in that order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 17 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - B1
+     - Stage 2 plate edges took 41 ns of the 50 ns half period at fast_hot
+       and reached 87% of VDD at slow_cold, so wake-up at slow_cold was
+       9.82 us.
+     - Fatal for margin
+     - Switches about twice as wide, final drivers at 1.5 times the switch
+       Ron (stage 2 PMOS 12 um and NMOS 4 um, stage 1 30 and 8 um).
+     - Own row plate_edge_ns, wake_up at slow_cold
+     - Met: plate_edge_ns 13.36, 13.03 and 14.81 ns (1.3% margin at fast_hot); wake_up at slow_cold 7.62 us, within the 8.5 us aimed at on the schematic
+   * - B2, B12
+     - After a 0 to 4.0 V step the divider tap sat 13.6 mV below its final
+       level at 1 us and settled over about 17 us, because the speed-up
+       capacitors left out the string's poly capacitance.
+     - Serious
+     - The upper four segments are drawn over an n-well on VOUT, so their
+       poly capacitance cancels most of the string's load on the tap at
+       every passive corner, and XCB3 takes up the rest.
+     - Own row tap_error_mv (tapstep bench), planted fault
+       divider_unit_dropped
+     - Met: tap_error_mv 0.163, 0.392 and 0.048 mV; the planted fault gave 306.8, 307.5 and 305.6 mV (signoff sim on a patched copy)
+   * - B3
+     - load20 took its figures while the mean still fell by 55 mV, so
+       ripple counted the drift.
+     - Serious
+     - glodub.measure takes every figure from the whole cycles after READY
+       and fails the run when the two halves of that window differ by more
+       than 5 mV (settle_mv), with a test for each case.
+     - pytest cases of glodub.measure, load20 settle_mv
+     - Met: halves agree within 1.40, 0.87 and 0.30 mV; ripple 67.6, 65.5 and 111.4 mV against 124.4, 80.2 and 135.3 mV before
+   * - B4
+     - eq_saving 14.93% at tt with 0.958 pC of reversion a transition.
+     - Serious
+     - Cause: the cross-coupled NMOS stayed on through EQ. The NMOS gates
+       are boosted from their own capacitors on a clock that turns each one
+       off before EQ (reference paper Fig. 4, NMOS side).
+     - eq_saving, eqsave reversion_pc
+     - Cause mended, row missed: reversion fell from 0.958 to 0.098 pC a transition (signoff sim eqsave at tt), but eq_saving is 10.4%, because the boost clock gates, lag cells and larger drivers add load-independent current; listed
+   * - B5
+     - Stage 2 plates dipped to -67 mV at slow_cold when EQB fell, missing
+       device_stress and powerdown_stress. Stress from EN to READY was not
+       measured.
+     - Serious
+     - V1 decoupling, EQ and EQB driven together, driver commands lagged
+       so the drivers let go just before EQ. Own row wake_stress.
+     - device_stress, powerdown_stress, wake_stress
+     - Missed: device_stress 1.051, 1.012 and 1.083, wake_stress 1.203, 1.164 and 1.209. The EQB dip is gone; the boosted NMOS gate now sees VDD plus the top plate's undershoot (design notes 16); listed
+   * - B6, B9
+     - In power-down V1 discharged through stage 2's p-well junction
+       (1.49 mA at tt, 3.25 mA at fast_hot). A V1 pull-down would put
+       2.2 VDD across stage 2.
+     - Serious, fatal
+     - Discharge from the top: a start-up bypass per stage (low-threshold
+       diode from input to output) lets V1 and VPUMP follow VOUT. Power-down
+       holds both NMOS switch clocks low so stage 1 cannot tie V1 to VPUMP.
+     - Own rows pwell_forward_ua (powerdown), pdhold_stress and
+       pdhold_pwell_forward_ua (power-down from the clock-held level at
+       fast_hot)
+     - Partly met: pdhold_pwell_forward_ua 52.7 uA. Missed: pwell_forward_ua 186.5 uA at fast_hot, powerdown_stress 2.24 and pdhold_stress 1.468 at fast_hot, because V1 still collapses into stage 1's top plates at power-down entry (design notes 17); listed
+   * - B7, B10
+     - From 0 V each p-well junction carried the first charge, and a hard
+       header would drive 6.5 to 27 mA through the bypasses.
+     - Serious
+     - Start-up bypass per stage, header gate pulled down by a bias-mirror
+       unit against a 1 pF Miller capacitor to VPUMP.
+     - Own row wake_pwell_forward_ua (load20)
+     - Partly met: wake_pwell_forward_ua 93.0 and 50.4 uA at tt and slow_cold, missed with 186.7 uA at fast_hot; listed. The junction study was not rerun (S1)
+   * - B11
+     - A PMOS switch with too little gate drive delivers through its p+
+       drain junction while an input leads its output.
+     - Serious
+     - load20 prints the largest drain-junction current of the stage 1
+       PMOS switches (drain1_ua, from the MOS model) and the largest forward
+       voltage of a stage 2 top plate over VOUT (drain2_forward_mv; the
+       extracted devices are renumbered, so their currents cannot be
+       probed by name).
+     - load20 drain1_ua, drain2_forward_mv from EN to READY
+     - Printed: drain1_ua 697, 706 and 647 uA, drain2_forward_mv 930, 996 and 788 mV. The drain junctions still conduct hundreds of uA from EN to READY; open
+   * - B8
+     - The whole sign-off took about 50 minutes.
+     - Minor
+     - None beyond a 5 ns step limit in load0.
+     - CI time
+     - Missed: .ci/run took 84 minutes in a clean clone on 8 cores, with load0 at fast_hot the last to finish; listed as ci_time
