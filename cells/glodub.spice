@@ -37,15 +37,15 @@ XDV1B  V1    VSS  sky130_fd_pr__cap_mim_m3_1 w=35 l=35   $ 2.5 pF unit
 * Stage 2 well junctions
 * ----------------------------------------------------------------------------
 * The drawn stage holds kit devices only, so its well junctions stand here at
-* its ports, with areas from the drawing: 33.2 um by 15.15 um of deep n-well
-* and 277 um2 of p-well (68.5 um of perimeter). pw2dn stalls ngspice in
+* its ports, with areas from the drawing: 61.4 um by 15.15 um of deep n-well
+* and 646 um2 of p-well (124.9 um of perimeter). pw2dn stalls ngspice in
 * forward bias (its series resistance scales to about 1e-11 ohm), so the
 * p-well junction is its saturation current and capacitance for that area,
 * with 100 ohm of well contact.
 
 DPW2   V1    VOUT pwell_dnw2                                                $ p-well of the NMOS pair and boosters
-XDSUB2 VSS   VOUT sky130_fd_pr__model__parasitic__diode_ps2dn area=503 perim=96.7   $ deep n-well to substrate
-.model pwell_dnw2 d is=4.6e-15 n=1.079 rs=100 cjo=134f m=0.34 vj=0.59 xti=3 eg=1.17 bv=16 ibv=1m
+XDSUB2 VSS   VOUT sky130_fd_pr__model__parasitic__diode_ps2dn area=930.2 perim=153.1   $ deep n-well to substrate
+.model pwell_dnw2 d is=1.07e-14 n=1.079 rs=100 cjo=313f m=0.34 vj=0.59 xti=3 eg=1.17 bv=16 ibv=1m
 
 * ----------------------------------------------------------------------------
 * Wire loads

@@ -11,8 +11,8 @@
 * sees more than one plate swing. The PMOS gates are the opposite top plates. PMOS length 0.2 um: at ff and 125 C a
 * 0.15 um pfet_01v8 leaks about 0.2 uA per um when off.
 
-XMNA  TA NGA VIN  VIN  sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58  ps=24.58   $ 75 ohm, so the 24 pF plate edge fits 15 ns with a 1.5 Ron driver
-XMNB  TB NGB VIN  VIN  sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58  ps=24.58   $ matches XMNA
+XMNA  TA NGA VIN  VIN  sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58  ps=32.58   $ 75 ohm at 0.82 VDD of gate drive, so the 24 pF plate edge fits 15 ns with a 1.5 Ron driver
+XMNB  TB NGB VIN  VIN  sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58  ps=32.58   $ matches XMNA
 XMPA  TA TB VOUT VOUT sky130_fd_pr__pfet_01v8 w=50 l=0.2  ad=14.5 as=14.5 pd=100.58 ps=100.58  $ 0.1 kohm at ss, for the same edge
 XMPB  TB TA VOUT VOUT sky130_fd_pr__pfet_01v8 w=50 l=0.2  ad=14.5 as=14.5 pd=100.58 ps=100.58  $ matches XMPA
 
@@ -28,16 +28,24 @@ XMPB  TB TA VOUT VOUT sky130_fd_pr__pfet_01v8 w=50 l=0.2  ad=14.5 as=14.5 pd=100
 
 XNBA  NGA  NGB  VIN   VIN   sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ holds NGA at VIN while NGB is boosted
 XNBB  NGB  NGA  VIN   VIN   sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ matches XNBA
-XCBA  NGA  KA   sky130_fd_pr__cap_mim_m3_1 w=14 l=14   $ 0.4 pF, ten times the switch gate, so NGA swings 0.9 VDD
-XCBB  NGB  KB   sky130_fd_pr__cap_mim_m3_1 w=14 l=14   $ matches XCBA
-XP1A  PKA  DNAE_N VDD VDD  sky130_fd_pr__pfet_01v8_hvt w=18   l=0.15 ad=5.22 as=5.22 pd=36.6 ps=36.6   $ two in series, hvt so the pair leaks nA in power-down at ff and 125 C
-XP2A  KA   DNA_N  PKA  VDD  sky130_fd_pr__pfet_01v8_hvt w=18   l=0.15 ad=5.22 as=5.22 pd=36.6 ps=36.6   $ two in series
-XN1A  KA   DNAE_N VSS VSS  sky130_fd_pr__nfet_01v8     w=4   l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ the early command turns the switch off ahead of EQ
-XN2A  KA   DNA_N  VSS VSS  sky130_fd_pr__nfet_01v8     w=4   l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ matches XN1A
-XP1B  PKB  DNBE_N VDD VDD  sky130_fd_pr__pfet_01v8_hvt w=18   l=0.15 ad=5.22 as=5.22 pd=36.6 ps=36.6   $ two in series, hvt so the pair leaks nA in power-down at ff and 125 C
-XP2B  KB   DNB_N  PKB  VDD  sky130_fd_pr__pfet_01v8_hvt w=18   l=0.15 ad=5.22 as=5.22 pd=36.6 ps=36.6   $ two in series
-XN1B  KB   DNBE_N VSS VSS  sky130_fd_pr__nfet_01v8     w=4   l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ the early command turns the switch off ahead of EQ
-XN2B  KB   DNB_N  VSS VSS  sky130_fd_pr__nfet_01v8     w=4   l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ matches XN1B
+*
+* The pair is a latch: it holds only the lower gate at VIN, and a gate left
+* boosted while its plate waits out a pause kept its charge as VIN sagged
+* (NG - VIN 1.83 V at fast_hot). A bleeder on each gate, switched by its own
+* top plate, returns the gate to VIN through every half period in which that
+* plate is high, and is off while the gate is boosted, when the plate is low.
+XBLA  NGA  TA   VIN   VIN   sky130_fd_pr__nfet_01v8     w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ long and narrow, so it takes a few % of the boost while its plate falls through VIN + Vt
+XBLB  NGB  TB   VIN   VIN   sky130_fd_pr__nfet_01v8     w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ matches XBLA
+XCBA  NGA  KA   sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5 $ 89 fF, about 4.3 times the switch gate, so NGA swings 0.81 VDD
+XCBB  NGB  KB   sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5  $ matches XCBA
+XP1A  PKA  DNAE_N VDD VDD  sky130_fd_pr__pfet_01v8_hvt w=9    l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58  $ two in series, hvt so the pair leaks nA in power-down at ff and 125 C
+XP2A  KA   DNA_N  PKA  VDD  sky130_fd_pr__pfet_01v8_hvt w=9    l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58  $ two in series
+XN1A  KA   DNAE_N VSS VSS  sky130_fd_pr__nfet_01v8     w=2   l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ the early command turns the switch off ahead of EQ
+XN2A  KA   DNA_N  VSS VSS  sky130_fd_pr__nfet_01v8     w=2   l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ matches XN1A
+XP1B  PKB  DNBE_N VDD VDD  sky130_fd_pr__pfet_01v8_hvt w=9    l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58  $ two in series, hvt so the pair leaks nA in power-down at ff and 125 C
+XP2B  KB   DNB_N  PKB  VDD  sky130_fd_pr__pfet_01v8_hvt w=9    l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58  $ two in series
+XN1B  KB   DNBE_N VSS VSS  sky130_fd_pr__nfet_01v8     w=2   l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ the early command turns the switch off ahead of EQ
+XN2B  KB   DNB_N  VSS VSS  sky130_fd_pr__nfet_01v8     w=2   l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ matches XN1B
 
 * ----------------------------------------------------------------------------
 * Start-up bypass
@@ -102,8 +110,8 @@ XNDB  BB   GNB   VSS   VSS   sky130_fd_pr__nfet_01v8     w=8    l=0.15 ad=2.32  
 * Equalisation switch
 * ----------------------------------------------------------------------------
 
-XNEQ  BA   EQ    BB    VSS   sky130_fd_pr__nfet_01v8     w=12   l=0.15 ad=3.48 as=3.48 pd=24.58  ps=24.58   $ halves the plate swing in 3 ns
-XPEQ  BA   EQB   BB    VDD   sky130_fd_pr__pfet_01v8_hvt w=24   l=0.15 ad=6.96 as=6.96 pd=48.58  ps=48.58  $ covers mid-rail with XNEQ
+XNEQ  BA   EQ    BB    VSS   sky130_fd_pr__nfet_01v8     w=6    l=0.15 ad=1.74 as=1.74 pd=12.58  ps=12.58   $ with XPEQ about 0.6 kohm at mid-rail: the two plates' 1 pF of parasitics meet in under 1 ns of the 3.6 ns pulse, and the EQ lines carry half the gate
+XPEQ  BA   EQB   BB    VDD   sky130_fd_pr__pfet_01v8_hvt w=12   l=0.15 ad=3.48 as=3.48 pd=24.58  ps=24.58  $ covers mid-rail with XNEQ
 
 * ----------------------------------------------------------------------------
 * Wire loads

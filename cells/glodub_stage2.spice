@@ -11,8 +11,8 @@
 * sees more than one plate swing. The PMOS gates are the opposite top plates. PMOS length 0.2 um: at ff and 125 C a
 * 0.15 um pfet_01v8 leaks about 0.2 uA per um when off.
 
-XMNA  TA NGA VIN  VIN  sky130_fd_pr__nfet_01v8 w=6  l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 0.15 kohm, so the plate edge fits 15 ns with a 1.5 Ron driver
-XMNB  TB NGB VIN  VIN  sky130_fd_pr__nfet_01v8 w=6  l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ matches XMNA
+XMNA  TA NGA VIN  VIN  sky130_fd_pr__nfet_01v8 w=8  l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 0.15 kohm at 0.82 VDD of gate drive, so the plate edge fits 15 ns with a 1.5 Ron driver
+XMNB  TB NGB VIN  VIN  sky130_fd_pr__nfet_01v8 w=8  l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ matches XMNA
 XMPA  TA TB VOUT VOUT sky130_fd_pr__pfet_01v8 w=20 l=0.2  ad=5.8  as=5.8  pd=40.58 ps=40.58  $ 0.25 kohm at ss, twice the first build's width for the 15 ns edge
 XMPB  TB TA VOUT VOUT sky130_fd_pr__pfet_01v8 w=20 l=0.2  ad=5.8  as=5.8  pd=40.58 ps=40.58  $ matches XMPA
 
@@ -28,16 +28,24 @@ XMPB  TB TA VOUT VOUT sky130_fd_pr__pfet_01v8 w=20 l=0.2  ad=5.8  as=5.8  pd=40.
 
 XNBA  NGA  NGB  VIN   VIN   sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ holds NGA at VIN while NGB is boosted
 XNBB  NGB  NGA  VIN   VIN   sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ matches XNBA
-XCBA  NGA  KA   sky130_fd_pr__cap_mim_m3_1 w=10 l=10   $ 0.2 pF, ten times the switch gate, so NGA swings 0.9 VDD
-XCBB  NGB  KB   sky130_fd_pr__cap_mim_m3_1 w=10 l=10   $ matches XCBA
-XP1A  PKA  DNAE_N VDD VDD  sky130_fd_pr__pfet_01v8_hvt w=9    l=0.15 ad=2.61 as=2.61 pd=18.6 ps=18.6   $ two in series, hvt so the pair leaks nA in power-down at ff and 125 C
-XP2A  KA   DNA_N  PKA  VDD  sky130_fd_pr__pfet_01v8_hvt w=9    l=0.15 ad=2.61 as=2.61 pd=18.6 ps=18.6   $ two in series
-XN1A  KA   DNAE_N VSS VSS  sky130_fd_pr__nfet_01v8     w=2   l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ the early command turns the switch off ahead of EQ
-XN2A  KA   DNA_N  VSS VSS  sky130_fd_pr__nfet_01v8     w=2   l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ matches XN1A
-XP1B  PKB  DNBE_N VDD VDD  sky130_fd_pr__pfet_01v8_hvt w=9    l=0.15 ad=2.61 as=2.61 pd=18.6 ps=18.6   $ two in series, hvt so the pair leaks nA in power-down at ff and 125 C
-XP2B  KB   DNB_N  PKB  VDD  sky130_fd_pr__pfet_01v8_hvt w=9    l=0.15 ad=2.61 as=2.61 pd=18.6 ps=18.6   $ two in series
-XN1B  KB   DNBE_N VSS VSS  sky130_fd_pr__nfet_01v8     w=2   l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ the early command turns the switch off ahead of EQ
-XN2B  KB   DNB_N  VSS VSS  sky130_fd_pr__nfet_01v8     w=2   l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ matches XN1B
+*
+* The pair is a latch: it holds only the lower gate at VIN, and a gate left
+* boosted while its plate waits out a pause kept its charge as VIN sagged
+* (NG - VIN 1.83 V at fast_hot). A bleeder on each gate, switched by its own
+* top plate, returns the gate to VIN through every half period in which that
+* plate is high, and is off while the gate is boosted, when the plate is low.
+XBLA  NGA  TA   VIN   VIN   sky130_fd_pr__nfet_01v8     w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ long and narrow, so it takes a few % of the boost while its plate falls through VIN + Vt
+XBLB  NGB  TB   VIN   VIN   sky130_fd_pr__nfet_01v8     w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ matches XBLA
+XCBA  NGA  KA   sky130_fd_pr__cap_mim_m3_1 w=9 l=9     $ 0.17 pF, about 4.7 times the switch gate and wiring, so NGA swings 0.82 VDD
+XCBB  NGB  KB   sky130_fd_pr__cap_mim_m3_1 w=9 l=9     $ matches XCBA
+XP1A  PKA  DNAE_N VDD VDD  sky130_fd_pr__pfet_01v8_hvt w=4.5  l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58  $ two in series, hvt so the pair leaks nA in power-down at ff and 125 C
+XP2A  KA   DNA_N  PKA  VDD  sky130_fd_pr__pfet_01v8_hvt w=4.5  l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58  $ two in series
+XN1A  KA   DNAE_N VSS VSS  sky130_fd_pr__nfet_01v8     w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ the early command turns the switch off ahead of EQ
+XN2A  KA   DNA_N  VSS VSS  sky130_fd_pr__nfet_01v8     w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ matches XN1A
+XP1B  PKB  DNBE_N VDD VDD  sky130_fd_pr__pfet_01v8_hvt w=4.5  l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58  $ two in series, hvt so the pair leaks nA in power-down at ff and 125 C
+XP2B  KB   DNB_N  PKB  VDD  sky130_fd_pr__pfet_01v8_hvt w=4.5  l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58  $ two in series
+XN1B  KB   DNBE_N VSS VSS  sky130_fd_pr__nfet_01v8     w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ the early command turns the switch off ahead of EQ
+XN2B  KB   DNB_N  VSS VSS  sky130_fd_pr__nfet_01v8     w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ matches XN1B
 
 * ----------------------------------------------------------------------------
 * Start-up bypass
@@ -46,7 +54,7 @@ XN2B  KB   DNB_N  VSS VSS  sky130_fd_pr__nfet_01v8     w=2   l=0.15 ad=0.58 as=0
 * the start-up and power-down charge while VOUT is below VIN, at a lower drop
 * than the p-well junction, and sees Vgs = 0 in regulation.
 
-XBYP  VIN VIN VOUT VIN sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ wide enough to pass the soft-start inrush below the junction's drop at tt
+XBYP  VIN VIN VOUT VIN sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 ad=29 as=29 pd=200.58 ps=200.58  $ carries most of the 0.5 mA soft-start inrush at fast_hot below the p-well junction's drop; leaks about 0.1 uA in regulation there
 
 * ----------------------------------------------------------------------------
 * Pump capacitors

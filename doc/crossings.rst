@@ -78,9 +78,11 @@ Every figure in this section is from ``make crossings``, which runs ``signoff
 sim crossings/crossings.toml BENCH --corner
 ss_cold_low,ff_hot_low,ff_cold_high,ss_hot_low,ss_passive_fast,ff_passive_slow
 -j 2`` for each testbench and keeps what signoff prints in
-build/crossings.log. The run was made on the sources of commit 5817147
-(the macro as of 8beb1d8, before power-down held the NMOS switch clocks
-low and before the header's Miller capacitor) and took 2438 s, of which pdhold took 1737 s. The
+build/crossings.log. The run was made on an earlier revision of the
+sources: before power-down held the NMOS switch clocks low, before the
+header's Miller capacitor, and before the boost capacitors, switches, start-up
+bypass and gate bleeders of design notes 23, 24 and 26. It has not been
+rerun on the present sources. It took 2438 s, of which pdhold took 1737 s. The
 figures are from the schematic, with stage 2 simulated as its extracted
 layout (capacitance only). The Limit column gives the row that holds the
 figure in the sign-off, and crossings/crossings.toml restates those rows so
@@ -418,4 +420,5 @@ sim signoff/glodub.toml pdhold --corner fast_hot`` gives a stress_ratio of
 2.1712 (switch_max 4.299 V) and 95.245 uA, so pdhold_stress is missed at the
 sign-off corner as well, while the p-well current meets its row there. The
 figures of this section predate the later changes to the power-down commands
-in the phase generator (commit bd67af1).
+in the phase generator, which hold the early pull-down commands high in
+power-down (design notes 17).

@@ -268,3 +268,93 @@ the clock held on, about 45 minutes. The sign-off stopped eqsave at its
 40 minute limit, a failure with no figure. The limits of load20, eqsave,
 powerdown, pdhold and reenable were raised. The whole sign-off is now well
 over the 60 minutes aimed at, with load0 at fast_hot the last to finish.
+
+23 The boosted NMOS gate still stood more than VDD over its plate
+-----------------------------------------------------------------
+
+Each boost node rose 0.96 VDD over VIN in stage 1 and 0.88 VDD in stage 2
+(the fall of the node as its clock fell, over VDD, in a short run from a
+regulated start at fast_hot). On top of that came the top plate's fall below
+VIN as the plate was pulled down, up to 0.64 V in stage 2 at the first
+transition after a pause, and in stage 1 a sag of VPUMP of 0.17 V under the
+stage 1 edges: the largest gate to top-plate voltage was 2.19 V at fast_hot.
+The boost capacitors are now 89 fF (stage 1) and 0.17 pF (stage 2), so the
+nodes rise about 0.82 VDD, and the NMOS switches are a third wider (16 and
+8 um), so their Ron and the plate edges stay as they were. The boost clock
+gates were halved with their load.
+
+24 A boost node held through a pause kept its charge as VIN sagged
+------------------------------------------------------------------
+
+The booster pair is a latch: it holds only the lower of the two gates at VIN.
+A gate left boosted while its plate waits out a pause between bursts kept its
+charge as V1 sagged, and stood 1.83 V over V1 at fast_hot in the same short
+run. A long, narrow bleeder on each gate, switched by its own top plate,
+now returns the gate to VIN in every half period in which that plate is high,
+and is off while the gate is boosted. From 2 us of that run on, the largest
+voltage over any switch, booster or bypass was 0.964, 0.989 and 0.973 VDD
+(tt, slow_cold, fast_hot), set by the two top plates of stage 1 at
+slow_cold.
+
+25 The bottom plates take their drivers' gate kicks
+---------------------------------------------------
+
+With the gate stress down, the largest stress in the same runs is a bottom
+plate of stage 2 past its rail in the 1 ns between its driver letting go and
+EQ starting: 1.827 V at tt (27 mV over VDD) as its PMOS driver's gate rises,
+and -18 mV as its NMOS driver's gate falls. The plate is then held only by
+its parasitics of about 0.3 pF, against the 3.6 fF of the 12 um driver's
+gate overlap. Starting EQ earlier lets the two drivers and the equalising
+switch conduct together (design notes 13). Open: a capacitor from each plate
+to the command that switches the same driver the other way would cancel the
+kick.
+
+26 The start-up bypass of stage 2 was too narrow at fast_hot
+------------------------------------------------------------
+
+During wake-up at fast_hot, VOUT rises with VPUMP at about 2 V/us, and the
+300 pF on VOUT draws about 0.6 mA through stage 2's bypass and p-well
+junction in parallel, with V1 about 0.5 V over VOUT: 187 uA in the junction
+(a run of the first 3 us of wake-up with the junction currents saved). The
+bypass is now 100 um wide and the soft-start Miller capacitor 1.2 pF. The
+wider bypass and the bleeders of note 24 grew the drawn p-well from 277 to
+646 um2, which the junction model at the level above now carries.
+
+27 Three attempts at the power-down stress
+------------------------------------------
+
+Power-down entry collapses V1 into stage 1's top plates (note 17). Two more
+schemes were run, each in a short run of power-down from the clock-held
+level at fast_hot with the stage nodes saved:
+
+- The plates kept their last state in power-down, so stage 1's delivering
+  PMOS stayed off. V1 then followed VOUT down through the bypass, but a
+  stage 2 boost gate, released to V1 at entry, kept that level while V1 fell:
+  3.3 V over V1 by the end of the run (stress 1.68 at 3 us after EN fell).
+- Every plate was lifted at power-down, the header released over about
+  50 ns, and the bleeders of note 24 were on each gate, with their sources on
+  VIN and then on VOUT. The stage 2 top plates then fell with VOUT, a
+  junction above V1 at most, so the bleeders turned off and a boost gate
+  again held its level: 2.75 and 3.65 V over V1.
+
+A capacitively boosted gate holds its charge until something pulls it to VIN,
+and in power-down no node of stage 2 stands a threshold above V1 once VOUT
+leads the discharge. Closing these rows needs a power-down discharge for each
+boost gate whose own gate is driven from V1's domain. The plates are pulled
+low in power-down, as before, and the rows stay open.
+
+28 Equalisation costs almost half of what it saves
+--------------------------------------------------
+
+A short open-loop run at tt with no load, the clock held on and each block's
+supply metered apart, settled from near its level, gave 59.8 uA with
+equalisation and 69.6 uA without it. Equalisation saved 16.6 uA in the pump
+header, where the plates' parasitics are charged, but its two lines cost
+6.9 uA more in the phase generator: each EQ and EQB line carries about 96 fF
+(60 fF of estimated wiring to both stages, the switch gates and the driver),
+charged twice a clock period. Stage 1's equalising switches were halved
+(6 and 12 um), which still meet in under 1 ns of the 3.6 ns pulse. eqsave
+then gave 11.2% (63.2 against 71.2 uA) with 0.133 pC of reversion a
+transition; the 2 us windows of the short run had read 14.1%. The row stays
+open after three attempts (first build 14.93%, boosted gates 10.4%, this
+11.2%).

@@ -10,21 +10,23 @@
 
 #   name   device                       w     l     units  gate
 set devices {
-    XMNA   sky130_fd_pr__nfet_01v8      6     0.15  2      NGA
-    XMNB   sky130_fd_pr__nfet_01v8      6     0.15  2      NGB
+    XMNA   sky130_fd_pr__nfet_01v8      8     0.15  2      NGA
+    XMNB   sky130_fd_pr__nfet_01v8      8     0.15  2      NGB
     XMPA   sky130_fd_pr__pfet_01v8      20    0.2   2      TB
     XMPB   sky130_fd_pr__pfet_01v8      20    0.2   2      TA
-    XBYP   sky130_fd_pr__nfet_01v8_lvt  20    0.15  2      VIN
+    XBYP   sky130_fd_pr__nfet_01v8_lvt  100   0.15  10     VIN
     XNBA   sky130_fd_pr__nfet_01v8      0.5   0.15  1      NGB
     XNBB   sky130_fd_pr__nfet_01v8      0.5   0.15  1      NGA
-    XP1A   sky130_fd_pr__pfet_01v8_hvt  9     0.15  1      DNAE_N
-    XP2A   sky130_fd_pr__pfet_01v8_hvt  9     0.15  1      DNA_N
-    XN1A   sky130_fd_pr__nfet_01v8      2     0.15  1      DNAE_N
-    XN2A   sky130_fd_pr__nfet_01v8      2     0.15  1      DNA_N
-    XP1B   sky130_fd_pr__pfet_01v8_hvt  9     0.15  1      DNBE_N
-    XP2B   sky130_fd_pr__pfet_01v8_hvt  9     0.15  1      DNB_N
-    XN1B   sky130_fd_pr__nfet_01v8      2     0.15  1      DNBE_N
-    XN2B   sky130_fd_pr__nfet_01v8      2     0.15  1      DNB_N
+    XBLA   sky130_fd_pr__nfet_01v8      0.42  2     1      TA
+    XBLB   sky130_fd_pr__nfet_01v8      0.42  2     1      TB
+    XP1A   sky130_fd_pr__pfet_01v8_hvt  4.5   0.15  1      DNAE_N
+    XP2A   sky130_fd_pr__pfet_01v8_hvt  4.5   0.15  1      DNA_N
+    XN1A   sky130_fd_pr__nfet_01v8      1     0.15  1      DNAE_N
+    XN2A   sky130_fd_pr__nfet_01v8      1     0.15  1      DNA_N
+    XP1B   sky130_fd_pr__pfet_01v8_hvt  4.5   0.15  1      DNBE_N
+    XP2B   sky130_fd_pr__pfet_01v8_hvt  4.5   0.15  1      DNB_N
+    XN1B   sky130_fd_pr__nfet_01v8      1     0.15  1      DNBE_N
+    XN2B   sky130_fd_pr__nfet_01v8      1     0.15  1      DNB_N
     XPPA   sky130_fd_pr__pfet_01v8_hvt  1     0.15  1      UPA
     XNPA   sky130_fd_pr__nfet_01v8      0.5   0.15  1      UPA
     XPNA   sky130_fd_pr__pfet_01v8_hvt  1     0.15  1      DNA_N
@@ -43,7 +45,7 @@ set devices {
 
 #   name   w     l
 set capacitor {31.5 31.5}
-set boost_capacitor {10 10}
+set boost_capacitor {9 9}
 
 # ----------------------------------------------------------------------------
 # Transistor row
@@ -57,7 +59,10 @@ set boost_capacitor {10 10}
 #   group        body   gap   units
 set groups {
     island_n     VIN    2.0   {{XMNA TA VIN} {XMNB TB VIN} {XMNB VIN TB} {XMNA VIN TA}
-                               {XBYP VIN VOUT} {XBYP VOUT VIN} {XNBA NGA VIN} {XNBB VIN NGB}}
+                               {XBYP VIN VOUT} {XBYP VOUT VIN} {XBYP VIN VOUT} {XBYP VOUT VIN}
+                               {XBYP VIN VOUT} {XBYP VOUT VIN} {XBYP VIN VOUT} {XBYP VOUT VIN}
+                               {XBYP VIN VOUT} {XBYP VOUT VIN} {XNBA NGA VIN} {XNBB VIN NGB}
+                               {XBLA NGA VIN} {XBLB VIN NGB}}
     island_p     VOUT   1.5   {{XMPA TA VOUT} {XMPB TB VOUT} {XMPB VOUT TB} {XMPA VOUT TA}}
     boost_n      VSS    3.5   {{XN1A VSS KA} {XN2A KA VSS} {XN2B VSS KB} {XN1B KB VSS}}
     boost_p      VDD    2.5   {{XP1A VDD PKA} {XP2A PKA KA} {XP2B KB PKB} {XP1B PKB VDD}}
@@ -356,7 +361,7 @@ foreach net $straps {
 # ----------------------------------------------------------------------------
 # Boost capacitor units
 # ----------------------------------------------------------------------------
-# Unit geometry as for the pump units below, at w = l = 10.
+# Unit geometry as for the pump units below, at w = l = 9.
 
 lassign $boost_capacitor bw bl
 set boost_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \

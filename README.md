@@ -94,25 +94,26 @@ Stage 2 is drawn by a Magic script from the kit's device generators
 (layout/glodub_stage2.tcl), and signoff/glodub_stage2.toml checks it alone.
 The eight 2 pF pump units stand in two rows, A B B A over B A A B, above one
 row of transistors: the switch island in its deep n-well (NMOS pair, start-up
-bypass and NMOS gate booster pair in a p-well on V1, PMOS pair on VOUT), then
-the boost clock gates on VSS and VDD and the drivers on VSS, VDD and VPUMP,
-inside a substrate ring on VSS. The two 0.2 pF boost capacitors are placed
-below the ring. Each matched pair is drawn as four units, A B B A, and the
-booster devices are placed outside those units. The stage's well junctions
-stand at its ports in cells/glodub.spice, with areas from the drawing: 503 um2
-of deep n-well (96.7 um of perimeter) and 277 um2 of p-well.
+bypass, NMOS gate booster pair and gate bleeders in a p-well on V1, PMOS pair
+on VOUT), then the boost clock gates on VSS and VDD and the drivers on VSS,
+VDD and VPUMP, inside a substrate ring on VSS. The two 0.17 pF boost
+capacitors are placed below the ring. Each matched pair is drawn as four
+units, A B B A, and the booster devices are placed outside those units. The
+stage's well junctions stand at its ports in cells/glodub.spice, with areas
+from the drawing: 930 um2 of deep n-well (153.1 um of perimeter) and 646 um2
+of p-well, read from the GDS as the deep n-well less its n-well.
 
 The stage2 bench feeds the extracted stage from 2 VDD through 2.08 kohm and
 clocks it open loop into 200 pF and 20 uA. The figures below are from
 `signoff run signoff/glodub_stage2.toml`, which ends SIGNOFF PASS with zero
-DRC errors in Magic and the kit's KLayout deck, an LVS match (39 devices and
+DRC errors in Magic and the kit's KLayout deck, an LVS match (41 devices and
 13 ports) and the planted layout fault caught by LVS.
 
 | Figure | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| stage2_output (extracted) | at least 4.12 V | 5.199 | 4.652 | 5.741 |
-| glodub_stage2.area_um2 | | 21816 | | |
-| glodub_stage2.wiring_fF | | 1533 | | |
+| stage2_output (extracted) | at least 4.12 V | 5.195 | 4.649 | 5.735 |
+| glodub_stage2.area_um2 | | 21740 | | |
+| glodub_stage2.wiring_fF | | 1685 | | |
 
 ![Stage 2 layout](doc/glodub_stage2_layout.png)
 
