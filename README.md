@@ -13,10 +13,13 @@ stage are cross-coupled to the opposite top plate. The NMOS switches are
 boosted from their own capacitors on a clock that turns them off before the
 equalisation pulse, as the switch-gate control of that paper's Fig. 4 does,
 so that equalisation does not run charge back through the pump capacitors.
+Each boosted gate rises about 0.82 VDD, and a bleeder switched by its own top
+plate returns it to its input while that plate is high.
 
-A low-threshold bypass diode around each stage carries the start-up charge
-and lets V1 and VPUMP follow VOUT down in power-down, so the stage p-well
-junctions stay out of forward bias. The pump header turns on slowly, under a
+A low-threshold bypass diode around each stage carries most of the start-up
+charge and lets V1 and VPUMP follow VOUT down in power-down. The stage p-well
+junctions still carry up to 190 uA at start-up and 231 uA at power-down entry,
+over the 100 uA of the project's rows (signoff/pending). The pump header turns on slowly, under a
 bias-mirror pull-down against a Miller capacitor, to limit the inrush. Power-down stops
 pumping, opens the header, cuts the bias and discharges the output through a
 5 V NMOS. Stage 2 is drawn in Magic from the kit's device generators, and
@@ -36,57 +39,53 @@ READY ◄─┤          │◄─────CMP───────┌──�
 
 ## Results
 
-The figures below are from `signoff run signoff/glodub.toml` as .ci/run
-runs it, on the schematic of every block but stage 2, which is simulated as
-its drawn layout, extracted with capacitance only. plate_edge_ns at tt and
-slow_cold comes from rerunning glodub.measure, with its present edge rule,
-on the load20 waveforms of that run (the run itself read 70.9 and 547.8 ns there, on a dip that the rule now takes as a glitch, design notes 21). Missed rows are marked
-and listed, with their cause, in signoff/pending. trip_sigma runs its 30
-mismatch samples at tt in the sign-off; the other two corners come from
-`make trip-corners`, run on the sources before the junction of the divider's
-VOUT well was modelled (10.81 mV at tt on those sources).
+The figures below are from the .ci/run of this revision in a clean clone,
+`signoff run signoff/glodub.toml`, on the schematic of every block but stage
+2, which is simulated as its drawn layout, extracted with capacitance only.
+Missed rows are marked and listed, with their cause and attempts, in
+signoff/pending. trip_sigma runs its 30 mismatch samples at tt in the
+sign-off (13.08 mV over 30 samples); `make trip-corners` gave 10.76 and 11.00 mV at slow_cold
+and fast_hot on an earlier revision and has not been rerun.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
 | function_tt, function | regulating = 1 | 1 | 1 | 1 | load20 |
-| vout_mean_20u | 3.88 to 4.12 V | 4.013 | 4.004 | 4.024 | load20 |
-| vout_mean_0u | 3.88 to 4.12 V | 4.026 | 4.014 | 4.032 | load0 |
-| wake_up | at most 10 us | 5.72 | 7.62 | 4.72 | load20 |
-| ripple | at most 150 mV | 67.6 | 65.5 | 111.4 | load20 |
-| efficiency | at least 50% | 58.8 | 62.3 | 52.8 | load20 |
-| efficiency_stretch | at least 60% | 58.8, missed | 62.3 | 52.8, missed | load20 |
-| eq_saving | at least 15% | 10.4, missed | | | eqsave |
-| eq_saving_stretch | at least 25% | 10.4, missed | | | eqsave |
-| powerdown_current | at most 2 uA | | | 0.43 | powerdown |
-| powerdown_discharge | at most 10 us | 0.87 | 1.09 | 0.81 | powerdown |
-| noload_current | at most 30 uA | 9.79 | | | load0 |
-| device_stress | at most 1.0 | 1.051, missed | 1.012, missed | 1.083, missed | load20 |
-| powerdown_stress | at most 1.0 | 2.33, missed | 2.32, missed | 2.24, missed | powerdown |
+| vout_mean_20u | 3.88 to 4.12 V | 4.007 | 4.004 | 4.024 | load20 |
+| vout_mean_0u | 3.88 to 4.12 V | 4.026 | 4.025 | 4.034 | load0 |
+| wake_up | at most 10 us | 6.12 | 8.02 | 5.12 | load20 |
+| ripple | at most 150 mV | 68.5 | 64.1 | 109.8 | load20 |
+| efficiency | at least 50% | 58.9 | 62.5 | 53.9 | load20 |
+| efficiency_stretch | at least 60% | 58.9, missed | 62.5 | 53.9, missed | load20 |
+| eq_saving | at least 15% | 11.2, missed |  |  | eqsave |
+| eq_saving_stretch | at least 25% | 11.2, missed |  |  | eqsave |
+| powerdown_current | at most 2 uA |  |  | 0.42 | powerdown |
+| powerdown_discharge | at most 10 us | 0.89 | 1.10 | 0.81 | powerdown |
+| noload_current | at most 30 uA | 9.80 |  |  | load0 |
+| device_stress | at most 1.0 | 1.0155, missed | 1.0120, missed | 1.0156, missed | load20 |
+| powerdown_stress | at most 1.0 | 2.249, missed | 2.123, missed | 2.279, missed | powerdown |
+| trip_sigma (goal, stretch) | 3 sigma within 0.12 V with the mean error | 13.08 mV, 30 samples |  |  | trip |
 | divider_current | at most 0.5 uA | 0.308 | 0.268 | 0.364 | trip |
-| trip_sigma (stretch) | goal: 3 sigma within 0.12 V with the mean error | 13.1 mV | 10.76 mV | 11.00 mV | trip, 30 samples |
-| ready_reenable (own) | at most 10 us | 1.81 | 2.61 | 1.81 | reenable |
+| ready_reenable (own) | at most 10 us | 1.81 | 2.81 | 1.81 | reenable |
 | tap_error_mv (own) | at most 2 mV | 0.163 | 0.392 | 0.048 | tapstep |
-| plate_edge_ns (own) | at most 15 ns | 13.36 | 13.03 | 14.81 | load20 |
-| wake_stress (own) | at most 1.0 | 1.203, missed | 1.164, missed | 1.209, missed | load20 |
-| wake_pwell_forward_ua (own) | at most 100 uA | 93.0 | 50.4 | 186.7, missed | load20 |
-| pwell_forward_ua (own) | at most 100 uA | 93.2 | 55.3 | 186.5, missed | powerdown |
-| pdhold_stress (own) | at most 1.0 | | | 1.468, missed | pdhold |
-| pdhold_pwell_forward_ua (own) | at most 100 uA | | | 52.7 | pdhold |
+| plate_edge_ns (own) | at most 15 ns | 12.78 | 13.07 | 14.85 | load20 |
+| wake_stress (own) | at most 1.0 | 1.0326, missed | 1.0206, missed | 1.0302, missed | load20 |
+| wake_pwell_forward_ua (own) | at most 100 uA | 187.6, missed | 113.4, missed | 190.1, missed | load20 |
+| pwell_forward_ua (own) | at most 100 uA | 195.2, missed | 114.1, missed | 231.2, missed | powerdown |
+| pdhold_stress (own) | at most 1.0 |  |  | 1.531, missed | pdhold |
+| pdhold_pwell_forward_ua (own) | at most 100 uA |  |  | 50.9 | pdhold |
 
-The eqsave figures come from `signoff sim signoff/glodub.toml eqsave --corner
-tt` on the same sources, because the sign-off run stopped eqsave at its
-former 40 minute limit: 64.9 uA with equalisation and 72.4 uA without it,
-and 0.098 pC of reversion a transition.
-
-Extra figures of the same runs: READY error 0.16% (tt), 0.16% (slow_cold)
-and 0.66% (fast_hot) of the window's mean; the two halves of each load20
-window agree within 1.4 mV (settle_mv); one pump transition after the
-crossing at every corner; trip delay 30.3, 34.1 and 25.0 ns; largest drain
-junction current of the stage 1 PMOS switches from EN to READY 697, 706 and
-647 uA, and largest forward voltage of a stage 2 top plate over VOUT 930,
-996 and 788 mV. The no-load current is 9.2 uA at slow_cold and 11.5 uA at fast_hot. The smallest
-margins among the met rows are plate_edge_ns at fast_hot (1.3%), efficiency
-at fast_hot (5.6%) and the p-well currents at tt (7%).
+Extra figures of the same runs: READY error 0.39% (tt), 0.28% (slow_cold)
+and 0.11% (fast_hot) of the window's mean; the two halves of each load20
+window agree within 2.1 mV (settle_mv); no pump transition after the
+crossing at tt and slow_cold and one at fast_hot; eqsave 63.2 uA with
+equalisation and 71.2 uA without it, 0.133 pC of reversion a transition;
+largest drain junction current of the stage 1 PMOS switches from EN to READY
+518, 706 and 511 uA, and largest forward voltage of a stage 2 top plate over
+VOUT 924, 989 and 780 mV. After READY every switch, booster and bypass stays
+under VDD (0.961, 0.989 and 0.993 of it); device_stress is set by a stage 2
+bottom plate kicked past its rail before EQ (design notes 25). The smallest
+margins among the met rows are plate_edge_ns at fast_hot (1%), efficiency at
+fast_hot (7.9%) and wake_up at slow_cold (20%).
 
 ## Drawn second stage
 
@@ -132,11 +131,10 @@ make test
 
 `make test` draws stage 2, runs `signoff run signoff/glodub_stage2.toml`,
 then `signoff run signoff/glodub.toml` and the pytest suite of the measurement
-code. .ci/run as a whole took 84 minutes on 8 cores in a clean
-clone, over the 60 minutes aimed at. load20 takes about 30 minutes a corner,
-eqsave about 45, and load0 at fast_hot, which must hold three whole no-load
-regulation cycles after a settling one, is the last to finish, about 80
-minutes after the sign-off of the macro starts.
+code. .ci/run as a whole took 116 minutes on 8 cores in a clean
+clone, over the 60 minutes aimed at. load20 takes about 50 minutes a corner
+when all benches run together, and load0 at fast_hot, which must hold three
+whole no-load regulation cycles after a settling one, is the last to finish.
 `make sim BENCH=trip CORNER=fast_hot` runs any bench at any corner, and
 `make ctrl` regenerates the controller netlist from its RTL.
 `make layout` draws stage 2 into build/layout/glodub_stage2.gds, and
