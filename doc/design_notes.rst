@@ -318,7 +318,11 @@ junction in parallel, with V1 about 0.5 V over VOUT: 187 uA in the junction
 (a run of the first 3 us of wake-up with the junction currents saved). The
 bypass is now 100 um wide and the soft-start Miller capacitor 1.2 pF. The
 wider bypass and the bleeders of note 24 grew the drawn p-well from 277 to
-646 um2, which the junction model at the level above now carries.
+646 um2, which the junction model at the level above now carries. The
+sign-off then gave wake_pwell_forward_ua 187.6, 113.4 and 190.1 uA, against
+93.0, 50.4 and 186.7 uA before: the junction's peak grew with its area and
+the wider bypass did not take it. Open, listed in signoff/pending; the
+bypass belongs outside the switch island's p-well, or back at its old width.
 
 27 Three attempts at the power-down stress
 ------------------------------------------
