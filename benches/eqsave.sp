@@ -52,4 +52,13 @@ let reversion_pc = -(qeq_end-qeq_start)/80
 print reversion_pc
 meas tran vout_on  avg v(vout) from=7u to=11u
 meas tran vout_off avg v(vout) from=19u to=23u
+
+* output drift across each window, which shows whether both have settled
+meas tran vout_on_start  find v(vout) at=7u
+meas tran vout_on_end    find v(vout) at=11u
+meas tran vout_off_start find v(vout) at=19u
+meas tran vout_off_end   find v(vout) at=23u
+let drift_on_mv  = 1e3*(vout_on_end-vout_on_start)
+let drift_off_mv = 1e3*(vout_off_end-vout_off_start)
+print drift_on_mv drift_off_mv
 .endc

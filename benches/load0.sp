@@ -16,13 +16,13 @@
 .csparam half_vdd = {vdd/2}
 
 * The run starts just above the lower threshold, so the first burst comes at
-* once, and stops at the fifth upward trip: one cycle that settles V1 from
-* its initial condition, then three whole regulation cycles, which
-* glodub.measure averages. Only the divider drains the output, so a cycle
-* lasts from about 40 us (slow_cold) to about 100 us (fast_hot); the 500 us
-* limit only ends a run that stalls, and glodub.measure then fails it for
-* want of cycles.
-.csparam rises_wanted = 5
+* once, and stops at the fourth upward trip: one cycle that settles V1 from
+* its initial condition, then two whole regulation cycles, which
+* glodub.measure averages. Only the divider drains the output, so a settled
+* cycle lasts from about 35 us (slow_cold) to about 55 us (tt), and the
+* first one up to 130 us; the 500 us limit only ends a run that stalls, and
+* glodub.measure then fails it for want of cycles.
+.csparam rises_wanted = 4
 
 .ic v(vout)=3.99 v(xdut.v1)=3.3
 
@@ -30,7 +30,9 @@
 save vout qsup xdut.cmp
 * CMP is held high in power-down, so the first stop is its fall after EN
 stop when v(xdut.cmp) < $&half_vdd
-tran 5n 500u
+* Between bursts only the clock edges need short steps, so the largest step
+* is 20 ns.
+tran 5n 500u 0 20n
 let rises = 0
 while rises < rises_wanted
   delete all

@@ -28,11 +28,11 @@ save vout ready en qsup eload xdut.cmp xdut.xphase.q switch_v plate_high plate_l
 + xdut.xs1.ba xdut.xs1.bb xdut.xs2.ba xdut.xs2.bb xdut.xs2.ta xdut.xs2.tb
 + @d.xdut.xs1.dpw[id] @d.xdut.dpw2[id]
 + @m.xdut.xs1.xmpa.msky130_fd_pr__pfet_01v8[ibd] @m.xdut.xs1.xmpb.msky130_fd_pr__pfet_01v8[ibd]
-tran 2n 42u
+tran 2n 30u
 
 meas tran en_time when v(en)=$&half_vdd rise=1
 meas tran ready_time when v(ready)=$&half_vdd rise=1
-let stop_time = 41.9u
+let stop_time = 29.9u
 let vdd_level = 2*half_vdd
 
 * stress after READY

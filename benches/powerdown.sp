@@ -9,14 +9,14 @@
 .include "stress.spice"
 
 .param t_en    = 10n
-.param t_off   = 14u
-.param t_again = 40u
+.param t_off   = 12u
+.param t_again = 25u
 .param hold    = 0
 .param t_eqoff = 1
 .param i_load  = 20u
 .csparam half_vdd = {vdd/2}
 
-* The macro wakes from 0 V at 20 uA and regulates before EN falls at 14 us,
+* The macro wakes from 0 V at 20 uA and regulates before EN falls at 12 us,
 * as in load20, so every node starts from the state that power-down leaves.
 * An initial condition near 4.0 V would start stage 1 with its input at 0 V
 * behind the open header and its output held at 3.3 V, which no real
@@ -25,7 +25,7 @@
 .control
 save vout qsup en ready xdut.cmp switch_v plate_high plate_low
 + @d.xdut.xs1.dpw[id] @d.xdut.dpw2[id]
-tran 1n 46u
+tran 2n 31u
 
 * regulating before EN falls; the measure fails if READY never rose before
 meas tran off_time when v(en)=$&half_vdd fall=1
@@ -38,10 +38,10 @@ meas tran low_time when v(vout)=2.0 fall=1 from=$&off_time
 let discharge_us = (low_time-off_time)*1e6
 print discharge_us
 
-* power-down current over 100 clock periods, once VOUT has settled
-meas tran q_pd_start find v(qsup) at=28u
-meas tran q_pd_end   find v(qsup) at=38u
-let supply_ua = (q_pd_end-q_pd_start)*1e-9/10u*1e6
+* power-down current over 60 clock periods, 6 us after EN falls
+meas tran q_pd_start find v(qsup) at=18u
+meas tran q_pd_end   find v(qsup) at=24u
+let supply_ua = (q_pd_end-q_pd_start)*1e-9/6u*1e6
 print supply_ua
 
 * plates and junctions over the whole run
@@ -62,5 +62,5 @@ print stress_ratio
 
 * re-enable: the comparator must not report a trip while VOUT is low
 meas tran again_time when v(en)=$&half_vdd rise=2
-meas tran vout_end find v(vout) at=46u
+meas tran vout_end find v(vout) at=31u
 .endc

@@ -362,3 +362,41 @@ then gave 11.2% (63.2 against 71.2 uA) with 0.133 pC of reversion a
 transition; the 2 us windows of the short run had read 14.1%. The row stays
 open after three attempts (first build 14.93%, boosted gates 10.4%, this
 11.2%).
+
+29 The sign-off outran the CI time limit
+----------------------------------------
+
+With the boosted stages every bench costs about 24 s of CPU for each
+microsecond simulated, even between bursts, because each clock edge still
+switches the clock-gating cell and ``trtol=1`` (note 3) keeps the steps
+short there. load0 at tt ran 288 us (115 minutes) and the whole of .ci/run
+took more than 120 minutes. The runs were cut where they simulated more than
+their figures need, and each change was compared against the previous
+sign-off's figures.
+
+- KLU as the linear solver (``klu`` in the configuration's options) gave the
+  same figures to four digits on 8 us of load20 at tt, 14% sooner.
+- Easing the step control instead was rejected. On the same run ``trtol=7``
+  set READY at 1.92 us again, ``trtol=3`` moved READY one clock period, and
+  Gear integration at ``trtol=7`` moved READY by four periods at fast_hot
+  and raised wake_stress from 1.03 to 1.10.
+- load20 ends at 30 us instead of 42 us. Cutting the previous run's records
+  at 30 us moved vout_mean by 0.7 mV at tt and 0.2 mV at fast_hot, with
+  settle_mv at most 2.2 mV, and still leaves 19 regulation cycles at
+  fast_hot.
+- powerdown lets EN fall at 12 us, measures the power-down current over
+  60 clock periods from 6 us after it, and re-enables at 25 us. At tt it ran
+  27 instead of 48 minutes, with discharge 0.87 against 0.89 us and stress
+  2.239 against 2.249.
+- load0 averages two whole cycles after the settling cycle instead of three,
+  with a 20 ns step limit between bursts. On the previous run's records the
+  mean moves by 0.5 mV at tt, 3.7 mV at slow_cold and 0.2 mV at fast_hot.
+  The difference between the two cycles is printed as settle_mv: at
+  slow_cold the no-load cycles are still settling (4.036, 4.018 and 4.013 V
+  in the previous run), so that corner's figure is an average over a
+  settling output, 16 mV above its last cycle.
+- A shorter eqsave (3 us windows 4 us after each change, output started at
+  5.3 V) read a 17.0% saving, but VOUT fell 15.6 mV across the window with
+  equalisation on, so that window had not settled and the figure was false.
+  eqsave keeps its 7 us of settling and 4 us windows, and now prints the
+  output drift across each window.

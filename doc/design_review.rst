@@ -110,9 +110,9 @@ stage 2 extracted, at the corners named.
      - At no load one regulation cycle lasts 40 to 80 us, so load0 needs up
        to 300 us.
      - Minor
-     - load0 starts just above the lower threshold and stops at its fifth
+     - load0 starts just above the lower threshold and stops at its fourth
        upward trip: one cycle settles V1 from the initial condition, and the
-       three whole cycles after it are averaged. No fault is aimed at it.
+       two whole cycles after it are averaged. No fault is aimed at it.
      - load0 cycles
      - Handled: a fixed 150 us held only two cycles at tt (the first 69 us,
        then 46.6 us) and at fast_hot only the first (103 us), so the deck now

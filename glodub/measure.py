@@ -245,9 +245,10 @@ def measure_load20(data, vdd):
 # load0
 # ----------------------------------------------------------------------------
 
-def measure_load0(data, vdd, cycles_needed=3):
+def measure_load0(data, vdd, cycles_needed=2):
     # The first cycle settles the pump from the deck's initial condition and
-    # is left out; the figures average the whole cycles after it.
+    # is left out; the figures average the whole cycles after it. The halves
+    # are compared as in load20, but the difference is only reported.
     time = data["time"]
     rises = crossings(time, data["cmp"], vdd / 2, +1)
     cycles = len(rises) - 2
@@ -255,11 +256,15 @@ def measure_load0(data, vdd, cycles_needed=3):
         raise BenchError(f"{max(cycles, 0)} whole regulation cycles after the first, "
                          f"{cycles_needed} are needed")
     start, end = rises[1], rises[-1]
+    half = cycles // 2
+    settle = (mean(time, data["vout"], rises[-1 - half], end)
+              - mean(time, data["vout"], start, rises[1 + half]))
 
     return {
         "cycles":    cycles,
         "vout_mean": mean(time, data["vout"], start, end),
         "supply_ua": change(time, data["qsup"], start, end) * 1e-9 / (end - start) * 1e6,
+        "settle_mv": settle * 1e3,
     }
 
 

@@ -350,14 +350,36 @@ def test_load0_leaves_out_the_first_cycle(tmp_path, capsys):
         "cycles":    3,
         "vout_mean": 4.02,
         "supply_ua": 30.0,
+        "settle_mv": 0.0,
     })
 
 
-def test_load0_too_few_cycles_fails(tmp_path):
+def test_load0_two_cycles(tmp_path, capsys):
     write_dat(tmp_path / "load0.dat", load0_columns(rises=(1, 4, 7, 10)))
+    assert_figures(run("load0", tmp_path, capsys), {
+        "cycles":    2,
+        "vout_mean": 4.02,
+        "supply_ua": 30.0,
+        "settle_mv": 0.0,
+    })
+
+
+def test_load0_unsettled_halves_are_reported(tmp_path, capsys):
+    # The last cycle sits 10 mV higher: the figure shows it, and the run stands.
+    columns = load0_columns(rises=(1, 4, 7, 10))
+    columns["vout"] = [level + (0.01 if 7e-6 <= t <= 10e-6 else 0.0)
+                       for t, level in zip(columns["time"], columns["vout"])]
+    write_dat(tmp_path / "load0.dat", columns)
+    figures = run("load0", tmp_path, capsys)
+    assert figures["settle_mv"] == pytest.approx(10.0, abs=0.01)
+    assert figures["vout_mean"] == pytest.approx(4.025, abs=1e-5)
+
+
+def test_load0_too_few_cycles_fails(tmp_path):
+    write_dat(tmp_path / "load0.dat", load0_columns(rises=(1, 4, 7)))
     with pytest.raises(SystemExit) as stop:
         measure.main(["load0", "--dir", str(tmp_path), "--vdd", "1.8"])
-    assert "2 whole regulation cycles" in stop.value.code
+    assert "1 whole regulation cycles" in stop.value.code
 
 
 def test_load0_case_file_too_short_fails():
