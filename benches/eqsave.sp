@@ -32,6 +32,10 @@ Cqeq     qeq       0         1
 Rqeq     qeq       0         1e15
 
 .control
+* KLU gives the default solver's figures about 15% sooner on this long run.
+* The short runs keep the default solver, whose operating point converges
+* where KLU meets a singular matrix in the divider.
+option klu
 save vout qsup qeq xdut.eq
 tran 1n 24u
 

@@ -15,18 +15,22 @@
 .param i_load  = 0
 .csparam half_vdd = {vdd/2}
 
-* The run starts just above the lower threshold, so the first burst comes at
-* once, and stops at the fourth upward trip: one cycle that settles V1 from
-* its initial condition, then two whole regulation cycles, which
-* glodub.measure averages. Only the divider drains the output, so a settled
-* cycle lasts from about 35 us (slow_cold) to about 55 us (tt), and the
-* first one up to 130 us; the 500 us limit only ends a run that stalls, and
-* glodub.measure then fails it for want of cycles.
+* The run starts below the lower threshold, so the first burst comes at once
+* and ends at the upper threshold as any other does, with V1 near its
+* no-load level. The run stops at the fourth upward trip: one cycle that settles the pump from its initial
+* condition, then two whole regulation cycles, which glodub.measure
+* averages. Only the divider drains the output, so a cycle lasts about 27 to
+* 55 us; the 500 us limit only ends a run that stalls, and glodub.measure
+* then fails it for want of cycles.
 .csparam rises_wanted = 4
 
-.ic v(vout)=3.99 v(xdut.v1)=3.3
+.ic v(vout)=3.85 v(xdut.v1)=3.0
 
 .control
+* KLU gives the default solver's figures about 15% sooner on this long run.
+* The short runs keep the default solver, whose operating point converges
+* where KLU meets a singular matrix in the divider.
+option klu
 save vout qsup xdut.cmp
 * CMP is held high in power-down, so the first stop is its fall after EN
 stop when v(xdut.cmp) < $&half_vdd

@@ -24,6 +24,10 @@
 * READY and from EN to READY.
 
 .control
+* KLU gives the default solver's figures about 15% sooner on this long run.
+* The short runs keep the default solver, whose operating point converges
+* where KLU meets a singular matrix in the divider.
+option klu
 save vout ready en qsup eload xdut.cmp xdut.xphase.q switch_v plate_high plate_low
 + xdut.xs1.ba xdut.xs1.bb xdut.xs2.ba xdut.xs2.bb xdut.xs2.ta xdut.xs2.tb
 + @d.xdut.xs1.dpw[id] @d.xdut.dpw2[id]

@@ -23,6 +23,10 @@
 * sequence reaches.
 
 .control
+* KLU gives the default solver's figures about 15% sooner on this long run.
+* The short runs keep the default solver, whose operating point converges
+* where KLU meets a singular matrix in the divider.
+option klu
 save vout qsup en ready xdut.cmp switch_v plate_high plate_low
 + @d.xdut.xs1.dpw[id] @d.xdut.dpw2[id]
 tran 2n 31u

@@ -374,8 +374,11 @@ took more than 120 minutes. The runs were cut where they simulated more than
 their figures need, and each change was compared against the previous
 sign-off's figures.
 
-- KLU as the linear solver (``klu`` in the configuration's options) gave the
-  same figures to four digits on 8 us of load20 at tt, 14% sooner.
+- KLU as the linear solver gave the same figures to four digits on 8 us of
+  load20 at tt, 14% sooner. Set for every deck, it failed the operating
+  point of reenable at slow_cold (a singular matrix at a divider node, where
+  the default solver converges), so only load20, load0, eqsave and powerdown
+  select it, in their control sections.
 - Easing the step control instead was rejected. On the same run ``trtol=7``
   set READY at 1.92 us again, ``trtol=3`` moved READY one clock period, and
   Gear integration at ``trtol=7`` moved READY by four periods at fast_hot
@@ -388,13 +391,19 @@ sign-off's figures.
   60 clock periods from 6 us after it, and re-enables at 25 us. At tt it ran
   27 instead of 48 minutes, with discharge 0.87 against 0.89 us and stress
   2.239 against 2.249.
-- load0 averages two whole cycles after the settling cycle instead of three,
-  with a 20 ns step limit between bursts. On the previous run's records the
-  mean moves by 0.5 mV at tt, 3.7 mV at slow_cold and 0.2 mV at fast_hot.
-  The difference between the two cycles is printed as settle_mv: at
-  slow_cold the no-load cycles are still settling (4.036, 4.018 and 4.013 V
-  in the previous run), so that corner's figure is an average over a
-  settling output, 16 mV above its last cycle.
+- load0 averaged three whole no-load cycles after a settling one, and that
+  first cycle lasted 126 us at tt: started just above the lower threshold
+  with V1 at 3.3 V, the first burst overshot to 4.17 V. The run now starts
+  at 3.85 V with V1 at 3.0 V, near its no-load level, averages two whole
+  cycles after the settling one and allows 20 ns steps between bursts. Its
+  fourth upward trip came at 130 us at tt and 103 us at slow_cold, against
+  235 and 125 us, and the means were 4.021 and 4.013 V against 4.026 and
+  4.025 V. A no-load cycle lasts either about 27 to 40 us or about 50 us,
+  as its burst lifts VOUT less or more (peaks of 4.034 to 4.044 V against
+  4.062 to 4.089 V at tt and fast_hot), and its mean differs by up to 25 mV
+  between the two kinds. settle_mv, the difference between the two
+  measured cycles, is printed but not held to a limit, because it reads
+  that alternation as well as any drift.
 - A shorter eqsave (3 us windows 4 us after each change, output started at
   5.3 V) read a 17.0% saving, but VOUT fell 15.6 mV across the window with
   equalisation on, so that window had not settled and the figure was false.

@@ -39,7 +39,7 @@ stage 2 extracted, at the corners named.
      - Small pre-drivers slow the split-gate final drivers, so a plate moves
        only as fast as its switch passes charge.
      - device_stress (load20 stress_ratio), powerdown_stress
-     - Missed: device_stress 1.0155, 1.0120 and 1.0156, set by a stage 2 bottom plate's kick past its rail before EQ; every switch stays under VDD (section 3, B5); listed
+     - Missed: device_stress 1.0155, 1.0120 and 1.0146, set by a stage 2 bottom plate's kick past its rail before EQ; every switch stays under VDD (section 3, B5); listed
    * - R3
      - A 10 Mohm res_xhigh_po divider draws 0.59 uA at res low and 125 C.
      - Fatal
@@ -54,35 +54,35 @@ stage 2 extracted, at the corners named.
      - Divider 0.69 um wide, input pair 6 um2, 1:3 bias mirror into the
        input stage, speed-up capacitors on the divider.
      - trip_sigma (30 samples), trip delay_ns
-     - Sigma 13.1 mV at tt over 30 samples (10.76 and 11.00 mV at the other corners, make trip-corners); delay at most 34.1 ns
+     - Sigma 13.1 mV at tt over 30 samples (12.97 mV at slow_cold and 13.41 mV at fast_hot, make trip-corners); delay at most 34.1 ns
    * - R5
      - Flops clocked in power-down draw 2 to 3 uA at fast_hot.
      - Serious
      - CLK enters through a clock-gating cell on EN, and every flop is held
        in reset while EN is low.
      - powerdown_current (powerdown supply_ua at fast_hot)
-     - Met: 0.42 uA at fast_hot, after the boost clock gates' PMOS became hvt (design notes 18)
+     - Met: 0.43 uA at fast_hot, after the boost clock gates' PMOS became hvt (design notes 18)
    * - R6
      - A 50 ohm pfet_01v8 header leaks about 3 uA at ff and 125 C.
      - Serious
      - pfet_01v8_hvt header with a VPUMP decoupling capacitor, and the
        drivers' PMOS sources behind it.
      - powerdown_current
-     - Met: 0.42 uA at fast_hot, header and drivers included
+     - Met: 0.43 uA at fast_hot, header and drivers included
    * - R7
      - An ideal bias source keeps its 1 uA flowing when the IBIAS path opens.
      - Serious
      - The bench source is a pfet_01v8 mirror from VDD. The macro opens the
        path with a series NMOS and pulls its mirror gate to VSS.
      - powerdown supply_ua, which counts the mirror
-     - Met: the mirror is metered; 0.42 uA at fast_hot
+     - Met: the mirror is metered; 0.43 uA at fast_hot
    * - R8
      - With both phases low in power-down the bottom plates float and follow
        the top plates to about -0.6 V.
      - Serious
      - PD forces EQ low and every driver NMOS on.
      - powerdown min_plate_v, powerdown_stress
-     - Plates held: lowest -134, -132 and -87 mV (tt, slow_cold, fast_hot), not -0.6 V. powerdown_stress is missed (2.279 at fast_hot) by the collapse of V1 at power-down entry (section 3, B6); listed
+     - Plates held: lowest -136, -118 and -88 mV (tt, slow_cold, fast_hot), not -0.6 V. powerdown_stress is missed (2.274 at fast_hot) by the collapse of V1 at power-down entry (section 3, B6); listed
    * - R9
      - READY armed within two edges of EN can set on a comparator that is
        still settling, with VOUT under 1.5 V.
@@ -90,7 +90,7 @@ stage 2 extracted, at the corners named.
      - READY is armed 16 clock periods after EN, CMP is held high in
        power-down, and regulating is 0 when VOUT is outside 2% at READY.
      - function, function_tt (load20 regulating), ready_error_pct
-     - Met: regulating at every corner, READY with VOUT 0.39%, 0.28% and 0.11% from the window's mean
+     - Met: regulating at every corner, READY with VOUT 0.41%, 0.28% and 0.10% from the window's mean
    * - R10
      - Reversion while the top plates sit mid-rail can cancel the
        equalisation saving.
@@ -105,7 +105,7 @@ stage 2 extracted, at the corners named.
      - The capm plate faces the switches, so Ct is the switch junctions,
        gates and wiring only. The efficiency row holds at every corner.
      - efficiency (load20 efficiency_pct)
-     - Met: 58.9, 62.5 and 53.9% (tt, slow_cold, fast_hot)
+     - Met: 59.1, 62.4 and 53.4% (tt, slow_cold, fast_hot)
    * - R12
      - At no load one regulation cycle lasts 40 to 80 us, so load0 needs up
        to 300 us.
@@ -204,7 +204,7 @@ signoff/glodub.toml`` as CI runs it, on the schematic with stage 2 extracted
      - Switches about twice as wide, final drivers at 1.5 times the switch
        Ron (stage 2 PMOS 12 um and NMOS 4 um, stage 1 30 and 8 um).
      - Own row plate_edge_ns, wake_up at slow_cold
-     - Met: plate_edge_ns 12.78, 13.07 and 14.85 ns (1% margin at fast_hot); wake_up at slow_cold 8.02 us, within the 8.5 us aimed at on the schematic
+     - Met: plate_edge_ns 12.76, 13.04 and 14.82 ns (1.2% margin at fast_hot); wake_up at slow_cold 8.02 us, within the 8.5 us aimed at on the schematic
    * - B2, B12
      - After a 0 to 4.0 V step the divider tap sat 13.6 mV below its final
        level at 1 us and settled over about 17 us, because the speed-up
@@ -224,7 +224,7 @@ signoff/glodub.toml`` as CI runs it, on the schematic with stage 2 extracted
        and fails the run when the two halves of that window differ by more
        than 5 mV (settle_mv), with a test for each case.
      - pytest cases of glodub.measure, load20 settle_mv
-     - Met: halves agree within 2.08, 0.93 and 1.15 mV; ripple 68.5, 64.1 and 109.8 mV against 124.4, 80.2 and 135.3 mV before
+     - Met: halves agree within 1.48, 1.33 and 0.37 mV over a window that ends at 30 us; ripple 74.0, 64.1 and 107.0 mV against 124.4, 80.2 and 135.3 mV before
    * - B4
      - eq_saving 14.93% at tt with 0.958 pC of reversion a transition.
      - Serious
@@ -241,7 +241,7 @@ signoff/glodub.toml`` as CI runs it, on the schematic with stage 2 extracted
      - V1 decoupling, EQ and EQB driven together, driver commands lagged
        so the drivers let go just before EQ. Own row wake_stress.
      - device_stress, powerdown_stress, wake_stress
-     - Missed: device_stress 1.0155, 1.0120 and 1.0156, wake_stress 1.0326, 1.0206 and 1.0302 (from 1.051, 1.012 and 1.083, and 1.203, 1.164 and 1.209). The EQB dip is gone, and the boost now rises about 0.82 VDD with bleeders on the gates, so no switch sees VDD after READY; a bottom plate's kick past its rail before EQ sets the figure (design notes 23 to 25); listed
+     - Missed: device_stress 1.0155, 1.0120 and 1.0146, wake_stress 1.0326, 1.0206 and 1.0203 (from 1.051, 1.012 and 1.083, and 1.203, 1.164 and 1.209). The EQB dip is gone, and the boost now rises about 0.82 VDD with bleeders on the gates, so no switch sees VDD after READY; a bottom plate's kick past its rail before EQ sets the figure (design notes 23 to 25); listed
    * - B6, B9
      - In power-down V1 discharged through stage 2's p-well junction
        (1.49 mA at tt, 3.25 mA at fast_hot). A V1 pull-down would put
@@ -253,7 +253,7 @@ signoff/glodub.toml`` as CI runs it, on the schematic with stage 2 extracted
      - Own rows pwell_forward_ua (powerdown), pdhold_stress and
        pdhold_pwell_forward_ua (power-down from the clock-held level at
        fast_hot)
-     - Partly met: pdhold_pwell_forward_ua 50.9 uA. Missed after three attempts: pwell_forward_ua 231.2 uA at fast_hot, powerdown_stress 2.279 and pdhold_stress 1.531 at fast_hot, because V1 still collapses into stage 1's top plates at power-down entry, and the two schemes that avoid it leave a stage 2 boost gate at its last level as V1 falls (design notes 17 and 27); listed
+     - Partly met: pdhold_pwell_forward_ua 50.9 uA. Missed after three attempts: pwell_forward_ua 221.3 uA at fast_hot, powerdown_stress 2.274 and pdhold_stress 1.531 at fast_hot, because V1 still collapses into stage 1's top plates at power-down entry, and the two schemes that avoid it leave a stage 2 boost gate at its last level as V1 falls (design notes 17 and 27); listed
    * - B7, B10
      - From 0 V each p-well junction carried the first charge, and a hard
        header would drive 6.5 to 27 mA through the bypasses.
@@ -261,7 +261,7 @@ signoff/glodub.toml`` as CI runs it, on the schematic with stage 2 extracted
      - Start-up bypass per stage (stage 2's now 100 um), header gate pulled
        down by a bias-mirror unit against a 1.2 pF Miller capacitor to VPUMP.
      - Own row wake_pwell_forward_ua (load20)
-     - Missed: wake_pwell_forward_ua 187.6, 113.4 and 190.1 uA. The 20 um bypass gave 93.0, 50.4 and 186.7 uA; the wider bypass and the gate bleeders grew the drawn p-well from 277 to 646 um2, and the junction's peak grew with it (design notes 26); listed. The junction study was not rerun (S1)
+     - Missed: wake_pwell_forward_ua 187.4, 113.4 and 191.2 uA. The 20 um bypass gave 93.0, 50.4 and 186.7 uA; the wider bypass and the gate bleeders grew the drawn p-well from 277 to 646 um2, and the junction's peak grew with it (design notes 26); listed. The junction study was not rerun (S1)
    * - B11
      - A PMOS switch with too little gate drive delivers through its p+
        drain junction while an input leads its output.

@@ -248,7 +248,8 @@ def measure_load20(data, vdd):
 def measure_load0(data, vdd, cycles_needed=2):
     # The first cycle settles the pump from the deck's initial condition and
     # is left out; the figures average the whole cycles after it. The halves
-    # are compared as in load20, but the difference is only reported.
+    # are compared as in load20, but the difference is only reported, because
+    # no-load cycles alternate between a short and a long kind.
     time = data["time"]
     rises = crossings(time, data["cmp"], vdd / 2, +1)
     cycles = len(rises) - 2

@@ -344,20 +344,14 @@ def load0_columns(rises=(1, 4, 7, 10, 13)):
     }
 
 
-def test_load0_leaves_out_the_first_cycle(tmp_path, capsys):
-    write_dat(tmp_path / "load0.dat", load0_columns())
+@pytest.mark.parametrize("rises, cycles", [
+    ((1, 4, 7, 10, 13), 3),
+    ((1, 4, 7, 10), 2),
+])
+def test_load0_leaves_out_the_first_cycle(rises, cycles, tmp_path, capsys):
+    write_dat(tmp_path / "load0.dat", load0_columns(rises=rises))
     assert_figures(run("load0", tmp_path, capsys), {
-        "cycles":    3,
-        "vout_mean": 4.02,
-        "supply_ua": 30.0,
-        "settle_mv": 0.0,
-    })
-
-
-def test_load0_two_cycles(tmp_path, capsys):
-    write_dat(tmp_path / "load0.dat", load0_columns(rises=(1, 4, 7, 10)))
-    assert_figures(run("load0", tmp_path, capsys), {
-        "cycles":    2,
+        "cycles":    cycles,
         "vout_mean": 4.02,
         "supply_ua": 30.0,
         "settle_mv": 0.0,

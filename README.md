@@ -44,48 +44,49 @@ The figures below are from the .ci/run of this revision in a clean clone,
 2, which is simulated as its drawn layout, extracted with capacitance only.
 Missed rows are marked and listed, with their cause and attempts, in
 signoff/pending. trip_sigma runs its 30 mismatch samples at tt in the
-sign-off (13.08 mV over 30 samples); `make trip-corners` gave 10.76 and 11.00 mV at slow_cold
-and fast_hot on an earlier revision and has not been rerun.
+sign-off (13.08 mV over 30 samples), and `make trip-corners` gave 12.97 mV
+at slow_cold and 13.41 mV at fast_hot on this revision.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
 | function_tt, function | regulating = 1 | 1 | 1 | 1 | load20 |
-| vout_mean_20u | 3.88 to 4.12 V | 4.007 | 4.004 | 4.024 | load20 |
+| vout_mean_20u | 3.88 to 4.12 V | 4.006 | 4.004 | 4.024 | load20 |
 | vout_mean_0u | 3.88 to 4.12 V | 4.026 | 4.025 | 4.034 | load0 |
 | wake_up | at most 10 us | 6.12 | 8.02 | 5.12 | load20 |
-| ripple | at most 150 mV | 68.5 | 64.1 | 109.8 | load20 |
-| efficiency | at least 50% | 58.9 | 62.5 | 53.9 | load20 |
-| efficiency_stretch | at least 60% | 58.9, missed | 62.5 | 53.9, missed | load20 |
+| ripple | at most 150 mV | 74.0 | 64.1 | 107.0 | load20 |
+| efficiency | at least 50% | 59.1 | 62.4 | 53.4 | load20 |
+| efficiency_stretch | at least 60% | 59.1, missed | 62.4 | 53.4, missed | load20 |
 | eq_saving | at least 15% | 11.2, missed |  |  | eqsave |
 | eq_saving_stretch | at least 25% | 11.2, missed |  |  | eqsave |
-| powerdown_current | at most 2 uA |  |  | 0.42 | powerdown |
-| powerdown_discharge | at most 10 us | 0.89 | 1.10 | 0.81 | powerdown |
+| powerdown_current | at most 2 uA |  |  | 0.43 | powerdown |
+| powerdown_discharge | at most 10 us | 0.87 | 1.10 | 0.84 | powerdown |
 | noload_current | at most 30 uA | 9.80 |  |  | load0 |
-| device_stress | at most 1.0 | 1.0155, missed | 1.0120, missed | 1.0156, missed | load20 |
-| powerdown_stress | at most 1.0 | 2.249, missed | 2.123, missed | 2.279, missed | powerdown |
+| device_stress | at most 1.0 | 1.0155, missed | 1.0120, missed | 1.0146, missed | load20 |
+| powerdown_stress | at most 1.0 | 2.239, missed | 2.161, missed | 2.274, missed | powerdown |
 | trip_sigma (goal, stretch) | 3 sigma within 0.12 V with the mean error | 13.08 mV, 30 samples |  |  | trip |
 | divider_current | at most 0.5 uA | 0.308 | 0.268 | 0.364 | trip |
 | ready_reenable (own) | at most 10 us | 1.81 | 2.81 | 1.81 | reenable |
 | tap_error_mv (own) | at most 2 mV | 0.163 | 0.392 | 0.048 | tapstep |
-| plate_edge_ns (own) | at most 15 ns | 12.78 | 13.07 | 14.85 | load20 |
-| wake_stress (own) | at most 1.0 | 1.0326, missed | 1.0206, missed | 1.0302, missed | load20 |
-| wake_pwell_forward_ua (own) | at most 100 uA | 187.6, missed | 113.4, missed | 190.1, missed | load20 |
-| pwell_forward_ua (own) | at most 100 uA | 195.2, missed | 114.1, missed | 231.2, missed | powerdown |
+| plate_edge_ns (own) | at most 15 ns | 12.76 | 13.04 | 14.82 | load20 |
+| wake_stress (own) | at most 1.0 | 1.0326, missed | 1.0206, missed | 1.0203, missed | load20 |
+| wake_pwell_forward_ua (own) | at most 100 uA | 187.4, missed | 113.4, missed | 191.2, missed | load20 |
+| pwell_forward_ua (own) | at most 100 uA | 200.9, missed | 113.2, missed | 221.3, missed | powerdown |
 | pdhold_stress (own) | at most 1.0 |  |  | 1.531, missed | pdhold |
 | pdhold_pwell_forward_ua (own) | at most 100 uA |  |  | 50.9 | pdhold |
 
-Extra figures of the same runs: READY error 0.39% (tt), 0.28% (slow_cold)
-and 0.11% (fast_hot) of the window's mean; the two halves of each load20
-window agree within 2.1 mV (settle_mv); no pump transition after the
-crossing at tt and slow_cold and one at fast_hot; eqsave 63.2 uA with
-equalisation and 71.2 uA without it, 0.133 pC of reversion a transition;
-largest drain junction current of the stage 1 PMOS switches from EN to READY
-518, 706 and 511 uA, and largest forward voltage of a stage 2 top plate over
-VOUT 924, 989 and 780 mV. After READY every switch, booster and bypass stays
-under VDD (0.961, 0.989 and 0.993 of it); device_stress is set by a stage 2
-bottom plate kicked past its rail before EQ (design notes 25). The smallest
-margins among the met rows are plate_edge_ns at fast_hot (1%), efficiency at
-fast_hot (7.9%) and wake_up at slow_cold (20%).
+Extra figures of the same runs: READY error 0.41% (tt), 0.28% (slow_cold)
+and 0.10% (fast_hot) of the window's mean; the two halves of each load20
+window agree within 1.5 mV (settle_mv); no pump transition after the
+crossing at any corner; eqsave 63.2 uA with equalisation and 71.2 uA without
+it, 0.135 pC of reversion a transition, with VOUT moving 3.5 and 0.4 mV
+across its two windows; largest drain junction current of the stage 1 PMOS
+switches from EN to READY 514, 717 and 509 uA, and largest forward voltage
+of a stage 2 top plate over VOUT 924, 989 and 781 mV. After READY every
+switch, booster and bypass stays under VDD (0.960, 0.989 and 0.993 of it);
+device_stress is set by a stage 2 bottom plate kicked past its rail before
+EQ (design notes 25). The smallest margins among the met rows are
+plate_edge_ns at fast_hot (1.2%), efficiency at fast_hot (6.8%) and wake_up
+at slow_cold (20%).
 
 ## Drawn second stage
 
