@@ -16,15 +16,15 @@
 .csparam half_vdd = {vdd/2}
 
 * The run starts below the lower threshold, so the first burst comes at once
-* and ends at the upper threshold as any other does, with V1 near its
-* no-load level. The run stops at the fourth upward trip: one cycle that settles the pump from its initial
+* and ends at the upper threshold as any other does. The run stops at the
+* fourth upward trip: one cycle that settles the pump from its initial
 * condition, then two whole regulation cycles, which glodub.measure
 * averages. Only the divider drains the output, so a cycle lasts about 27 to
 * 55 us; the 500 us limit only ends a run that stalls, and glodub.measure
 * then fails it for want of cycles.
 .csparam rises_wanted = 4
 
-.ic v(vout)=3.85 v(xdut.v1)=3.0
+.ic v(vout)=3.85 v(xdut.v1)=3.3
 
 .control
 * KLU gives the default solver's figures about 15% sooner on this long run.

@@ -392,18 +392,21 @@ sign-off's figures.
   27 instead of 48 minutes, with discharge 0.87 against 0.89 us and stress
   2.239 against 2.249.
 - load0 averaged three whole no-load cycles after a settling one, and that
-  first cycle lasted 126 us at tt: started just above the lower threshold
-  with V1 at 3.3 V, the first burst overshot to 4.17 V. The run now starts
-  at 3.85 V with V1 at 3.0 V, near its no-load level, averages two whole
-  cycles after the settling one and allows 20 ns steps between bursts. Its
-  fourth upward trip came at 130 us at tt and 103 us at slow_cold, against
-  235 and 125 us, and the means were 4.021 and 4.013 V against 4.026 and
-  4.025 V. A no-load cycle lasts either about 27 to 40 us or about 50 us,
-  as its burst lifts VOUT less or more (peaks of 4.034 to 4.044 V against
-  4.062 to 4.089 V at tt and fast_hot), and its mean differs by up to 25 mV
-  between the two kinds. settle_mv, the difference between the two
-  measured cycles, is printed but not held to a limit, because it reads
-  that alternation as well as any drift.
+  first cycle lasted 126 us at tt: started just above the lower threshold,
+  the first burst overshot to 4.17 V. The run now starts at 3.85 V, below
+  the threshold, averages two whole cycles after the settling one and allows
+  20 ns steps between bursts. In runs of the same deck its fourth upward
+  trip came at 102 us at tt and 99 us at slow_cold, against 235 and 125 us,
+  with means of 4.020 and 4.012 V against 4.026 and 4.025 V. Starting V1 at
+  3.0 V instead of 3.3 V settled slow_cold within 0.5 mV, but the operating
+  point at fast_hot then printed a range error from a resistor body's
+  expression before gmin stepping converged, and signoff counts such a run
+  as void, so V1 starts at 3.3 V. A no-load cycle lasts either about 27 to
+  40 us or about 50 us, as its burst lifts VOUT less or more (peaks of 4.034
+  to 4.044 V against 4.062 to 4.089 V at tt and fast_hot), and its mean
+  differs by up to 25 mV between the two kinds. settle_mv, the difference
+  between the two measured cycles, is printed but not held to a limit,
+  because it reads that alternation as well as any drift.
 - A shorter eqsave (3 us windows 4 us after each change, output started at
   5.3 V) read a 17.0% saving, but VOUT fell 15.6 mV across the window with
   equalisation on, so that window had not settled and the figure was false.

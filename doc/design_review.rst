@@ -276,6 +276,8 @@ signoff/glodub.toml`` as CI runs it, on the schematic with stage 2 extracted
    * - B8
      - The whole sign-off took about 50 minutes.
      - Minor
-     - None beyond a 5 ns step limit in load0.
+     - KLU in the long runs, a shorter load20 and powerdown, and load0
+       started below its lower threshold and averaged over two cycles
+       (design notes 29).
      - CI time
-     - Missed: .ci/run took 116 minutes in a clean clone on 8 cores, with load0 at tt the last to finish; listed as ci_time
+     - Met for 60 minutes: .ci/run took 55 minutes in a clean clone on 8 cores (116 before); over the specification's aim of 30 minutes, listed as ci_time

@@ -132,10 +132,10 @@ make test
 
 `make test` draws stage 2, runs `signoff run signoff/glodub_stage2.toml`,
 then `signoff run signoff/glodub.toml` and the pytest suite of the measurement
-code. .ci/run as a whole took 116 minutes on 8 cores in a clean
-clone, over the 60 minutes aimed at. load20 takes about 50 minutes a corner
-when all benches run together, and load0 at fast_hot, which must hold three
-whole no-load regulation cycles after a settling one, is the last to finish.
+code. .ci/run as a whole took 55 minutes on 8 cores in a clean clone, over
+the 30 minutes that the specification aims at. eqsave, load0 at fast_hot and
+powerdown at slow_cold are the last to finish, each after 45 to 55 minutes
+with every bench running together (design notes 29).
 `make sim BENCH=trip CORNER=fast_hot` runs any bench at any corner, and
 `make ctrl` regenerates the controller netlist from its RTL.
 `make layout` draws stage 2 into build/layout/glodub_stage2.gds, and
