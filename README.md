@@ -43,7 +43,9 @@ The figures below are from the .ci/run of this revision in a clean clone,
 `signoff run signoff/glodub.toml`, on the schematic of every block but stage
 2, which is simulated as its drawn layout, extracted with capacitance only.
 Missed rows are marked and listed, with their cause and attempts, in
-signoff/pending. trip_sigma runs its 30 mismatch samples at tt in the
+signoff/pending. The fast_hot run of load0 had not finished when this table
+was written, so its figure is not given. trip_sigma runs its 30 mismatch
+samples at tt in the
 sign-off (13.08 mV over 30 samples), and `make trip-corners` gave 12.97 mV
 at slow_cold and 13.41 mV at fast_hot on this revision.
 
@@ -51,7 +53,7 @@ at slow_cold and 13.41 mV at fast_hot on this revision.
 |---|---|---|---|---|---|
 | function_tt, function | regulating = 1 | 1 | 1 | 1 | load20 |
 | vout_mean_20u | 3.88 to 4.12 V | 4.006 | 4.004 | 4.024 | load20 |
-| vout_mean_0u | 3.88 to 4.12 V | 4.026 | 4.025 | 4.034 | load0 |
+| vout_mean_0u | 3.88 to 4.12 V | 4.020 | 4.013 | not read yet | load0 |
 | wake_up | at most 10 us | 6.12 | 8.02 | 5.12 | load20 |
 | ripple | at most 150 mV | 74.0 | 64.1 | 107.0 | load20 |
 | efficiency | at least 50% | 59.1 | 62.4 | 53.4 | load20 |
@@ -60,7 +62,7 @@ at slow_cold and 13.41 mV at fast_hot on this revision.
 | eq_saving_stretch | at least 25% | 11.2, missed |  |  | eqsave |
 | powerdown_current | at most 2 uA |  |  | 0.43 | powerdown |
 | powerdown_discharge | at most 10 us | 0.87 | 1.10 | 0.84 | powerdown |
-| noload_current | at most 30 uA | 9.80 |  |  | load0 |
+| noload_current | at most 30 uA | 9.56 |  |  | load0 |
 | device_stress | at most 1.0 | 1.0155, missed | 1.0120, missed | 1.0146, missed | load20 |
 | powerdown_stress | at most 1.0 | 2.239, missed | 2.161, missed | 2.274, missed | powerdown |
 | trip_sigma (goal, stretch) | 3 sigma within 0.12 V with the mean error | 13.08 mV, 30 samples |  |  | trip |
