@@ -45,9 +45,9 @@ The figures below are from the .ci/run of this revision in a clean clone,
 Missed rows are marked and listed, with their cause and attempts, in
 signoff/pending. The fast_hot run of load0 had not finished when this table
 was written, so its figure is not given. trip_sigma runs its 30 mismatch
-samples at tt in the
-sign-off (13.08 mV over 30 samples), and `make trip-corners` gave 12.97 mV
-at slow_cold and 13.41 mV at fast_hot on this revision.
+samples at tt in the sign-off (13.08 mV over 30 samples), and `make
+trip-corners` gave 12.97 mV at slow_cold and 13.41 mV at fast_hot on this
+revision.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
