@@ -43,8 +43,7 @@ The figures below are from the .ci/run of this revision in a clean clone,
 `signoff run signoff/glodub.toml`, on the schematic of every block but stage
 2, which is simulated as its drawn layout, extracted with capacitance only.
 Missed rows are marked and listed, with their cause and attempts, in
-signoff/pending. The fast_hot run of load0 had not finished when this table
-was written, so its figure is not given. trip_sigma runs its 30 mismatch
+signoff/pending. trip_sigma runs its 30 mismatch
 samples at tt in the sign-off (13.08 mV over 30 samples), and `make
 trip-corners` gave 12.97 mV at slow_cold and 13.41 mV at fast_hot on this
 revision.
@@ -53,7 +52,7 @@ revision.
 |---|---|---|---|---|---|
 | function_tt, function | regulating = 1 | 1 | 1 | 1 | load20 |
 | vout_mean_20u | 3.88 to 4.12 V | 4.006 | 4.004 | 4.024 | load20 |
-| vout_mean_0u | 3.88 to 4.12 V | 4.020 | 4.013 | not read yet | load0 |
+| vout_mean_0u | 3.88 to 4.12 V | 4.020 | 4.013 | 4.034 | load0 |
 | wake_up | at most 10 us | 6.12 | 8.02 | 5.12 | load20 |
 | ripple | at most 150 mV | 74.0 | 64.1 | 107.0 | load20 |
 | efficiency | at least 50% | 59.1 | 62.4 | 53.4 | load20 |
