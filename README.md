@@ -43,10 +43,9 @@ The figures below are from the .ci/run of this revision in a clean clone,
 `signoff run signoff/glodub.toml`, on the schematic of every block but stage
 2, which is simulated as its drawn layout, extracted with capacitance only.
 Missed rows are marked and listed, with their cause and attempts, in
-signoff/pending. trip_sigma runs its 30 mismatch
-samples at tt in the sign-off (13.08 mV over 30 samples), and `make
-trip-corners` gave 12.97 mV at slow_cold and 13.41 mV at fast_hot on this
-revision.
+signoff/pending. trip_sigma runs its 30 mismatch samples at tt in the
+sign-off (13.08 mV over 30 samples), and `make trip-corners` gave 12.97 mV
+at slow_cold and 13.41 mV at fast_hot on this revision.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
