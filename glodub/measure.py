@@ -115,6 +115,14 @@ def change(time, values, start, end):
     return value_at(time, values, end) - value_at(time, values, start)
 
 
+def halves_difference(time, values, rises):
+    # Each half takes half of the cycles between the rises, rounded down, from
+    # one end, so the middle cycle of an odd count is in neither half.
+    half = (len(rises) - 1) // 2
+    return (mean(time, values, rises[-1 - half], rises[-1])
+            - mean(time, values, rises[0], rises[half]))
+
+
 def ratio(numerator, denominator):
     return numerator / denominator if denominator else NAN
 
@@ -187,18 +195,14 @@ def measure_load20(data, vdd):
     t_ready = ready_rises[0]
 
     # Settled window
-    # The window runs from the first upward trip after READY to the last. Each
-    # half takes half of its cycles, rounded down, from one end, so the middle
-    # cycle of an odd count is in neither half.
+    # The window runs from the first upward trip after READY to the last.
     rises = [t for t in crossings(time, data["cmp"], logic, +1) if t >= t_ready]
     cycles = len(rises) - 1
     if cycles < 2:
         raise BenchError(f"{max(cycles, 0)} whole regulation cycles after READY, "
                          f"2 are needed for two halves")
     start, end = rises[0], rises[-1]
-    half = cycles // 2
-    settle = (mean(time, vout, rises[cycles - half], end)
-              - mean(time, vout, start, rises[half]))
+    settle = halves_difference(time, vout, rises)
     if abs(settle) > SETTLE_LIMIT:
         raise BenchError(f"the window's halves differ by {settle * 1e3:.2f} mV, "
                          f"more than {SETTLE_LIMIT * 1e3:g} mV")
@@ -257,9 +261,7 @@ def measure_load0(data, vdd, cycles_needed=2):
         raise BenchError(f"{max(cycles, 0)} whole regulation cycles after the first, "
                          f"{cycles_needed} are needed")
     start, end = rises[1], rises[-1]
-    half = cycles // 2
-    settle = (mean(time, data["vout"], rises[-1 - half], end)
-              - mean(time, data["vout"], start, rises[1 + half]))
+    settle = halves_difference(time, data["vout"], rises[1:])
 
     return {
         "cycles":    cycles,
