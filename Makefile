@@ -6,7 +6,7 @@ CONFIG ?= signoff/glodub.toml
 CORNER ?= tt
 BENCHES = load20 load0 eqsave powerdown trip tapstep reenable pdhold
 
-.PHONY: all ctrl layout layout-png test signoff signoff-stage2 pytest sim trip-corners $(BENCHES)
+.PHONY: all ctrl layout layout-png test signoff signoff-stage2 pytest sim trip-corners pnp-study $(BENCHES)
 
 all: test
 
@@ -56,6 +56,28 @@ JOBS ?= 2
 
 trip-corners: layout
 	signoff sim $(CONFIG) trip --corner slow_cold,fast_hot --samples 30 -j $(JOBS)
+
+# ----------------------------------------------------------------------------
+# Model study of the start-up junctions
+# ----------------------------------------------------------------------------
+# load20 on a copy of the tree with the stage PMOS drain junctions as the kit's
+# vertical PNPs and an assumed substrate share of the p-well junctions'
+# conduction (benches/pnp_junctions.patch), with the stage 2 schematic. Not
+# part of the sign-off. signoff sim exits non-zero while a row such as
+# wake_stress is missed; the figures are in the lines that it prints, and the
+# log is kept in build/pnp_study.log. Example:
+# make pnp-study STUDY_CORNERS=slow_cold STUDY_AT=pw_alpha=0.25,0.5
+
+STUDY         = build/pnp_study
+STUDY_CORNERS ?= tt,slow_cold,fast_hot
+STUDY_AT      ?= pw_alpha=0
+
+pnp-study:
+	rm -rf $(STUDY) && mkdir -p $(STUDY)
+	tar -cf - --exclude=./build --exclude=./.git . | tar -xf - -C $(STUDY)
+	cd $(STUDY) && patch -p1 < benches/pnp_junctions.patch
+	cd $(STUDY) && signoff sim $(CONFIG) load20 --schematic --corner $(STUDY_CORNERS) --at $(STUDY_AT) -j $(JOBS) > ../pnp_study.log 2>&1; \
+	  status=$$?; cat ../pnp_study.log; echo "signoff sim exit $$status"
 
 # ----------------------------------------------------------------------------
 # Whole check

@@ -30,7 +30,7 @@
 option klu
 save vout ready en qsup eload xdut.cmp xdut.xphase.q switch_v plate_high plate_low
 + xdut.xs1.ba xdut.xs1.bb xdut.xs2.ba xdut.xs2.bb xdut.xs2.ta xdut.xs2.tb
-+ @d.xdut.xs1.dpw[id] @d.xdut.dpw2[id]
++ @d.xdut.xs1.dpw[id] @d.xdut.dpw2[id] @d.xdut.xs1.dpw[capcur] @d.xdut.dpw2[capcur]
 + @m.xdut.xs1.xmpa.msky130_fd_pr__pfet_01v8[ibd] @m.xdut.xs1.xmpb.msky130_fd_pr__pfet_01v8[ibd]
 tran 2n 30u
 
@@ -56,8 +56,12 @@ let wake_stress = 0.5*(switch_wake+plate_wake+abs(switch_wake-plate_wake))/vdd_l
 print wake_stress
 
 * well and drain junctions from EN to READY
-meas tran pwell1_a max @d.xdut.xs1.dpw[id] from=$&en_time to=$&ready_time
-meas tran pwell2_a max @d.xdut.dpw2[id] from=$&en_time to=$&ready_time
+* A diode's id includes the current of its depletion capacitance. Only the
+* conduction part injects into the well and feeds the vertical PNP.
+let pwell1_i = @d.xdut.xs1.dpw[id]-@d.xdut.xs1.dpw[capcur]
+let pwell2_i = @d.xdut.dpw2[id]-@d.xdut.dpw2[capcur]
+meas tran pwell1_a max pwell1_i from=$&en_time to=$&ready_time
+meas tran pwell2_a max pwell2_i from=$&en_time to=$&ready_time
 let pwell_forward_ua = 1e6*0.5*(pwell1_a+pwell2_a+abs(pwell1_a-pwell2_a))
 print pwell_forward_ua
 meas tran drain1a_a max @m.xdut.xs1.xmpa.msky130_fd_pr__pfet_01v8[ibd] from=$&en_time to=$&ready_time

@@ -23,7 +23,7 @@
 .ic v(vout)={2.85*vdd} v(xdut.v1)={1.95*vdd} v(xdut.vpump)={vdd}
 
 .control
-save vout en switch_v plate_high plate_low @d.xdut.xs1.dpw[id] @d.xdut.dpw2[id]
+save vout en switch_v plate_high plate_low @d.xdut.xs1.dpw[id] @d.xdut.dpw2[id] @d.xdut.xs1.dpw[capcur] @d.xdut.dpw2[capcur]
 tran 1n 14u
 
 meas tran off_time when v(en)=$&half_vdd fall=1
@@ -33,8 +33,12 @@ let discharge_us = (low_time-off_time)*1e6
 print vout_off discharge_us
 
 * wells from EN falling
-meas tran pwell1_a max @d.xdut.xs1.dpw[id] from=$&off_time
-meas tran pwell2_a max @d.xdut.dpw2[id] from=$&off_time
+* A diode's id includes the current of its depletion capacitance. Only the
+* conduction part injects into the well and feeds the vertical PNP.
+let pwell1_i = @d.xdut.xs1.dpw[id]-@d.xdut.xs1.dpw[capcur]
+let pwell2_i = @d.xdut.dpw2[id]-@d.xdut.dpw2[capcur]
+meas tran pwell1_a max pwell1_i from=$&off_time
+meas tran pwell2_a max pwell2_i from=$&off_time
 let pwell_forward_ua = 1e6*0.5*(pwell1_a+pwell2_a+abs(pwell1_a-pwell2_a))
 print pwell_forward_ua
 

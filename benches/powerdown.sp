@@ -28,7 +28,7 @@
 * where KLU meets a singular matrix in the divider.
 option klu
 save vout qsup en ready xdut.cmp switch_v plate_high plate_low
-+ @d.xdut.xs1.dpw[id] @d.xdut.dpw2[id]
++ @d.xdut.xs1.dpw[id] @d.xdut.dpw2[id] @d.xdut.xs1.dpw[capcur] @d.xdut.dpw2[capcur]
 tran 2n 31u
 
 * regulating before EN falls; the measure fails if READY never rose before
@@ -51,8 +51,12 @@ print supply_ua
 * plates and junctions over the whole run
 meas tran min_plate_v min v(plate_low)
 print min_plate_v
-meas tran pwell1_a max @d.xdut.xs1.dpw[id] from=$&off_time
-meas tran pwell2_a max @d.xdut.dpw2[id] from=$&off_time
+* A diode's id includes the current of its depletion capacitance. Only the
+* conduction part injects into the well and feeds the vertical PNP.
+let pwell1_i = @d.xdut.xs1.dpw[id]-@d.xdut.xs1.dpw[capcur]
+let pwell2_i = @d.xdut.dpw2[id]-@d.xdut.dpw2[capcur]
+meas tran pwell1_a max pwell1_i from=$&off_time
+meas tran pwell2_a max pwell2_i from=$&off_time
 let pwell_forward_ua = 1e6*0.5*(pwell1_a+pwell2_a+abs(pwell1_a-pwell2_a))
 print pwell_forward_ua
 

@@ -59,14 +59,14 @@ Xeqb     eqb_src   eqb       bench_pin
 * Stage, well junctions and load
 * ----------------------------------------------------------------------------
 * The junctions stand at the ports as in the macro, with areas and perimeters
-* taken from the drawn island: 33.2 by 15.15 um of deep n-well, and 277 um2
-* of p-well (68.5 um of perimeter) inside its n-well ring. DPW2 is typed in
+* taken from the drawn island: 61.4 by 15.15 um of deep n-well, and 646 um2
+* of p-well (124.9 um of perimeter) inside its n-well ring. DPW2 is typed in
 * with pw2dn's saturation current and capacitance for that p-well.
 
 Xdut     vin vout upa upb dna_n dnb_n dnae_n dnbe_n eq eqb vpump vdd 0 glodub_stage2
 DPW2     vin       vout      pwell_dnw2
-XDSUB2   0         vout      sky130_fd_pr__model__parasitic__diode_ps2dn area=503.0 perim=96.7
-.model pwell_dnw2 d is=4.6e-15 n=1.079 rs=100 cjo=134f m=0.34 vj=0.59 xti=3 eg=1.17 bv=16 ibv=1m
+XDSUB2   0         vout      sky130_fd_pr__model__parasitic__diode_ps2dn area=930.2 perim=153.1
+.model pwell_dnw2 d is=1.07e-14 n=1.079 rs=100 cjo=313f m=0.34 vj=0.59 xti=3 eg=1.17 bv=16 ibv=1m
 Cload    vout      0         200p
 Iload    vout      0         20u
 
