@@ -100,7 +100,8 @@ test: signoff-stage2 signoff pytest
 # Each block's shortest bench once at the six crossings, outside the sign-off.
 # signoff sim exits non-zero on a missed row or a void run, so every bench is
 # still run and its status logged, and the target fails at the end if any
-# bench did. The log is committed.
+# bench did. The log stays in build/crossings.log, and doc/crossings.rst
+# records its figures.
 
 CROSSINGS        = crossings/crossings.toml
 CROSSING_CORNERS = ss_cold_low,ff_hot_low,ff_cold_high,ss_hot_low,ss_passive_fast,ff_passive_slow

@@ -82,7 +82,9 @@ build/crossings.log. The run was made on an earlier revision of the
 sources: before power-down held the NMOS switch clocks low, before the
 header's Miller capacitor, and before the boost capacitors, switches, start-up
 bypass and gate bleeders of design notes 23, 24 and 26. It has not been
-rerun on the present sources. It took 2438 s, of which pdhold took 1737 s. The
+rerun on the present sources, and its p-well currents are each junction's
+whole current, its charging current included, which the benches no longer
+count (design notes 30). It took 2438 s, of which pdhold took 1737 s. The
 figures are from the schematic, with stage 2 simulated as its extracted
 layout (capacitance only). The Limit column gives the row that holds the
 figure in the sign-off, and crossings/crossings.toml restates those rows so

@@ -412,3 +412,94 @@ sign-off's figures.
   equalisation on, so that window had not settled and the figure was false.
   eqsave keeps its 7 us of settling and 4 us windows, and now prints the
   output drift across each window.
+
+30 The p-well meters counted the junction's charging current
+-------------------------------------------------------------
+
+In ngspice a diode's ``id`` includes the current of its depletion
+capacitance. A run of the first 9 us of load20 at fast_hot, schematic with
+stage 2 extracted and the stage nodes saved, put stage 2's p-well peak of
+191 uA at 4.53 us, where V1 stood only 0.10 to 0.13 V over VOUT but rose
+0.1 V in 0.2 ns as a stage 1 plate delivered: at that forward voltage the
+junction conducts nanoamps, and the peak was the 313 fF of the 646 um2
+p-well being charged. Its steady conduction, with V1 0.39 to 0.43 V over
+VOUT in the same run, was 26 to 67 uA. That is why the peak grew with the
+p-well's area and not with the bypass's width (note 26). Only conduction
+injects holes into the deep n-well, the base of the vertical PNP; charging
+the junction's capacitance does not. load20, powerdown and pdhold now take
+each junction's ``id`` less its ``capcur``. In ``signoff sim`` runs of the
+three benches at tt, slow_cold and fast_hot, wake_pwell_forward_ua reads
+2.88, 0.057 and 78.1 uA (187.4, 113.4 and 191.2 before), and
+pwell_forward_ua 32.8 uA at tt and 221.2 uA at fast_hot, where V1 conducts
+through the junction as it collapses at power-down entry (note 27).
+
+The stage2 bench still typed in the junctions of the first drawing (277 um2
+of p-well); it now carries those of the drawn island, 646 um2 of p-well and
+930.2 um2 of deep n-well, as the macro does.
+
+31 Three causes of the stress from EN to READY
+----------------------------------------------
+
+A run of the first 10 us of load20 at each corner, schematic with stage 2
+extracted and the stage nodes saved, shows a different cause at each corner
+of wake_stress (1.0326, 1.0206 and 1.0203):
+
+- tt: the plates fall to -59 mV at 1.37 us. The clock runs from EN, but the
+  soft-started header holds VPUMP near 0 V for about 1 us, so no driver
+  holds a plate high, and each gate kick of the drivers and the equalising
+  switch stays on the plates. The PMOS drivers' gates stand at VDD over them.
+- slow_cold: a plate falls to -33 mV at 3.68 us, with VPUMP at 1.3 V. The
+  high plate's edge is still unfinished when the drivers let go (1.16 of
+  1.31 V), and as EQ starts both plates and their top plates fall 20 to
+  60 mV together: the equalising PMOS, twice the NMOS's width, takes its
+  channel charge from them. The low plate goes below VSS.
+- fast_hot: 2.02 V from a stage 2 switch gate to its top plate at 4.98 us.
+  While V1 leads VOUT (by 0.2 to 0.43 V until 5.2 us) no top plate rises
+  above V1, so the bleeders of note 24 stay off. V1 falls 0.2 to 0.3 V
+  within a clock period as the bypass passes its charge to VOUT, the gate
+  keeps its level 0.3 V above V1, and its boost lifts it 1.83 V over V1 and
+  2.02 V over its top plate, which the falling plate has taken below V1.
+
+A third attempt held the pump until the arming delay ends, 16 clock periods
+after the release, when VPUMP is about 0.6 V at every corner (RUN from
+``armed`` instead of ``enabled``). A load20 run at tt gave wake_stress 1.0188
+and device_stress 1.0168, with READY at the same 7.12 us, but the halves of
+its regulation window then differed by 5.21 mV, over the 5 mV that
+glodub.measure allows, so the run gave no figure. It cures only the first
+cause, so it was not kept. wake_stress stays listed after three attempts
+(notes 23, 24 and this one). The second cause needs the equalising pair's
+charge balanced, or the plate edges finished, at the lowest VPUMP; the
+third, a reset of each boost gate to VIN that does not rely on a top plate
+above VIN. Both are changes to the drawn stage.
+
+32 Two more attempts at the plates' kick past VDD
+-------------------------------------------------
+
+Runs of a scratch deck from a regulated start, 4 us with steps of at most
+50 ps, read from 1.5 us, gave the highest bottom plate at 1.8307 V at tt and
+2.0109 V at fast_hot with stage 2 extracted (load20 after READY: 1.8279 and
+2.009 V, so load20's steps resolve the kick), and 1.8134 and 1.9935 V on
+stage 1's plates: both stages' plates pass VDD. On the stage 2 schematic,
+which lacks the extracted wiring capacitance and so takes larger kicks, the
+same deck gave 1.881 V and 2.057 V. Two cures were tried there:
+
+- Half-size devices with both diffusions on each plate, to take back the
+  charge of the driver that lets go. Gated by the other plate's driver
+  commands, which move the other way, they raised the lowest plate from
+  -63.5 to -35.0 mV at tt but lowered the highest only from 1.881 to
+  1.869 V: those commands move about 0.5 ns before the PMOS driver lets go,
+  while the plate is still held. Gated by each driver's own gate through an
+  inverter, they acted 0.1 to 0.2 ns after the kick had peaked (1.858 V at
+  tt, 2.015 V at fast_hot) and then took the plate 67 mV below VPUMP, more
+  charge than the driver had left on it.
+- A slower turn-off of the PMOS drivers, whose gate pull-ups were cut to
+  0.42 um (stage 2) and 1 um (stage 1), so that more of the channel charge
+  leaves through VPUMP: stage 1's plates fell from 1.8144 to 1.8068 V at tt
+  and from 1.9945 to 1.9872 V at fast_hot, still over VDD.
+
+Neither was kept. In every one of these runs VPUMP itself rose 1.8 to 2.4 mV
+over VDD, as the plates return charge through the PMOS drivers that the
+header does not take back, so a plate held at VPUMP stands over VDD even
+without a kick. device_stress needs the high plate level held below VDD by
+more than the kick, a change to the header and to both stages' drivers; it
+stays listed with these attempts (notes 7, 11, 16, 23 to 25 and this one).

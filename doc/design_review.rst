@@ -241,7 +241,7 @@ signoff/glodub.toml`` as CI runs it, on the schematic with stage 2 extracted
      - V1 decoupling, EQ and EQB driven together, driver commands lagged
        so the drivers let go just before EQ. Own row wake_stress.
      - device_stress, powerdown_stress, wake_stress
-     - Missed: device_stress 1.0155, 1.0120 and 1.0146, wake_stress 1.0326, 1.0206 and 1.0203 (from 1.051, 1.012 and 1.083, and 1.203, 1.164 and 1.209). The EQB dip is gone, and the boost now rises about 0.82 VDD with bleeders on the gates, so no switch sees VDD after READY; a bottom plate's kick past its rail before EQ sets the figure (design notes 23 to 25); listed
+     - Missed: device_stress 1.0155, 1.0120 and 1.0146, wake_stress 1.0326, 1.0206 and 1.0203 (from 1.051, 1.012 and 1.083, and 1.203, 1.164 and 1.209). The EQB dip is gone, and the boost now rises about 0.82 VDD with bleeders on the gates, so no switch sees VDD after READY; a bottom plate's kick past its rail before EQ sets the figure (design notes 23 to 25). From EN to READY each corner has its own cause: plates kicked while VPUMP is still near 0 V (tt), the equalising PMOS's channel charge (slow_cold), and a boost gate not reset while V1 leads VOUT (fast_hot); holding the pump until arming gave 1.0188 at tt with an unsettled window and was not kept (design notes 31); listed after three attempts
    * - B6, B9
      - In power-down V1 discharged through stage 2's p-well junction
        (1.49 mA at tt, 3.25 mA at fast_hot). A V1 pull-down would put
@@ -253,7 +253,7 @@ signoff/glodub.toml`` as CI runs it, on the schematic with stage 2 extracted
      - Own rows pwell_forward_ua (powerdown), pdhold_stress and
        pdhold_pwell_forward_ua (power-down from the clock-held level at
        fast_hot)
-     - Partly met: pdhold_pwell_forward_ua 50.9 uA. Missed after three attempts: pwell_forward_ua 221.3 uA at fast_hot, powerdown_stress 2.274 and pdhold_stress 1.531 at fast_hot, because V1 still collapses into stage 1's top plates at power-down entry, and the two schemes that avoid it leave a stage 2 boost gate at its last level as V1 falls (design notes 17 and 27); listed
+     - Partly met: pdhold_pwell_forward_ua 21.5 uA, and pwell_forward_ua 32.8 uA at tt and 0.40 uA at slow_cold, conduction alone (design notes 30). Missed after three attempts: pwell_forward_ua 221.2 uA at fast_hot, powerdown_stress 2.274 and pdhold_stress 1.531 at fast_hot, because V1 still collapses into stage 1's top plates at power-down entry, and the two schemes that avoid it leave a stage 2 boost gate at its last level as V1 falls (design notes 17 and 27); listed
    * - B7, B10
      - From 0 V each p-well junction carried the first charge, and a hard
        header would drive 6.5 to 27 mA through the bypasses.
@@ -261,7 +261,7 @@ signoff/glodub.toml`` as CI runs it, on the schematic with stage 2 extracted
      - Start-up bypass per stage (stage 2's now 100 um), header gate pulled
        down by a bias-mirror unit against a 1.2 pF Miller capacitor to VPUMP.
      - Own row wake_pwell_forward_ua (load20)
-     - Missed: wake_pwell_forward_ua 187.4, 113.4 and 191.2 uA. The 20 um bypass gave 93.0, 50.4 and 186.7 uA; the wider bypass and the gate bleeders grew the drawn p-well from 277 to 646 um2, and the junction's peak grew with it (design notes 26); listed. The junction study was not rerun (S1)
+     - Met: wake_pwell_forward_ua 2.88, 0.057 and 78.1 uA, the junctions' conduction alone. The meters had counted each junction's charging current as well (187.4, 113.4 and 191.2 uA, which grew with the drawn p-well's area; design notes 26 and 30). ``make pnp-study`` was rerun on the boosted stages (S1)
    * - B11
      - A PMOS switch with too little gate drive delivers through its p+
        drain junction while an input leads its output.

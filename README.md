@@ -18,8 +18,8 @@ plate returns it to its input while that plate is high.
 
 A low-threshold bypass diode around each stage carries most of the start-up
 charge and lets V1 and VPUMP follow VOUT down in power-down. The stage p-well
-junctions still carry up to 190 uA at start-up and 231 uA at power-down entry,
-over the 100 uA of the project's rows (signoff/pending). The pump header turns on slowly, under a
+junctions conduct at most 78 uA from EN to READY, within the project's 100 uA,
+but 221 uA at power-down entry at fast_hot (signoff/pending). The pump header turns on slowly, under a
 bias-mirror pull-down against a Miller capacitor, to limit the inrush. Power-down stops
 pumping, opens the header, cuts the bias and discharges the output through a
 5 V NMOS. Stage 2 is drawn in Magic from the kit's device generators, and
@@ -69,10 +69,10 @@ at slow_cold and 13.41 mV at fast_hot on this revision.
 | tap_error_mv (own) | at most 2 mV | 0.163 | 0.392 | 0.048 | tapstep |
 | plate_edge_ns (own) | at most 15 ns | 12.76 | 13.04 | 14.82 | load20 |
 | wake_stress (own) | at most 1.0 | 1.0326, missed | 1.0206, missed | 1.0203, missed | load20 |
-| wake_pwell_forward_ua (own) | at most 100 uA | 187.4, missed | 113.4, missed | 191.2, missed | load20 |
-| pwell_forward_ua (own) | at most 100 uA | 200.9, missed | 113.2, missed | 221.3, missed | powerdown |
+| wake_pwell_forward_ua (own) | at most 100 uA | 2.88 | 0.057 | 78.1 | load20 |
+| pwell_forward_ua (own) | at most 100 uA | 32.8 | 0.40 | 221.2, missed | powerdown |
 | pdhold_stress (own) | at most 1.0 |  |  | 1.531, missed | pdhold |
-| pdhold_pwell_forward_ua (own) | at most 100 uA |  |  | 50.9 | pdhold |
+| pdhold_pwell_forward_ua (own) | at most 100 uA |  |  | 21.5 | pdhold |
 
 Extra figures of the same runs: READY error 0.41% (tt), 0.28% (slow_cold)
 and 0.10% (fast_hot) of the window's mean; the two halves of each load20
@@ -84,9 +84,10 @@ switches from EN to READY 514, 717 and 509 uA, and largest forward voltage
 of a stage 2 top plate over VOUT 924, 989 and 781 mV. After READY every
 switch, booster and bypass stays under VDD (0.960, 0.989 and 0.993 of it);
 device_stress is set by a stage 2 bottom plate kicked past its rail before
-EQ (design notes 25). The smallest margins among the met rows are
-plate_edge_ns at fast_hot (1.2%), efficiency at fast_hot (6.8%) and wake_up
-at slow_cold (20%).
+EQ (design notes 25). The smallest margins among the met rows, each as a
+share of the nearer limit, are plate_edge_ns (1.2%), vout_mean_0u (2.1%),
+vout_mean_20u (2.4%) and efficiency (6.8%), all at fast_hot, then wake_up at
+slow_cold (20%) and wake_pwell_forward_ua at fast_hot (22%).
 
 ## Drawn second stage
 
