@@ -65,8 +65,9 @@ The passive crossings set the lag cells of the phase generator against the
 poly and MIM of its non-overlap delay. Their supply and temperature were
 taken from the phase testbench swept over -40, 27 and 125 C at both supplies
 (``signoff sim crossings/crossings.toml phase --corner
-ss_passive_fast,ff_passive_slow --at temp=-40,27,125 --at vdd=1.62,1.98``).
-With slow devices, 1.62 V and 125 C gave the narrowest EQ (4.51 ns, against
+ss_passive_fast,ff_passive_slow --at temp=-40,27,125 --at vdd=1.62,1.98``),
+on the revision of the first crossing run, before the lag cells of design
+notes 23 to 25. With slow devices, 1.62 V and 125 C gave the narrowest EQ (4.51 ns, against
 5.12 ns at -40 C) and the longest lag from DNAE_N to DNA_N (1.67 ns). With
 fast devices, 1.98 V and -40 C gave the shortest lag from DNAE_N to DNA_N
 (0.59 ns, against 0.69 ns at 27 C and 0.81 ns at 125 C).
@@ -77,18 +78,15 @@ fast devices, 1.98 V and -40 C gave the shortest lag from DNAE_N to DNA_N
 Every figure in this section is from ``make crossings``, which runs ``signoff
 sim crossings/crossings.toml BENCH --corner
 ss_cold_low,ff_hot_low,ff_cold_high,ss_hot_low,ss_passive_fast,ff_passive_slow
--j 2`` for each testbench and keeps what signoff prints in
-build/crossings.log. The run was made on an earlier revision of the
-sources: before power-down held the NMOS switch clocks low, before the
-header's Miller capacitor, and before the boost capacitors, switches, start-up
-bypass and gate bleeders of design notes 23, 24 and 26. It has not been
-rerun on the present sources, and its p-well currents are each junction's
-whole current, its charging current included, which the benches no longer
-count (design notes 30). It took 2438 s, of which pdhold took 1737 s. The
-figures are from the schematic, with stage 2 simulated as its extracted
-layout (capacitance only). The Limit column gives the row that holds the
-figure in the sign-off, and crossings/crossings.toml restates those rows so
-that signoff judges each crossing.
+-j JOBS`` for each testbench and keeps what signoff prints in
+build/crossings.log. The run was made on commit 6461fed, the sources of the
+sign-off after design notes 32, with ``make crossings JOBS=5``, and took
+2548 s, of which pdhold took 1717 s. Its p-well currents are each junction's
+conduction alone (design notes 30). The figures are from the schematic, with
+stage 2 simulated as its extracted layout (capacitance only). The Limit
+column gives the row that holds the figure in the sign-off, and
+crossings/crossings.toml restates those rows so that signoff judges each
+crossing.
 
 2.1 Stage 2 alone
 ~~~~~~~~~~~~~~~~~
@@ -110,12 +108,12 @@ The stage2 testbench clocks the extracted stage open loop from 2 VDD into
      - ff_passive_slow
    * - vout_mean (V)
      - at least 4.12 (stage2_output)
-     - 4.6687
-     - 4.6594
-     - 5.7334
-     - 4.6581
-     - 4.6733
-     - 5.714
+     - 4.6657
+     - 4.6548
+     - 5.7299
+     - 4.6556
+     - 4.6711
+     - 5.71
    * - vin_mean (V)
      -
      - 3.1985
@@ -123,15 +121,15 @@ The stage2 testbench clocks the extracted stage open loop from 2 VDD into
      - 3.9183
      - 3.1985
      - 3.1984
-     - 3.9184
+     - 3.9185
    * - vout_drift (mV)
      -
-     - -0.152
-     - -0.296
-     - 0.126
-     - -0.165
-     - -0.028
-     - -0.039
+     - -0.061
+     - -0.355
+     - 0.098
+     - -0.172
+     - -0.03
+     - -0.081
 
 2.2 Phase generator
 ~~~~~~~~~~~~~~~~~~~
@@ -156,28 +154,28 @@ these figures.
      - ff_passive_slow
    * - eq_width_ns
      - none
-     - 5.2044
-     - 4.6683
-     - 4.3964
-     - 4.5972
-     - 4.5085
-     - 4.3569
+     - 3.3961
+     - 3.362
+     - 3.7458
+     - 2.7971
+     - 2.7083
+     - 3.7064
    * - early_to_eq_ns
      - none
-     - 1.9231
-     - 1.4142
-     - 0.7249
-     - 2.0663
-     - 2.0664
-     - 0.7249
+     - 3.6805
+     - 2.6739
+     - 1.3447
+     - 3.8125
+     - 3.8125
+     - 1.3448
    * - early_to_driver_ns
      - none
-     - 1.5945
-     - 1.1802
-     - 0.5919
-     - 1.6715
-     - 1.6715
-     - 0.5919
+     - 1.5447
+     - 1.1405
+     - 0.5636
+     - 1.6207
+     - 1.6207
+     - 0.5637
 
 At every crossing the NMOS switch command DNAE_N rises first, DNA_N follows
 and EQB falls last. The passive corners move these delays by under 0.1 ns,
@@ -204,19 +202,19 @@ error from 1 us after the step. Its figures are given in the table below.
      - ff_passive_slow
    * - tap_error_mv
      - at most 2 (tap_error_mv)
-     - 0.1658
-     - 0.1326
-     - 0.1666
-     - 0.1392
-     - 0.0423
+     - 0.166
+     - 0.1325
+     - 0.1664
+     - 0.1401
+     - 0.0436
      - 0.392
    * - tap_1us_mv
      -
-     - 0.1279
-     - 0.0935
-     - 0.1287
-     - 0.1003
-     - -0.0427
+     - 0.1281
+     - 0.0933
+     - 0.1284
+     - 0.1012
+     - -0.0437
      - 0.375
    * - tap_final_v (V)
      -
@@ -246,11 +244,11 @@ divider current at 4.0 V are given in the table below.
    * - divider_ua
      - at most 0.5 (divider_current)
      - 0.30771
+     - 0.30924
      - 0.30771
-     - 0.30771
-     - 0.30771
-     - 0.36201
-     - 0.26757
+     - 0.30924
+     - 0.36353
+     - 0.26758
    * - center_v (V)
      -
      - 4.0015
@@ -261,24 +259,24 @@ divider current at 4.0 V are given in the table below.
      - 4.0016
    * - hysteresis_mv
      -
-     - 22.018
+     - 22.024
      - 43.677
-     - 32.654
-     - 32.904
+     - 32.607
+     - 32.906
      - 32.929
      - 32.574
    * - delay_ns
      -
-     - 34.033
-     - 24.392
-     - 28.191
-     - 30.481
-     - 30.735
-     - 27.941
+     - 34.389
+     - 24.63
+     - 28.491
+     - 30.804
+     - 31.064
+     - 28.212
 
-Note that the divider current is the same at every crossing with typical
-resistors. res_xhigh_po loses its temperature coefficient in ngspice, so the
-figures at -40 and 125 C carry no temperature drift of the divider.
+With typical resistors the divider current moves by 0.5% between -40 and
+125 C (0.30771 and 0.30924 uA); the passive crossings move it by 18% and
+-13%.
 
 2.4 Power-down from the clock-held level
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -303,60 +301,60 @@ the four bottom plates.
      - ff_passive_slow
    * - stress_ratio
      - at most 1.0 (pdhold_stress)
-     - 2.3742, missed
-     - 2.2653, missed
-     - 2.2526, missed
-     - 2.2988, missed
-     - 2.3104, missed
-     - 2.2364, missed
+     - 1.2651, missed
+     - 1.4804, missed
+     - 1.3787, missed
+     - 1.4665, missed
+     - 1.4636, missed
+     - 1.3802, missed
    * - pwell_forward_ua
      - at most 100 (pdhold_pwell_forward_ua)
-     - 56.511
-     - 72.916
-     - 123.7, missed
-     - 63.415
-     - 58.506
-     - 134.83, missed
+     - 0.00089655
+     - 10.991
+     - 0.00021419
+     - 23.858
+     - 24.895
+     - 0.0002003
    * - switch_max (V)
      -
-     - 3.8462
-     - 3.6698
-     - 4.4602
-     - 3.7241
-     - 3.7428
-     - 4.428
+     - 2.0495
+     - 2.3982
+     - 2.7298
+     - 2.3758
+     - 2.3711
+     - 2.7327
    * - highest (V)
      -
-     - 1.6306
-     - 1.6304
-     - 1.9933
-     - 1.6309
+     - 1.6313
      - 1.631
-     - 1.9945
+     - 1.9922
+     - 1.6328
+     - 1.6325
+     - 1.9926
    * - lowest (V)
      -
-     - -0.10292
-     - -0.17262
-     - -0.17843
-     - -0.15754
-     - -0.15825
-     - -0.17756
+     - -0.020725
+     - -0.026044
+     - -0.024615
+     - -0.023964
+     - -0.023741
+     - -0.024926
    * - vout_off (V)
      -
-     - 4.7935
-     - 4.7849
-     - 5.8511
-     - 4.79
-     - 4.7967
-     - 5.8408
+     - 4.7787
+     - 4.7733
+     - 5.8367
+     - 4.7782
+     - 4.7854
+     - 5.8267
    * - discharge_us
      -
-     - 1.6769
-     - 1.6099
-     - 1.1267
-     - 2.059
-     - 2.1851
-     - 1.06
+     - 1.6835
+     - 1.6208
+     - 1.1324
+     - 2.0815
+     - 2.2104
+     - 1.0652
 
 2.5 Re-enable with the whole loop
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -378,49 +376,43 @@ the time to the first trip and to READY in the table below.
      - ff_passive_slow
    * - ready_us
      - at most 10 (ready_reenable)
-     - 1.8124
-     - 1.8118
+     - 2.9124
+     - 1.7118
      - 1.8115
      - 1.8121
-     - 1.8122
+     - 1.8121
      - 1.8115
    * - trip_us
      -
-     - 1.3023
-     - 0.98294
-     - 0.8113
-     - 1.0842
-     - 1.0479
-     - 0.84635
+     - 2.7089
+     - 1.2596
+     - 1.5123
+     - 1.4755
+     - 1.5326
+     - 1.4447
    * - vout_ready (V)
      -
-     - 4.0335
-     - 4.0358
-     - 4.0774
-     - 4.0356
-     - 4.0318
-     - 4.0458
+     - 4.0311
+     - 4.0228
+     - 4.0737
+     - 4.0395
+     - 4.0393
+     - 4.0484
 
-READY rises 1.81 us after EN at every crossing, when it is armed, because
-CMP has tripped before then.
+READY rises when it is armed, 1.71 to 1.81 us after EN, wherever CMP has
+tripped before then. At ss_cold_low the first trip comes at 2.71 us, and
+READY follows it at 2.91 us.
 
 3 Misses
 --------
 
 Stage 2, the phase generator, the comparator and the re-enable meet every
-row at all six crossings. The power-down testbench misses two rows:
+row at all six crossings, and so does pdhold_pwell_forward_ua, at most
+24.9 uA (ss_passive_fast). The power-down testbench misses one row:
 
-- pdhold_stress is missed at all six crossings, with 2.2364 to 2.3742 times
-  VDD. The bottom plates stay within -0.18 V and VDD plus 15 mV, so the miss
-  is in switch_max, which reaches 3.67 to 4.46 V.
-- pdhold_pwell_forward_ua is missed at ff_cold_high (123.7 uA) and
-  ff_passive_slow (134.83 uA), against 100 uA. The stage 1 p-well carries
-  the largest current at both.
+- pdhold_stress is missed at all six crossings, with 1.2651 to 1.4804 times
+  VDD. The bottom plates stay within -26 mV and VDD plus 13 mV, so the miss
+  is in switch_max, which reaches 2.05 to 2.73 V.
 
-The sign-off judges both rows at fast_hot only. On the same sources, ``signoff
-sim signoff/glodub.toml pdhold --corner fast_hot`` gives a stress_ratio of
-2.1712 (switch_max 4.299 V) and 95.245 uA, so pdhold_stress is missed at the
-sign-off corner as well, while the p-well current meets its row there. The
-figures of this section predate the later changes to the power-down commands
-in the phase generator, which hold the early pull-down commands high in
-power-down (design notes 17).
+The sign-off judges both rows at fast_hot only, where pdhold_stress is
+missed as well (1.531, signoff/pending) and the p-well current is 21.5 uA.

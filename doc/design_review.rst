@@ -140,22 +140,27 @@ A second reading of the plan found the cases below.
      - Serious
      - A start-up bypass around each stage that conducts below a junction
        drop, and a slowed header (section 3, B7).
-     - ``make pnp-study`` of the first build: load20 on a patched copy with the PMOS drain
+     - ``make pnp-study``: load20 on a patched copy with the PMOS drain
        junctions as the kit's vertical PNP, and with an assumed share
-       pw_alpha of the p-well junction current sent to substrate (the kit
-       has no model of the p-well, deep n-well, substrate PNP). Not a CI
-       bench: the drawn stage has no PNP device for LVS to match.
-     - Does not hold for the PMOS junctions: the channels conduct early, so
-       the PNPs pass 0.5 and 0.2 pC to substrate before READY at slow_cold
-       (12 and 41 pC at tt, 11 and 65 pC at fast_hot, of 2.7 to 3.2 nC of
-       supply charge), and wake_us is 9.62, 5.12 and 3.32 us (9.82, 4.92 and
-       3.12 us in the product bench). It does hold in part for the p-well
-       junctions: stage 2's carries 0.22 nC (slow_cold) to 0.47 nC
-       (fast_hot) from V1 to VOUT before READY, stage 1's up to 0.21 nC. At
-       slow_cold, wake_us is 9.92 us with pw_alpha 0.25 and 10.42 us, a
-       miss, with 0.5 (figures of the first build). The study's patch does
-       not apply to the boosted stages and the drawn stage 2, so it was
-       not rerun. Open, listed in signoff/pending
+       pw_alpha of each p-well junction's conduction sent to substrate (the
+       kit has no model of the p-well, deep n-well, substrate PNP), on the
+       stage 2 schematic, because an extraction has no drain junction to
+       replace. Not a CI bench: the drawn stage has no PNP device for LVS to
+       match.
+     - Rerun on the boosted stages with pw_alpha 0.5 (``make pnp-study
+       STUDY_AT=pw_alpha=0.5 JOBS=3``), against the same schematic without
+       the patch (``signoff sim signoff/glodub.toml load20 --schematic``).
+       Holds in part. Before READY, 0.64 nC of the 4.26 nC supplied goes to
+       substrate at tt and 1.39 of 5.73 nC at fast_hot (1.3 pC at
+       slow_cold), almost all through the drain PNPs; READY comes 1.1 us
+       later at tt and 1.4 us later at fast_hot (wake_us 7.22 and 6.52
+       against 6.12 and 5.12 us), and 0.2 us sooner at slow_cold (7.82
+       against 8.02 us), so wake_up still holds. With VOUT's charge lost,
+       V1 leads it further and stage 2's p-well conducts 243 uA at fast_hot
+       (85.5 uA without the patch), over the 100 uA of
+       wake_pwell_forward_ua. The first build's study gave 0.5 to 65 pC to
+       substrate. Open: the drain junctions still carry the first charge
+       (B11)
    * - S2
      - READY armed after a trip that came earlier waits for the next upward
        trip, which at no load takes over 20 us.

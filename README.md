@@ -137,8 +137,10 @@ code. .ci/run as a whole took 55 minutes on 8 cores in a clean clone, over
 the 30 minutes that the specification aims at. eqsave, load0 at fast_hot and
 powerdown at slow_cold are the last to finish, each after 45 to 55 minutes
 with every bench running together (design notes 29).
-`make sim BENCH=trip CORNER=fast_hot` runs any bench at any corner, and
-`make ctrl` regenerates the controller netlist from its RTL.
+`make sim BENCH=trip CORNER=fast_hot` runs any bench at any corner,
+`make ctrl` regenerates the controller netlist from its RTL, and `make
+pnp-study` runs the start-up junction study of the design review (S1), with
+the PMOS drain junctions as the kit's vertical PNPs.
 `make layout` draws stage 2 into build/layout/glodub_stage2.gds, and
 `make layout-png` also renews doc/glodub_stage2_layout.png.
 `make trip-corners` runs the 30 mismatch samples of the trip bench at
