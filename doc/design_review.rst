@@ -285,4 +285,4 @@ signoff/glodub.toml`` as CI runs it, on the schematic with stage 2 extracted
        started below its lower threshold and averaged over two cycles
        (design notes 29).
      - CI time
-     - Met for 60 minutes: .ci/run took 55 minutes in a clean clone on 8 cores (116 before); over the specification's aim of 30 minutes, listed as ci_time
+     - Met for 60 minutes, with no room: .ci/run took 3592 s (59.9 minutes) in a clean clone on 8 cores, and 55 minutes on the revision before (116 before the cuts); over the specification's aim of 30 minutes, listed as ci_time

@@ -83,8 +83,10 @@ across its two windows; largest drain junction current of the stage 1 PMOS
 switches from EN to READY 514, 717 and 509 uA, and largest forward voltage
 of a stage 2 top plate over VOUT 924, 989 and 781 mV. After READY every
 switch, booster and bypass stays under VDD (0.960, 0.989 and 0.993 of it);
-device_stress is set by a stage 2 bottom plate kicked past its rail before
-EQ (design notes 25). The smallest margins among the met rows, each as a
+device_stress is set by the bottom plates of both stages, kicked 13 to
+31 mV past VDD as their drivers let go before EQ, with VPUMP itself up to
+2.4 mV over VDD (design notes 25 and 32). From EN to READY, wake_stress has
+a different cause at each corner (design notes 31). The smallest margins among the met rows, each as a
 share of the nearer limit, are plate_edge_ns (1.2%), vout_mean_0u (2.1%),
 vout_mean_20u (2.4%) and efficiency (6.8%), all at fast_hot, then wake_up at
 slow_cold (20%) and wake_pwell_forward_ua at fast_hot (22%).
@@ -133,9 +135,10 @@ make test
 
 `make test` draws stage 2, runs `signoff run signoff/glodub_stage2.toml`,
 then `signoff run signoff/glodub.toml` and the pytest suite of the measurement
-code. .ci/run as a whole took 55 minutes on 8 cores in a clean clone, over
-the 30 minutes that the specification aims at. eqsave, load0 at fast_hot and
-powerdown at slow_cold are the last to finish, each after 45 to 55 minutes
+code. .ci/run as a whole took 3592 s (59.9 minutes) on 8 cores in a clean
+clone of this revision, and 55 minutes on the previous one, over the 30
+minutes that the specification aims at. eqsave, load0 at fast_hot and
+powerdown at slow_cold are the last to finish, each after 45 to 60 minutes
 with every bench running together (design notes 29).
 `make sim BENCH=trip CORNER=fast_hot` runs any bench at any corner,
 `make ctrl` regenerates the controller netlist from its RTL, and `make
