@@ -88,7 +88,7 @@ device_stress is set by the bottom plates of both stages, kicked 13 to
 2.4 mV over VDD (design notes 25 and 32). From EN to READY, wake_stress has
 a different cause at each corner (design notes 31). The smallest margins among the met rows, each as a
 share of the nearer limit, are plate_edge_ns (1.2%), vout_mean_0u (2.1%),
-vout_mean_20u (2.4%) and efficiency (6.8%), all at fast_hot, then wake_up at
+vout_mean_20u (2.3%) and efficiency (6.8%), all at fast_hot, then wake_up at
 slow_cold (20%) and wake_pwell_forward_ua at fast_hot (22%).
 
 ## Drawn second stage
