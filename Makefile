@@ -6,7 +6,8 @@ CONFIG ?= signoff/glodub.toml
 CORNER ?= tt
 BENCHES = load20 load0 eqsave powerdown trip tapstep reenable pdhold
 
-.PHONY: all ctrl layout layout-png test signoff signoff-stage2 pytest sim trip-corners pnp-study $(BENCHES)
+.PHONY: all ctrl layout layout-png test signoff signoff-stage2 pytest sim trip-corners pnp-study \
+        model-records ctrl-flow $(BENCHES)
 
 all: test
 
@@ -78,6 +79,29 @@ pnp-study:
 	cd $(STUDY) && patch -p1 < benches/pnp_junctions.patch
 	cd $(STUDY) && signoff sim $(CONFIG) load20 --schematic --corner $(STUDY_CORNERS) --at $(STUDY_AT) -j $(JOBS) > ../pnp_study.log 2>&1; \
 	  status=$$?; cat ../pnp_study.log; echo "signoff sim exit $$status"
+
+# ----------------------------------------------------------------------------
+# Model records
+# ----------------------------------------------------------------------------
+# The model bench at the three corners, then long records from the fitted
+# model: efficiency against load from 0 to 50 uA and a duty-cycled run of 20
+# wake-ups at 20 uA. Writes doc/model_records.rst and the datasheet's curves
+# (doc/glodub_wakeup.png, glodub_ripple.png, glodub_efficiency.png). Plots
+# need matplotlib.
+
+RECORDS = build/records
+
+model-records: layout
+	rm -rf $(RECORDS)
+	signoff sim $(CONFIG) model --corner tt,slow_cold,fast_hot -j 3 --out $(RECORDS)
+	python3 -m glodub.records $(RECORDS)/spec/model --source "$$(git describe --always --dirty)"
+
+# ----------------------------------------------------------------------------
+# Controller flow alone
+# ----------------------------------------------------------------------------
+
+ctrl-flow:
+	signoff sim $(CONFIG) ctrl_flow --corner tt
 
 # ----------------------------------------------------------------------------
 # Whole check

@@ -13,8 +13,8 @@
 * the control section sets from the measured upward trip.
 
 .param ramp_hold = 4.0
-.param ramp_low  = 3.9
-.param ramp_high = 4.1
+.param ramp_low  = 3.7
+.param ramp_high = 4.3
 .param step_low  = 0
 .param step_high = 0
 .csparam half_vdd = {vdd/2}

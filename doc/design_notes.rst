@@ -503,3 +503,57 @@ header does not take back, so a plate held at VPUMP stands over VDD even
 without a kick. device_stress needs the high plate level held below VDD by
 more than the kick, a change to the header and to both stages' drivers; it
 stays listed with these attempts (notes 7, 11, 16, 23 to 25 and this one).
+
+33 A line through two held levels put the pump above 3 VDD
+----------------------------------------------------------
+
+The first model fit held VOUT at two levels with the clock held on and read
+the pump's output current at each, for Ro and the open-circuit level V∞ of
+the model's line. At tt it delivered 207.2 uA at 3.0 V and 151.7 uA at
+4.0 V, then 160.3 uA at 3.8 V and 139.3 uA at 4.2 V, which put V∞ at 6.73 V
+and 6.85 V, above 3 VDD (5.4 V), where the model's form cannot reach. The
+pump's current stays near 140 to 170 uA from 3.5 to 4.2 V and falls
+steeply above, so no line through two points in that range describes it.
+The fit now takes V∞ from two levels held 0.6 and 0.3 V under 3 VDD (47.5
+and 8.8 uA at 4.8 and 5.1 V at tt, V∞ 5.168 V), and Ro from the time that
+the open-loop step response at 20 uA takes from 3.0 to 3.92 V, the last part
+of every wake-up (1.207 us at tt, Ro 9.62 kohm).
+
+34 A three-point exponential fit failed at both extreme corners
+---------------------------------------------------------------
+
+A second fit took three one-period means of the open-loop step response, at
+4.9, 7.4 and 9.9 us, as an exponential. It gave Ro 9.35 kohm and V∞ 5.386 V
+at tt, but 5.336 V at slow_cold, above 3 VDD (4.86 V), and at fast_hot an Ro
+of 7.77 kohm, under the slow-switching limit N/(2 f C) of the nominal 12 pF.
+The response is no single exponential, and the MIM density is 11% above its
+typical value at fast_hot. The fit of note 33 replaced it, with C and Cres
+scaled by the MIM density that the header bench measures on a 100 um unit
+(2.006, 1.782 and 2.241 fF/um2 at tt, slow_cold and fast_hot).
+
+35 The model pumped before the switches could
+---------------------------------------------
+
+The model first moved charge as soon as the soft-started VPUMP rose, and its
+wake-up at tt came 9.2% early (5.555 against 6.121 us). In the pump bench and
+in the macro's wake-up alike, VOUT passes 20 mV only when VPUMP reaches
+0.913 V. The model now passes no charge below V_START, that level as the
+pump bench measures it, and came 6.0% early with the fit of note 34.
+
+36 The pump bench's operating point failed under KLU
+----------------------------------------------------
+
+With KLU, the operating point of the pump bench's held run, VOUT held at
+4.8 V while EN is low, failed both gmin steppings, and a behavioural
+resistor of the phase generator raised an expression error before source
+stepping converged. The model bench treats any error line as a failed run.
+The pump bench now uses the default solver, as the other short benches do.
+
+37 The trip ramp ended inside the output band
+---------------------------------------------
+
+The trip bench ramped VOUT between 3.9 and 4.1 V, inside the 3.88 to 4.12 V
+band, so a trip centre outside the band gave no measure at all, and a
+divider slip could fail trip_center only as a void run. The ramp now runs
+from 3.7 to 4.3 V at 30 mV/us, so a comparator delay of 30 ns still moves a
+trip by under 1 mV, and a centre up to 0.28 V off is measured.

@@ -286,3 +286,81 @@ signoff/glodub.toml`` as CI runs it, on the schematic with stage 2 extracted
        (design notes 29).
      - CI time
      - Met for 60 minutes, with no room: .ci/run took 3592 s (59.9 minutes) in a clean clone on 8 cores, and 55 minutes on the revision before (116 before the cuts); over the specification's aim of 30 minutes, listed as ci_time
+
+4 Findings on the model and the controller
+------------------------------------------
+
+The model, its fit and the controller's checks were read against the
+transistor runs before they joined the sign-off. The table below lists each
+finding, the fix and the run that covers it. Figures are from the model
+bench at tt, slow_cold and fast_hot in that order, on the schematic with
+stage 2 extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 17 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - M1
+     - A linear pump fitted through two held levels between 3 and 4.2 V has
+       its open-circuit level at 6.7 to 6.9 V, above 3 VDD, at tt.
+     - Fatal
+     - V∞ from two levels held just under 3 VDD, Ro from the open-loop step
+       response between 3.0 and 3.92 V (design notes 33 and 34).
+     - model bench: the fit fails a level outside VDD to 3 VDD and an Ro
+       under the slow-switching limit
+     - Fitted at every corner: @@M1
+   * - M2
+     - The MIM density is 11% off its typical value at the cap corners, so
+       a nominal C puts the fitted Ro under the slow-switching limit at
+       fast_hot.
+     - Serious
+     - C and Cres scale with the MIM density that the header bench measures.
+     - model bench, header.sp mim_ff_um2
+     - 2.006, 1.782 and 2.241 fF/um2
+   * - M3
+     - The model pumps as soon as VPUMP rises and wakes 9.2% early at tt.
+     - Serious
+     - No charge moves below V_START, the VPUMP level at which the pump
+       bench's output starts (design notes 35).
+     - model_wake
+     - @@M3
+   * - M4
+     - A trip centre outside the output band gave no measure on the trip
+       bench, whose ramp ended inside the band.
+     - Minor
+     - Ramp from 3.7 to 4.3 V (design notes 37). Own row trip_center, and
+       the planted fault divider_segment_long, which lengthens one divider
+       segment, moves the model's trip levels and is caught.
+     - trip_center, fault divider_segment_long
+     - @@M4
+   * - L1
+     - A trip before arming must set READY as soon as it is armed (second
+       review, S2), and a GCLK glitch when CLK stops would clock the flops
+       twice.
+     - Serious
+     - The controller's READY logic of the second review. The testbench
+       checks READY edge by edge against a reference, and GCLK for whole
+       CLK pulses.
+     - logic_bench (ctrl_bench), fault ctrl_lfsr_tap
+     - 0 of 247 checks failed; the planted wrong LFSR tap arms 7 edges early and fails 11 checks
+   * - L2
+     - An output unknown after reset on the gate-level netlist would leave
+       the pump or READY undefined at power-up.
+     - Serious
+     - Every flop clears on EN. The reset test runs the RTL and the netlist
+       from unknown flops in 24 input cases.
+     - logic_reset (ctrl_reset)
+     - 0 unknown outputs in 150576 samples, RTL and netlist agree
+   * - L3
+     - The controller's hold slack at the fast corner is small: a clock tree
+       that grows could turn it negative.
+     - Minor
+     - The flow repairs hold at both corners with 0.1 ns of margin.
+     - flow_hold_fast (ctrl_flow)
+     - 0.156 ns at ff_n40C_1v95 with the 5% derate; the flow's routed layout was not checked with Magic's full DRC deck in CI (a single run found 14 licon.8a markers, not traced)

@@ -173,6 +173,30 @@ def plate_edge(data, vdd, t_ready):
     return worst
 
 
+def regulation_window(time, vout, cmp, logic, t_ready):
+    # The window runs from the first upward trip after READY to the last.
+    rises = [t for t in crossings(time, cmp, logic, +1) if t >= t_ready]
+    cycles = len(rises) - 1
+    if cycles < 2:
+        raise BenchError(f"{max(cycles, 0)} whole regulation cycles after READY, "
+                         f"2 are needed for two halves")
+    settle = halves_difference(time, vout, rises)
+    if abs(settle) > SETTLE_LIMIT:
+        raise BenchError(f"the window's halves differ by {settle * 1e3:.2f} mV, "
+                         f"more than {SETTLE_LIMIT * 1e3:g} mV")
+    return rises, settle
+
+
+def wake_time(time, vout, t_en, t_ready, vout_mean):
+    # The later of READY and VOUT entering 2% of its final mean, from EN
+    target = 0.98 * vout_mean
+    if value_at(time, vout, t_en) >= target:
+        t_enter = t_en
+    else:
+        t_enter = next((t for t in crossings(time, vout, target, +1) if t > t_en), NAN)
+    return NAN if math.isnan(t_enter) else (max(t_ready, t_enter) - t_en) * 1e6
+
+
 def measure_load20(data, vdd):
     time = data["time"]
     vout = data["vout"]
@@ -194,18 +218,9 @@ def measure_load20(data, vdd):
         return figures
     t_ready = ready_rises[0]
 
-    # Settled window
-    # The window runs from the first upward trip after READY to the last.
-    rises = [t for t in crossings(time, data["cmp"], logic, +1) if t >= t_ready]
+    rises, settle = regulation_window(time, vout, data["cmp"], logic, t_ready)
     cycles = len(rises) - 1
-    if cycles < 2:
-        raise BenchError(f"{max(cycles, 0)} whole regulation cycles after READY, "
-                         f"2 are needed for two halves")
     start, end = rises[0], rises[-1]
-    settle = halves_difference(time, vout, rises)
-    if abs(settle) > SETTLE_LIMIT:
-        raise BenchError(f"the window's halves differ by {settle * 1e3:.2f} mV, "
-                         f"more than {SETTLE_LIMIT * 1e3:g} mV")
 
     # Averages
     vout_mean = mean(time, vout, start, end)
@@ -213,13 +228,7 @@ def measure_load20(data, vdd):
     efficiency_pct = ratio(100 * change(time, data["eload"], start, end),
                            vdd * change(time, data["qsup"], start, end))
 
-    # Wake-up
-    target = 0.98 * vout_mean
-    if value_at(time, vout, t_en) >= target:
-        t_enter = t_en
-    else:
-        t_enter = next((t for t in crossings(time, vout, target, +1) if t > t_en), NAN)
-    wake_us = NAN if math.isnan(t_enter) else (max(t_ready, t_enter) - t_en) * 1e6
+    wake_us = wake_time(time, vout, t_en, t_ready, vout_mean)
     ready_error_pct = ratio(100 * (value_at(time, vout, t_ready) - vout_mean), vout_mean)
 
     # Pump transitions while the comparator is high

@@ -1,0 +1,247 @@
+.. ============================================================================
+.. datasheet.rst  GLODUB 4.0 V gate-drive rail datasheet
+.. ============================================================================
+
+GLODUB 4.0 V gate-drive rail
+============================
+
+1 Description
+-------------
+
+GLODUB is a power-down-capable 4.0 V gate-drive rail for the 5 V high-side
+switches of a sensor-interface chip on SKY130. Two cascaded cross-coupled
+voltage doublers lift a 1.62 to 1.98 V supply towards three times VDD. A
+hysteretic comparator senses a res_xhigh_po divider of the output against a
+1.0 V reference and stops the 10 MHz clock while the output is above its
+upper threshold. Before every pump transition a NOR-timed pulse shorts the
+two bottom plates of each stage through a transmission gate, so the charge
+that swings the plates' parasitic capacitance is partly reused (Hussein,
+"Design and Simulation of a High Performance CMOS Voltage Doublers Using
+Charge Reuse Technique", Section 2 and Fig. 4). The NMOS switches are
+boosted from their own capacitors on a clock that turns them off before the
+equalisation pulse, as in that paper's Fig. 4.
+
+The rail wakes from 0 V to READY within 10 us of EN at 20 uA, so the chip can
+duty-cycle it. Power-down stops pumping, opens the pump header, cuts the bias
+and discharges the output below 2.0 V through a 5 V NMOS. Stage 2 is drawn
+in Magic from the kit's device generators and every bench of the macro
+simulates its extraction.
+
+2 Block diagram
+---------------
+
+The macro contains six blocks. Each analog block is one hand-written SPICE
+subcircuit, and the controller is SystemVerilog mapped to sky130_fd_sc_hd
+cells.
+
+::
+
+              HOLD_CLK    EQ_OFF                VPUMP            V1
+   CLK ──►┌──────────┐RUN┌─────────────┐ plates,EQ ┌──────────────┐  ┌──────────────┐  VOUT
+   EN  ──►│ glodub_  ├──►│ glodub_phase├──────────►│ glodub_stage1├─►│ glodub_stage2├──┬──► load
+          │ ctrl     │   └─────────────┘           └──────▲───────┘  └──────────────┘  │
+  READY ◄─┤          │◄─────CMP───────┌──────────────────┴───┐                         ├── Cres
+          │          ├──PD───────────►│ glodub_powerdown     ├──── pull-down ──────────┤
+          └──────────┘                └─────────┬────────────┘                         │
+     IBIAS ────────────────────────────────────►│                                      │
+     VREF ──────────────────────────► glodub_comparator ◄──── divider ─────────────────┘
+
+3 Pins
+------
+
+The pins of the macro are listed below. Every bench drives the inputs
+through 1 kohm and 20 fF with 2 ns edges.
+
+=========== ========= =====================================================
+Pin         Direction Function
+=========== ========= =====================================================
+VDD, VSS    supply    1.62 to 1.98 V, ground
+CLK         input     10 MHz clock, 50% duty
+EN          input     High runs the rail, low powers it down (asynchronous)
+IBIAS       input     1 uA sunk by the macro, cut in power-down
+VREF        input     1.0 V reference, no DC load
+HOLD_CLK    input     High runs the clock whatever the comparator decides
+EQ_OFF      input     High holds the equalising transmission gates off
+VOUT        output    4.0 V rail, 100 pF reservoir inside the macro
+READY       output    High from the first comparator trip after arming
+=========== ========= =====================================================
+
+4 Operating conditions
+----------------------
+
+The rail is specified over the conditions below. The three corners of the
+sign-off are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high
+resistance, low MIM capacitance) and fast_hot (ff, 1.98 V, 125 C, low
+resistance, high MIM capacitance).
+
+=================== ========================================
+Condition           Range
+=================== ========================================
+Supply              1.62 to 1.98 V
+Temperature         -40 to 125 C
+Clock               10 MHz
+Bias current        1 uA from a PMOS mirror on VDD
+Reference           1.0 V through 10 kohm
+Load                100 pF and 0 to 20 uA (50 uA in the model)
+=================== ========================================
+
+5 Electrical characteristics
+----------------------------
+
+The table gives every row of the specification at the three corners.
+Transistor figures are from ``signoff run signoff/glodub.toml`` of this
+revision in a clean clone (.ci/run), with every block but stage 2 simulated
+as its schematic and stage 2 as its drawn layout, extracted with
+capacitance only (source "extracted"). The model row compares the fitted
+model with the same extracted macro. Rows marked missed are listed, with
+their cause and attempts, in signoff/pending and the design notes.
+
+.. include:: datasheet_results.rst
+
+6 Model
+-------
+
+model/glodub.sv is a real-number SystemVerilog model of the rail around the
+controller's own RTL. The two stages act as N = 2 equal stages of the
+chain's effective capacitor C, with 2/C = 1/C1 + 1/C2 (C1 = 24 pF,
+C2 = 8 pF, so C = 12 pF), into CL = 200 pF. While the pump runs,
+
+.. math::
+
+   C_L \frac{dV_{OUT}}{dt} = \frac{V_\infty - V_{OUT}}{R_o} - I_o,
+   \qquad V_\infty = V_{PUMP}\left(1 + \frac{N C}{C + C_t}\right),
+   \qquad R_o = \frac{N}{2 f C}\coth\frac{1}{4 f R_{on} C}
+
+so the output settles toward V∞ - Io Ro with time constant Ro CL. The
+supply gives (N + 1) times the pump's output current plus Iq while the
+clock runs, and the idle current while the comparator holds it. The
+comparator trips at the fitted upper and lower levels after its decision
+delay, and every GCLK edge at which RUN is high is a transition, as in the
+phase generator's freeze latch. VPUMP follows the header's soft start, and
+the switches pass no charge until VPUMP reaches V_START.
+
+The model bench fits its parameters at each corner from three block runs:
+the pump's step response with the clock held on at 20 uA (pump.sp, which
+gives Ro and V∞ from three one-period means, then Ron, Ct, Iq, V_START and
+the idle current), the comparator's trip bench (levels, delay and divider
+current) and the header bench (VPUMP ramp and bias start). It then runs the
+model and a wake-up of the macro (wake.sp), and prints wake_error_pct. The
+fitted parameters are given in the model records (Section 7).
+
+.. include:: model_records.rst
+   :start-line: 8
+
+7 Curves
+--------
+
+Wake-up at 20 uA, the extracted macro against the model, from the model
+bench run of ``make model-records``:
+
+.. image:: glodub_wakeup.png
+
+Output ripple at 20 uA after READY, extracted macro, same run:
+
+.. image:: glodub_ripple.png
+
+Efficiency against load from 0 to 50 uA, model, same run:
+
+.. image:: glodub_efficiency.png
+
+8 Layout and area
+-----------------
+
+Stage 2 is drawn by a Magic script from the kit's device generators
+(layout/glodub_stage2.tcl). The eight 2 pF pump units stand in two rows,
+A B B A over B A A B, above one row of transistors: the switch island in its
+deep n-well, then the boost clock gates and the drivers, inside a substrate
+ring on VSS. The stage's well junctions stand at its ports in the top level,
+with areas from the drawing: 930 um2 of deep n-well and 646 um2 of p-well.
+
+signoff/glodub_stage2.toml checks the stage alone and ends SIGNOFF PASS, with
+zero DRC errors in Magic and the kit's KLayout deck, an LVS match (41
+devices, 13 ports) and its planted layout fault caught by LVS. Its bench
+feeds the extracted stage from 2 VDD through 2.08 kohm and clocks it open
+loop into 200 pF and 20 uA. The figures of that run are listed below.
+
+========================== ================ ======== ========= ========
+Figure                     Limit            tt       slow_cold fast_hot
+========================== ================ ======== ========= ========
+stage2_output (extracted)  at least 4.12 V  5.195    4.649     5.735
+Area, drawn (um2)                           21740
+Wiring capacitance (fF)                     1685
+========================== ================ ======== ========= ========
+
+.. image:: glodub_stage2_layout.png
+
+The rest of the macro is not drawn. Its area is estimated from the device
+areas of the schematics (``python3 scripts/area.py``), which count w l for
+each MIM capacitor and poly resistor and w l plus the drain and source areas
+for each transistor, and nothing for spacing, wells or wiring. The drawn
+stage 2 takes 2.6 times its own device area (8273 um2).
+
+====================== ================ ===========================
+Part                   Area (um2)       Source
+====================== ================ ===========================
+Stage 2                21740            drawn
+Stage 1                24184            estimated, device area
+Cres and V1 decoupling 52268            estimated, device area
+Comparator and divider 6799             estimated, device area
+Power-down and header  10681            estimated, device area
+Phase generator        82               estimated, device area
+Controller             350              estimated, cell area
+Total                  116104           estimated
+====================== ================ ===========================
+
+The estimate is a lower bound for the undrawn blocks. MIM arrays such as
+Cres pack close to their device area, while switch islands take about 2.6
+times theirs as stage 2 does.
+
+9 Power-down and no-load currents
+---------------------------------
+
+The supply current counts the VDD pin and the bench's 1 uA bias mirror. With
+EN low and the clock running, the macro draws 0.43 uA at fast_hot
+(powerdown bench, extracted, limit 2 uA) and the output falls below 2.0 V
+within 0.87, 1.10 and 0.84 us at tt, slow_cold and fast_hot. Regulating with
+no load it draws 9.56 uA at tt (load0 bench, extracted, limit 30 uA), with
+the divider as the only load on VOUT.
+
+10 Noise
+--------
+
+ngspice has no periodic noise analysis and its devices are silent in a
+transient run, so no noise figure of the clocked rail is simulated. A noise
+figure for VOUT would be an estimate from a .noise run of the comparator
+and divider at their operating point, and would have to say so. This
+revision quotes none.
+
+11 Controller
+-------------
+
+The controller (rtl/glodub_ctrl.sv) gates CLK with the kit's latch clock
+gate, releases its flops two GCLK edges after EN, arms READY 16 edges after
+the release, and sets READY on the synchronised comparator output. RUN takes
+CMP without a synchroniser, so the transition in which VOUT crosses the
+upper threshold is the last. It maps to 19 sky130_fd_sc_hd cells
+(350 um2).
+
+Its checks are the logic rows of Section 5. ctrl_bench runs 247 checks in
+Icarus around the model: EN toggled in a burst and during wake-up,
+HOLD_CLK, EQ_OFF, CLK stopped and restarted, CMP moved at eleven offsets
+within the clock period, and READY on the first trip, also on a trip that
+comes before arming. ctrl_reset starts every flop unknown, resets with EN
+and checks that no output is unknown after it, on the RTL and on the
+synthesised netlist with the kit's cell models. ctrl_flow takes the
+controller through the stock OpenROAD flow for sky130_fd_sc_hd and times the
+routed layout at ss_n40C_1v60 and ff_n40C_1v95, the kit's nearest views to
+the rail's range, with a 5% derate. The kit's hd views stop at 1.60 V slow,
+1.95 V fast and 100 C, and the cold slow view is the slower one.
+
+12 Open items
+-------------
+
+The rows still missed are listed in signoff/pending with their best figure,
+their cause and the attempts recorded in the design notes. They are
+device_stress, wake_stress, powerdown_stress, pwell_forward_ua,
+pdhold_stress and eq_saving, the stretch rows efficiency_stretch and
+eq_saving_stretch, and the CI time against the 30 minutes aimed at.
