@@ -125,8 +125,25 @@ the pump's step response with the clock held on at 20 uA (pump.sp, which
 gives Ro and V∞ from three one-period means, then Ron, Ct, Iq, V_START and
 the idle current), the comparator's trip bench (levels, delay and divider
 current) and the header bench (VPUMP ramp and bias start). It then runs the
-model and a wake-up of the macro (wake.sp), and prints wake_error_pct. The
-fitted parameters are given in the model records (Section 7).
+model and a wake-up of the macro (wake.sp), and prints wake_error_pct. In
+the model bench of this revision the model woke in 6.155, 7.955 and
+5.255 us at tt, slow_cold and fast_hot, against 6.121, 8.021 and 5.121 us
+for the extracted macro, errors of 0.56, 0.83 and 2.63% (limit 10%).
+
+The fitted Ct is 6.4 to 8.0% of C, over the 3% that the plan budgeted for
+the top plates alone. The model's Ct stands for every loss that lowers the
+open-circuit level (5.168 V at tt, 0.23 V under 3 VDD), reversion and the
+header's drop included. Iq with the clock held on is 63.1 uA at tt, and
+72.4 uA with equalisation held off, as the eqsave bench measures (63.2 and
+71.2 uA).
+
+The fitted parameters of each corner, the efficiency against load and a
+duty-cycled record follow. They come from ``make model-records`` on the
+model bench of commit cdecc44, whose sources of the macro and the model are
+those of this revision. At 20 uA the model's efficiency is 56.0, 55.7 and
+51.1% against 59.1, 62.4 and 53.4% on the extracted macro, and with no load
+it draws 10.8 uA against 9.56 uA at tt, so its efficiency curves read a few
+points low.
 
 .. include:: model_records.rst
    :start-line: 8

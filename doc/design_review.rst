@@ -314,7 +314,7 @@ stage 2 extracted.
        response between 3.0 and 3.92 V (design notes 33 and 34).
      - model bench: the fit fails a level outside VDD to 3 VDD and an Ro
        under the slow-switching limit
-     - Fitted at every corner: @@M1
+     - Fitted at every corner: Ro 9.62, 10.85 and 8.29 kohm, V∞ 5.168, 4.619 and 5.703 V
    * - M2
      - The MIM density is 11% off its typical value at the cap corners, so
        a nominal C puts the fitted Ro under the slow-switching limit at
@@ -329,7 +329,7 @@ stage 2 extracted.
      - No charge moves below V_START, the VPUMP level at which the pump
        bench's output starts (design notes 35).
      - model_wake
-     - @@M3
+     - Met: model wake-up 6.155, 7.955 and 5.255 us against 6.121, 8.021 and 5.121 us, errors 0.56, 0.83 and 2.63%
    * - M4
      - A trip centre outside the output band gave no measure on the trip
        bench, whose ramp ended inside the band.
@@ -338,7 +338,7 @@ stage 2 extracted.
        the planted fault divider_segment_long, which lengthens one divider
        segment, moves the model's trip levels and is caught.
      - trip_center, fault divider_segment_long
-     - @@M4
+     - Met: trip centre 4.001, 4.001 and 4.002 V; with the planted slip 4.187 V at tt, caught
    * - L1
      - A trip before arming must set READY as soon as it is armed (second
        review, S2), and a GCLK glitch when CLK stops would clock the flops

@@ -96,7 +96,7 @@ def efficiency_sweep(parameters):
 def duty_cycle(parameters, folder):
     Path(folder).mkdir(parents=True, exist_ok=True)
     data = model.run_model(Path(folder), parameters,
-                           {"iload": 20e-6, "stop_us": PERIOD_US * WAKEUPS + 1,
+                           {"iload": 20e-6, "stop_us": PERIOD_US * WAKEUPS,
                             "period_us": PERIOD_US, "high_us": HIGH_US, "sample_ns": 10})
     return data, duty_cycle_figures(data)
 
@@ -183,7 +183,7 @@ def table(sources, fits, sweeps, duties):
         "corner, with stage 2 extracted.",
         "",
         "Fitted parameters",
-        "-----------------",
+        "~~~~~~~~~~~~~~~~~",
         "",
         "The parameters of each corner are listed below.",
         "",
@@ -197,7 +197,7 @@ def table(sources, fits, sweeps, duties):
                      f"{fit['IQ_EQ_OFF'] * 1e6:.1f}, {fit['I_IDLE'] * 1e6:.2f}, {fit['V_UP']:.4f}, "
                      f"{fit['V_DOWN']:.4f}, {fit['T_CMP']:.1f}, {fit['T_VPUMP_10'] * 1e-3:.2f}, "
                      f"{fit['T_VPUMP_90'] * 1e-3:.2f}")
-    lines += ["", "Efficiency against load", "-----------------------", "",
+    lines += ["", "Efficiency against load", "~~~~~~~~~~~~~~~~~~~~~~~", "",
               "Efficiency and supply current over whole regulation cycles are listed below.",
               "", ".. csv-table::",
               "   :header: Load (uA), " + ", ".join(f"{c} (%), {c} supply (uA)" for c in sweeps), ""]
@@ -206,7 +206,7 @@ def table(sources, fits, sweeps, duties):
         for rows in sweeps.values():
             cells += [f"{rows[index]['efficiency_pct']:.1f}", f"{rows[index]['supply_ua']:.2f}"]
         lines.append("   " + ", ".join(cells))
-    lines += ["", "Duty-cycled record", "------------------", "",
+    lines += ["", "Duty-cycled record", "~~~~~~~~~~~~~~~~~~", "",
               f"EN is high for {HIGH_US:g} us of every {PERIOD_US:g} us over {WAKEUPS} wake-ups "
               "at 20 uA. The figures are listed below.", "", ".. csv-table::",
               "   :header: Corner, Wake-ups, First wake-up (us), Worst wake-up (us), "

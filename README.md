@@ -61,8 +61,8 @@ signoff/pending. trip_sigma runs its 30 mismatch samples at tt.
 | pwell_forward_ua (own) | at most 100 uA | 32.8 | 0.40 | 221.2, missed | powerdown |
 | pdhold_stress (own) | at most 1.0 |  |  | 1.531, missed | pdhold |
 | pdhold_pwell_forward_ua (own) | at most 100 uA |  |  | 21.5 | pdhold |
-| model_wake | at most 10% | @@ | @@ | @@ | model |
-| trip_center (own) | 3.88 to 4.12 V | @@ | @@ | @@ | trip |
+| model_wake | at most 10% | 0.56 | 0.83 | 2.63 | model |
+| trip_center (own) | 3.88 to 4.12 V | 4.001 | 4.001 | 4.002 | trip |
 | logic_bench | 0 failed checks | 0 of 247 |  |  | ctrl_bench |
 | logic_reset | 0 unknown outputs | 0 |  |  | ctrl_reset |
 | flow_setup_slow, flow_hold_slow | at least 0 ns | 8.925, 0.642 |  |  | ctrl_flow |
