@@ -31,7 +31,7 @@ C        = 2.0 / (1.0 / C1 + 1.0 / C2)
 CL       = 200.0e-12
 CRES     = 100.0e-12
 MIM_TYP  = 2.0        # fF/um2, the density for which C1, C2 and Cres are sized
-I_PULL   = 0.4e-3
+I_PULL   = 0.4e-3     # A, not fitted: 200 pF from 4 to 2 V in the powerdown bench's 0.87 us at tt
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 

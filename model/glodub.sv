@@ -12,6 +12,7 @@
 // gives (N + 1) times the pump's output current plus Iq. Ron, Ct and Iq come
 // from the pump bench at each corner, the comparator's levels and delay from
 // its trip bench, and the VPUMP ramp and bias start from the header bench.
+// The defaults are the fit at tt.
 
 `timescale 1ns / 1ps
 
@@ -19,20 +20,20 @@ module glodub_model #(
   parameter real VDD           = 1.8,       // V
   parameter real F_CLK         = 10.0e6,    // Hz
   parameter real N             = 2.0,
-  parameter real C             = 12.0e-12,  // F, effective stage capacitor
-  parameter real CL            = 200.0e-12, // F, Cres and the 100 pF load
-  parameter real RON           = 400.0,     // ohm, fitted
-  parameter real CT            = 0.5e-12,   // F, fitted
-  parameter real IQ            = 60.0e-6,   // A, fitted, clock running
-  parameter real IQ_EQ_OFF     = 70.0e-6,   // A, equalisation held off
-  parameter real I_IDLE        = 5.0e-6,    // A, clock stopped
-  parameter real V_UP          = 4.03,      // V, upward trip at VOUT
-  parameter real V_DOWN        = 3.97,      // V, downward trip at VOUT
-  parameter real T_CMP         = 30.0,      // ns, comparator decision
-  parameter real T_VPUMP_10    = 1300.0,    // ns, EN to VPUMP at 10%
-  parameter real T_VPUMP_90    = 3300.0,    // ns, EN to VPUMP at 90%
-  parameter real T_BIAS        = 250.0,     // ns, EN to a valid decision
-  parameter real V_START       = 0.9,       // V, VPUMP at which pumping starts
+  parameter real C             = 12.04e-12, // F, effective stage capacitor
+  parameter real CL            = 200.3e-12, // F, Cres and the 100 pF load
+  parameter real RON           = 1588.0,    // ohm
+  parameter real CT            = 0.829e-12, // F
+  parameter real IQ            = 63.1e-6,   // A, clock running
+  parameter real IQ_EQ_OFF     = 72.4e-6,   // A, equalisation held off
+  parameter real I_IDLE        = 9.77e-6,   // A, clock stopped
+  parameter real V_UP          = 4.0175,    // V, upward trip at VOUT
+  parameter real V_DOWN        = 3.9843,    // V, downward trip at VOUT
+  parameter real T_CMP         = 30.3,      // ns, comparator decision
+  parameter real T_VPUMP_10    = 1304.0,    // ns, EN to VPUMP at 10%
+  parameter real T_VPUMP_90    = 3293.0,    // ns, EN to VPUMP at 90%
+  parameter real T_BIAS        = 245.0,     // ns, EN to a valid decision
+  parameter real V_START       = 0.914,     // V, VPUMP at which pumping starts
   parameter real R_DIV         = 13.0e6,    // ohm, comparator's divider
   parameter real I_PULL        = 0.4e-3,    // A, power-down pull-down
   parameter real T_STEP        = 1.0        // ns, integration step

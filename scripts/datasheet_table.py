@@ -13,7 +13,23 @@ from pathlib import Path
 
 CONFIG  = Path("signoff/glodub.toml")
 CORNERS = ("tt", "slow_cold", "fast_hot")
-SOURCES = {"extracted": "extracted", "schematic": "schematic", "configured": "RTL or flow"}
+
+# Source of each bench's figures
+MACRO   = "schematic, stage 2 extracted"
+SOURCES = {
+    "load20":     MACRO,
+    "load0":      MACRO,
+    "eqsave":     MACRO,
+    "powerdown":  MACRO,
+    "pdhold":     MACRO,
+    "reenable":   MACRO,
+    "model":      "model against schematic, stage 2 extracted",
+    "trip":       "schematic",
+    "tapstep":    "schematic",
+    "ctrl_bench": "RTL with the model",
+    "ctrl_reset": "RTL and synthesised netlist",
+    "ctrl_flow":  "routed layout",
+}
 
 
 def rows_of(config):
@@ -26,6 +42,8 @@ def rows_of(config):
 
 def limit_text(row):
     unit = f" {row['unit']}" if row.get("unit") else ""
+    if "min" not in row and "max" not in row:
+        return f"{row.get('statistic', 'value')} of {row.get('samples', 1)} samples, no limit"
     if "min" in row and "max" in row:
         return f"{row['min']:g} to {row['max']:g}{unit}"
     if "min" in row:
@@ -39,7 +57,7 @@ def meets(row, value):
 
 def cell(row, value):
     text = f"{value:.4g}"
-    if not meets(row, value):
+    if ("min" in row or "max" in row) and not meets(row, value):
         text += ", missed"
     return text
 
@@ -49,7 +67,7 @@ def main(argv):
         sys.exit("usage: python3 scripts/datasheet_table.py VALUES.csv RUN OUT.rst")
     values_path, run, out = argv
 
-    values, sources = {}, {}
+    values = {}
     with open(values_path, newline="") as handle:
         for record in csv.DictReader(handle):
             try:
@@ -57,7 +75,6 @@ def main(argv):
             except ValueError:
                 sys.exit(f"{values_path}: row {record['row']} at {record['where']} has no number")
             values[(record["row"], record["where"])] = value
-            sources.setdefault(record["row"], set()).add(SOURCES.get(record["netlist"], record["netlist"]))
     if not values:
         sys.exit(f"{values_path} holds no values")
 
@@ -82,9 +99,10 @@ def main(argv):
             matching = [value for where, value in found.items() if where.startswith(corner)]
             cells.append(cell(row, matching[0]) if matching else "")
         limit = limit_text(row) + (", stretch" if row.get("stretch") else "")
-        source = " and ".join(sorted(sources[name]))
-        if name == "model_wake":
-            source = "model against extracted"
+        bench = row["figure"].split(".")[0]
+        if bench not in SOURCES:
+            sys.exit(f"no source is known for bench {bench}")
+        source = SOURCES[bench]
         lines.append("   " + ", ".join(f'"{text}"' for text in
                                         [name, limit, *cells, source, row["figure"]]))
     Path(out).write_text("\n".join(lines) + "\n")
