@@ -98,6 +98,16 @@ their cause and attempts, in signoff/pending and the design notes.
 
 .. include:: datasheet_results.rst
 
+The goal of the specification's mean output with mismatch,
+vout_error_with_mismatch_v, is the worst corner's mean error plus three
+times trip_sigma: 0.074 V against 0.12 V in the same run.
+
+The smallest margins among the met rows, each as a share of the nearer
+limit, are plate_edge_ns (14.82 of 15 ns, 1.2%), vout_mean_0u (4.034 V,
+2.1%), vout_mean_20u (4.024 V, 2.3%) and efficiency (53.4%, 6.8%), all at
+fast_hot, then wake_up at slow_cold (8.02 us, 20%). The controller's hold
+slack at the fast corner is 0.156 ns.
+
 6 Model
 -------
 
@@ -138,9 +148,9 @@ header's drop included. Iq with the clock held on is 63.1 uA at tt, and
 71.2 uA).
 
 The fitted parameters of each corner, the efficiency against load and a
-duty-cycled record follow. They come from ``make model-records`` on the
-model bench of commit cdecc44, whose sources of the macro and the model are
-those of this revision. At 20 uA the model's efficiency is 56.0, 55.7 and
+duty-cycled record follow. They come from ``make model-records``, on the
+model bench of commit 82d3c98 at the three corners, whose macro and model
+sources are those of this revision. At 20 uA the model's efficiency is 56.0, 55.7 and
 51.1% against 59.1, 62.4 and 53.4% on the extracted macro, and with no load
 it draws 10.8 uA against 9.56 uA at tt, so its efficiency curves read a few
 points low.

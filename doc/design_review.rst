@@ -31,7 +31,7 @@ stage 2 extracted, at the corners named.
      - The phase generator's freeze latch holds the very edge that sees CMP
        high. CMP reaches it with no synchroniser.
      - load20 ripple_mv, extra_transitions at every corner; trip delay_ns
-     - Holds: at most one transition after the crossing (0, 0 and 1), ripple 68.5, 64.1 and 109.8 mV, delay 30.3, 34.1 and 25.0 ns (tt, slow_cold, fast_hot)
+     - Holds: at most one transition after the crossing (0, 0 and 1), ripple 74.0, 64.1 and 107.0 mV, delay 30.3, 33.6 and 24.5 ns (tt, slow_cold, fast_hot)
    * - R2
      - A hard plate edge lifts the delivering top plate by V1 + VDD - VOUT and
        puts up to 3.3 V across the cross-coupled gates.
@@ -54,7 +54,7 @@ stage 2 extracted, at the corners named.
      - Divider 0.69 um wide, input pair 6 um2, 1:3 bias mirror into the
        input stage, speed-up capacitors on the divider.
      - trip_sigma (30 samples), trip delay_ns
-     - Sigma 13.1 mV at tt over 30 samples (12.97 mV at slow_cold and 13.41 mV at fast_hot, make trip-corners); delay at most 34.1 ns
+     - Sigma 13.1 mV at tt over 30 samples (12.97 mV at slow_cold and 13.41 mV at fast_hot, make trip-corners on the previous revision, before the trip ramp was widened; design notes 37); delay at most 33.6 ns
    * - R5
      - Flops clocked in power-down draw 2 to 3 uA at fast_hot.
      - Serious
@@ -285,7 +285,7 @@ signoff/glodub.toml`` as CI runs it, on the schematic with stage 2 extracted
        started below its lower threshold and averaged over two cycles
        (design notes 29).
      - CI time
-     - Met for 60 minutes, with no room: .ci/run took 3592 s (59.9 minutes) in a clean clone on 8 cores, and 55 minutes on the revision before (116 before the cuts); over the specification's aim of 30 minutes, listed as ci_time
+     - Met for 60 minutes: .ci/run of 3ec4dd2 took 1929 s (32.2 minutes) in a clean clone on 8 cores with the model and controller benches added, against 3592 s for the previous revision on an earlier session's machine (116 minutes before the cuts); just over the specification's aim of 30 minutes, listed as ci_time
 
 4 Findings on the model and the controller
 ------------------------------------------

@@ -33,13 +33,15 @@ The figures below are from the .ci/run of this revision in a clean clone,
 model_wake compares the model fitted at each corner with that extracted
 macro. The controller rows come from Icarus and from the stock OpenROAD
 flow. Missed rows are marked and listed, with their cause and attempts, in
-signoff/pending. trip_sigma runs its 30 mismatch samples at tt.
+signoff/pending. trip_sigma runs its 30 mismatch samples at tt, and the goal
+vout_error_with_mismatch_v, the worst mean error plus 3 sigma, is 0.074 V
+against 0.12 V.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
 | function_tt, function | regulating = 1 | 1 | 1 | 1 | load20 |
 | vout_mean_20u | 3.88 to 4.12 V | 4.006 | 4.004 | 4.024 | load20 |
-| vout_mean_0u | 3.88 to 4.12 V | 4.020 | 4.013 | 4.034 | load0 |
+| vout_mean_0u | 3.88 to 4.12 V | 4.020 | 4.012 | 4.034 | load0 |
 | wake_up | at most 10 us | 6.12 | 8.02 | 5.12 | load20 |
 | ripple | at most 150 mV | 74.0 | 64.1 | 107.0 | load20 |
 | efficiency | at least 50% | 59.1 | 62.4 | 53.4 | load20 |
@@ -51,7 +53,7 @@ signoff/pending. trip_sigma runs its 30 mismatch samples at tt.
 | noload_current | at most 30 uA | 9.56 |  |  | load0 |
 | device_stress | at most 1.0 | 1.0155, missed | 1.0120, missed | 1.0146, missed | load20 |
 | powerdown_stress | at most 1.0 | 2.239, missed | 2.161, missed | 2.274, missed | powerdown |
-| trip_sigma (goal, stretch) | 3 sigma within 0.12 V with the mean error | 13.08 mV, 30 samples |  |  | trip |
+| trip_sigma (goal, stretch) | 3 sigma within 0.12 V with the mean error | 13.11 mV, 30 samples |  |  | trip |
 | divider_current | at most 0.5 uA | 0.308 | 0.268 | 0.364 | trip |
 | ready_reenable (own) | at most 10 us | 1.81 | 2.81 | 1.81 | reenable |
 | tap_error_mv (own) | at most 2 mV | 0.163 | 0.392 | 0.048 | tapstep |
@@ -81,8 +83,9 @@ make test
 
 `make test` draws stage 2, runs `signoff run signoff/glodub_stage2.toml`,
 then `signoff run signoff/glodub.toml` and the pytest suite. .ci/run as a
-whole took @@ on 8 cores in a clean clone of this revision, over the 30
-minutes that the specification aims at.
+whole took 1929 s (32.2 minutes) on 8 cores in a clean clone of 3ec4dd2,
+whose benches are those of this revision but for a shorter pump bench, just
+over the 30 minutes that the specification aims at.
 
 Other targets are listed below.
 
