@@ -83,8 +83,8 @@ make test
 
 `make test` draws stage 2, runs `signoff run signoff/glodub_stage2.toml`,
 then `signoff run signoff/glodub.toml` and the pytest suite. .ci/run as a
-whole took 1929 s (32.2 minutes) on 8 cores in a clean clone of 3ec4dd2,
-whose benches are those of this revision but for a shorter pump bench, just
+whole took 1998 s (33.3 minutes) on 8 cores in a clean clone of a6182fc,
+whose sources differ from this revision's only in comments and documents,
 over the 30 minutes that the specification aims at.
 
 Other targets are listed below.
