@@ -231,16 +231,22 @@ def override_list(parameters):
 # Wake-up, the same definition for model and transistors
 # ----------------------------------------------------------------------------
 
-def wake_figures(data, logic):
-    time, vout = data["time"], data["vout"]
+def wake_edges(data, logic):
+    # The first EN rise and the first READY rise after it
+    time = data["time"]
     en_rises = measure.crossings(time, data["en"], logic, +1)
     if not en_rises:
         raise BenchError("EN never rises")
     t_en = en_rises[0]
-    ready_rises = [t for t in measure.crossings(time, data["ready"], logic, +1) if t > t_en]
-    if not ready_rises:
+    t_ready = next((t for t in measure.crossings(time, data["ready"], logic, +1) if t > t_en), None)
+    if t_ready is None:
         raise BenchError("READY never rises")
-    t_ready = ready_rises[0]
+    return t_en, t_ready
+
+
+def wake_figures(data, logic):
+    time, vout = data["time"], data["vout"]
+    t_en, t_ready = wake_edges(data, logic)
     rises, _ = measure.regulation_window(time, vout, data["cmp"], logic, t_ready)
     vout_mean = measure.mean(time, vout, rises[0], rises[-1])
     return {

@@ -4,8 +4,6 @@
 
 import argparse
 import json
-import math
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
@@ -29,9 +27,7 @@ WAKEUPS   = 20
 def efficiency_pct(data, vdd, logic=0.5):
     # Over whole regulation cycles after READY, as load20 takes it
     time = data["time"]
-    t_ready = next(iter(measure.crossings(time, data["ready"], logic, +1)), None)
-    if t_ready is None:
-        raise BenchError("READY never rises")
+    _, t_ready = model.wake_edges(data, logic)
     rises, _ = measure.regulation_window(time, data["vout"], data["cmp"], logic, t_ready)
     energy = measure.change(time, data["eload"], rises[0], rises[-1])
     charge = measure.change(time, data["qsup"], rises[0], rises[-1])
@@ -163,8 +159,7 @@ def plot(curves, figures, out, source):
 
 
 def wake_curve(data, logic):
-    t_en = measure.crossings(data["time"], data["en"], logic, +1)[0]
-    t_ready = next(t for t in measure.crossings(data["time"], data["ready"], logic, +1) if t > t_en)
+    t_en, t_ready = model.wake_edges(data, logic)
     return {"time": data["time"], "vout": data["vout"], "t_en": t_en, "t_ready": t_ready}
 
 
