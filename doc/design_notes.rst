@@ -557,3 +557,16 @@ band, so a trip centre outside the band gave no measure at all, and a
 divider slip could fail trip_center only as a void run. The ramp now runs
 from 3.7 to 4.3 V at 30 mV/us, so a comparator delay of 30 ns still moves a
 trip by under 1 mV, and a centre up to 0.28 V off is measured.
+
+38 The first model never pumped, and its duty-cycled record ended short
+-----------------------------------------------------------------------
+
+The model first took the comparator's decision in a block that waited on
+VOUT. After EN, VOUT sat at 0 V with no event, so the decision stayed at its
+power-down level, CMP stayed high and RUN never rose. The decision is now
+taken in the model's time step. In the same first runs READY stayed
+unknown: the testbench set EN low in its declaration, so the controller's
+asynchronous reset saw no edge. EN now starts unknown and falls at 1 ns.
+The first duty-cycled record ran 1 us past its last whole period, so it
+held an EN rise with no READY after it and the record failed. It now ends
+at the last whole period.

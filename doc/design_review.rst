@@ -285,7 +285,7 @@ signoff/glodub.toml`` as CI runs it, on the schematic with stage 2 extracted
        started below its lower threshold and averaged over two cycles
        (design notes 29).
      - CI time
-     - Met for 60 minutes: .ci/run of a6182fc took 1998 s (33.3 minutes) in a clean clone on 8 cores with the model and controller benches added (1929 s for 3ec4dd2), against 3592 s for the previous revision in an earlier run (116 minutes before the cuts); over the specification's aim of 30 minutes, listed as ci_time
+     - Met for 60 minutes: .ci/run took 1794 to 1998 s (29.9 to 33.3 minutes) in clean clones of baed424, a6182fc and 3ec4dd2 on 8 cores with the model and controller benches added, against 3592 s for the previous revision in an earlier run (116 minutes before the cuts); the specification's aim of 30 minutes is not met reliably, listed as ci_time
 
 4 Findings on the model and the controller
 ------------------------------------------

@@ -83,9 +83,9 @@ make test
 
 `make test` draws stage 2, runs `signoff run signoff/glodub_stage2.toml`,
 then `signoff run signoff/glodub.toml` and the pytest suite. .ci/run as a
-whole took 1998 s (33.3 minutes) on 8 cores in a clean clone of a6182fc,
-whose sources differ from this revision's only in comments and documents,
-over the 30 minutes that the specification aims at.
+whole took 1794 to 1998 s (29.9 to 33.3 minutes) on 8 cores in clean
+clones of baed424 and a6182fc, whose benches are those of this revision,
+around the 30 minutes that the specification aims at.
 
 Other targets are listed below.
 
