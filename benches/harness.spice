@@ -1,7 +1,12 @@
 * ============================================================================
 * harness.spice  Supplies, pins, load and meters around the macro
 * ============================================================================
-* Each deck sets t_en, t_off, t_again, hold, t_eqoff and i_load.
+* Each deck sets t_en, t_off, t_again, hold, t_eqoff and i_load. The clock
+* runs until clk_stop and then holds clk_level, 0 or 1; a deck that stops it
+* sets both after this file.
+
+.param clk_stop  = 1
+.param clk_level = 0
 
 * ----------------------------------------------------------------------------
 * Supply and meters
@@ -18,7 +23,9 @@ Xbias    vmir      ibias     0         bench_ibias
 * Inputs
 * ----------------------------------------------------------------------------
 
-Vclk     clk_src   0         PULSE(0 {vdd} 20n 2n 2n 48n 100n)
+Vclk     clk_run   0         PULSE(0 {vdd} 20n 2n 2n 48n 100n)
+Vclkon   clk_on    0         PWL(0 1 {clk_stop} 1 {clk_stop+1n} 0)
+Bclk     clk_src   0         V = v(clk_run)*v(clk_on) + {clk_level*vdd}*(1-v(clk_on))
 Xclk     clk_src   clk       bench_pin
 Ven      en_src    0         PWL(0 0 {t_en} 0 {t_en+2n} {vdd} {t_off} {vdd} {t_off+2n} 0 {t_again} 0 {t_again+2n} {vdd})
 Xen      en_src    en        bench_pin

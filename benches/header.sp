@@ -27,13 +27,15 @@ Rref     vref_src  vref      10k
 * Block and load
 * ----------------------------------------------------------------------------
 * While VOUT climbs from 0 V the pump draws about 0.75 mA from VPUMP, so
-* r_pump stands in for it. The output is held at 0 V, as at the start.
+* r_pump stands in for it. The output is held at 0 V, as at the start. Cstop
+* is the reset capacitors, gates and wire that STOP drives in the macro.
 
-Xdut     pd        vpump     vout      ibias     biasn     vdd       0         glodub_powerdown
+Xdut     pd        vpump     vout      ibias     biasn     stop      vdd       0         glodub_powerdown
 Xcmp     vout      vref      biasn     pd        cmp       vdd       0         glodub_comparator
 Rpump    vpump     0         {r_pump}
 Vout     vout      0         0
 Ccmp     cmp       0         20f
+Cstop    stop      0         0.15p
 
 * ----------------------------------------------------------------------------
 * MIM density
@@ -49,7 +51,7 @@ Xmim     mim       0         sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 * ----------------------------------------------------------------------------
 
 .control
-save vpump en cmp mim
+save vpump en cmp mim stop
 tran 2n 6u
 meas tran en_time     when v(en)=$&half_vdd rise=1
 meas tran vpump_end   avg v(vpump) from=5u to=6u
@@ -64,5 +66,8 @@ let cmp_release_us = (release-en_time)*1e6
 meas tran mim_1       find v(mim) at=1u
 meas tran mim_2       find v(mim) at=2u
 let mim_ff_um2 = 1e15*1u*1u/(mim_2-mim_1)/(100*100)
-print vpump_end vpump_10_us vpump_90_us cmp_release_us mim_ff_um2
+meas tran start_time  when v(stop)=$&half_vdd fall=1
+meas tran start_v     find v(vpump) at=$&start_time
+let start_us = (start_time-en_time)*1e6
+print vpump_end vpump_10_us vpump_90_us cmp_release_us mim_ff_um2 start_v start_us
 .endc

@@ -66,11 +66,13 @@ let pwell_forward_ua = 1e6*0.5*(pwell1_a+pwell2_a+abs(pwell1_a-pwell2_a))
 print pwell_forward_ua
 meas tran drain1a_a max @m.xdut.xs1.xmpa.msky130_fd_pr__pfet_01v8[ibd] from=$&en_time to=$&ready_time
 meas tran drain1b_a max @m.xdut.xs1.xmpb.msky130_fd_pr__pfet_01v8[ibd] from=$&en_time to=$&ready_time
-let drain1_ua = 1e6*0.5*(drain1a_a+drain1b_a+abs(drain1a_a-drain1b_a))
+let drain_forward_ua = 1e6*0.5*(drain1a_a+drain1b_a+abs(drain1a_a-drain1b_a))
+* Stage 2's drains are not probed in its extraction, so its top plates over
+* VOUT stand in for them.
 let forward2 = 0.5*(v(xdut.xs2.ta)+v(xdut.xs2.tb)+abs(v(xdut.xs2.ta)-v(xdut.xs2.tb)))-v(vout)
-meas tran drain2_forward_v max forward2 from=$&en_time to=$&ready_time
-let drain2_forward_mv = 1e3*drain2_forward_v
-print drain1_ua drain2_forward_mv
+meas tran top_plate_forward_v max forward2 from=$&en_time to=$&ready_time
+let top_plate_forward_mv = 1e3*top_plate_forward_v
+print drain_forward_ua top_plate_forward_mv
 
 * waveforms for the whole-cycle figures
 linearize vout ready en qsup eload xdut.cmp xdut.xphase.q xdut.xs1.ba xdut.xs1.bb xdut.xs2.ba xdut.xs2.bb

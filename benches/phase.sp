@@ -18,6 +18,7 @@ Vrun     run_src   0         {vdd}
 Xrun     run_src   run       bench_pin
 Xeqoff   0         eq_off    bench_pin
 Xpd      0         pd        bench_pin
+Xstop    0         stop      bench_pin
 
 * ----------------------------------------------------------------------------
 * Phase generator and stage loads
@@ -25,7 +26,7 @@ Xpd      0         pd        bench_pin
 * Each output carries the gate and wire load that both stages put on it in
 * the macro.
 
-Xdut     gclk run eq_off pd upa upb dna_n dnb_n dnae_n dnbe_n eq eqb vdd 0 glodub_phase
+Xdut     gclk run eq_off pd stop upa upb dna_n dnb_n dnae_n dnbe_n eq eqb vdd 0 glodub_phase
 Cdnae    dnae_n    0         80f
 Cdnbe    dnbe_n    0         80f
 Cdna     dna_n     0         70f

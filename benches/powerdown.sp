@@ -60,15 +60,25 @@ meas tran pwell2_a max pwell2_i from=$&off_time
 let pwell_forward_ua = 1e6*0.5*(pwell1_a+pwell2_a+abs(pwell1_a-pwell2_a))
 print pwell_forward_ua
 
-* device stress over the whole run
+* device stress while the rail discharges, after EN rises again, and whole
+meas tran again_time when v(en)=$&half_vdd rise=2
 let vdd_level = 2*half_vdd
 meas tran switch_max max v(switch_v)
 meas tran highest max v(plate_high)
 let plate_v = 0.5*(highest+vdd_level-min_plate_v+abs(highest-vdd_level+min_plate_v))
 let stress_ratio = 0.5*(switch_max+plate_v+abs(switch_max-plate_v))/vdd_level
-print stress_ratio
+meas tran switch_off max v(switch_v) from=$&off_time to=$&again_time
+meas tran high_off max v(plate_high) from=$&off_time to=$&again_time
+meas tran low_off min v(plate_low) from=$&off_time to=$&again_time
+let plate_off = 0.5*(high_off+vdd_level-low_off+abs(high_off-vdd_level+low_off))
+let discharge_stress = 0.5*(switch_off+plate_off+abs(switch_off-plate_off))/vdd_level
+meas tran switch_on max v(switch_v) from=$&again_time
+meas tran high_on max v(plate_high) from=$&again_time
+meas tran low_on min v(plate_low) from=$&again_time
+let plate_on = 0.5*(high_on+vdd_level-low_on+abs(high_on-vdd_level+low_on))
+let reenable_stress = 0.5*(switch_on+plate_on+abs(switch_on-plate_on))/vdd_level
+print stress_ratio discharge_stress reenable_stress
 
 * re-enable: the comparator must not report a trip while VOUT is low
-meas tran again_time when v(en)=$&half_vdd rise=2
 meas tran vout_end find v(vout) at=31u
 .endc

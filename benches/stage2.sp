@@ -36,7 +36,7 @@ Cpump    vpump     0         10p
 * pulse width is 10 ps, because ngspice reads a zero width as the whole run.
 * The early pull-down commands DNAE_N and DNBE_N lead DNA_N and DNB_N by
 * 0.5 ns on both edges, so each NMOS switch turns off before its driver lets
-* go of the plate and EQ starts.
+* go of the plate and EQ starts. STOP stays low, as while the macro pumps.
 
 Vupa     upa_src   0         PULSE(0 {vdd} {gap} {edge} {edge} {high} {period})
 Vupb     upb_src   0         PULSE(0 {vdd} {gap+period/2} {edge} {edge} {high} {period})
@@ -59,14 +59,15 @@ Xeqb     eqb_src   eqb       bench_pin
 * Stage, well junctions and load
 * ----------------------------------------------------------------------------
 * The junctions stand at the ports as in the macro, with areas and perimeters
-* taken from the drawn island: 61.4 by 15.15 um of deep n-well, and 646 um2
-* of p-well (124.9 um of perimeter) inside its n-well ring. DPW2 is typed in
-* with pw2dn's saturation current and capacitance for that p-well.
+* taken from the drawn island: 73.65 by 15.15 um of deep n-well, and
+* 807 um2 of p-well (149.4 um of perimeter) inside its n-well ring. DPW2 is
+* typed in with pw2dn's saturation current and capacitance for that p-well.
 
-Xdut     vin vout upa upb dna_n dnb_n dnae_n dnbe_n eq eqb vpump vdd 0 glodub_stage2
+Xdut     vin vout upa upb dna_n dnb_n dnae_n dnbe_n eq eqb stop vpump vdd 0 glodub_stage2
+Vstop    stop      0         0
 DPW2     vin       vout      pwell_dnw2
-XDSUB2   0         vout      sky130_fd_pr__model__parasitic__diode_ps2dn area=930.2 perim=153.1
-.model pwell_dnw2 d is=1.07e-14 n=1.079 rs=100 cjo=313f m=0.34 vj=0.59 xti=3 eg=1.17 bv=16 ibv=1m
+XDSUB2   0         vout      sky130_fd_pr__model__parasitic__diode_ps2dn area=1115.8 perim=177.6
+.model pwell_dnw2 d is=1.336e-14 n=1.079 rs=100 cjo=391f m=0.34 vj=0.59 xti=3 eg=1.17 bv=16 ibv=1m
 Cload    vout      0         200p
 Iload    vout      0         20u
 

@@ -2,7 +2,7 @@
 * glodub_phase.spice  Freeze latch and non-overlapping plate phases
 * ============================================================================
 
-.subckt glodub_phase GCLK RUN EQ_OFF PD UPA UPB DNA_N DNB_N DNAE_N DNBE_N EQ EQB VDD VSS
+.subckt glodub_phase GCLK RUN EQ_OFF PD STOP UPA UPB DNA_N DNB_N DNAE_N DNBE_N EQ EQB VDD VSS
 
 * ----------------------------------------------------------------------------
 * Freeze latch
@@ -17,11 +17,14 @@
 * and end it at the next GCLK edge, a runt as short as the gap to that edge;
 * at fast_hot such a runt drove a stage 2 plate to -0.10 V. Once open, REL
 * holds through each edge's brief disagreement: REL = RUN & (REL | AGREE).
+*
+* STOP also closes the latch, so no transition starts in power-down or
+* before the pump's start level is reached.
 
 XGI   GCLKB GCLK  VDD VSS phase_inv
 XDIS  DIS   GCLK  HOLD GCLKB HOLDB VDD VSS phase_aoi22
 XRX   RELX  RELB  DIS  VDD VSS phase_nand2
-XRB   RELB  RUN   RELX VDD VSS phase_nand2
+XRB   RELB  RUN   STOPB RELX VDD VSS phase_nand3
 XRI   REL   RELB  VDD VSS phase_inv
 XTGN  GCLK  REL   HOLD VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum pass gate
 XTGP  GCLK  RELB  HOLD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum pass gate
@@ -55,7 +58,7 @@ XGAP  GAP   PH1   PH2  VDD VSS phase_nor2
 XGD   GAPD  GAP   VDD VSS phase_lag
 XGD2  GAPX  GAPD  VDD VSS phase_slow_inv
 XGD3  GAPE  GAPX  VDD VSS phase_slow_inv
-XKEEP ALLOW EQ_OFF PD  VDD VSS phase_nor2
+XKEEP ALLOW EQ_OFF STOP VDD VSS phase_nor2
 XEQB  EQB0  GAP   GAPE ALLOW VDD VSS phase_nand3
 XEQX  EQX   EQB0  VDD VSS phase_inv
 XEQ   EQ    EQB0  VDD VSS phase_drive
@@ -64,28 +67,31 @@ XEQBD EQB   EQX   VDD VSS phase_drive
 * ----------------------------------------------------------------------------
 * Plate commands
 * ----------------------------------------------------------------------------
-* Power-down forces both pull-downs on and both pull-ups off, so no bottom
-* plate floats while the pull-down discharges the top plates.
+* Power-down turns both pull-ups off and leaves each pull-down as the last
+* transition set it. The high plates then fall no faster than the stages'
+* weak pull-downs take them, so V1 follows VOUT down. Forcing every pull-down
+* on at once lowered stage 1's delivering top plate by VPUMP, and both its
+* PMOS switches then tied V1 to stage 1's top plates: V1 fell by 1.1 V
+* within 20 ns while VOUT was still high.
 *
 * The stages turn their NMOS switches off on the early pull-down commands
-* DNAE_N and DNBE_N, which power-down holds high. With both bottom plates low
-* and both NMOS switches on, stage 1 would tie V1 to VPUMP through its
-* switches and V1 would fall away from VOUT. The driver commands pass one lag, so the drivers let go
-* of the plates just before EQ starts to conduct and each NMOS switch is off
-* a lag earlier. A plate left floating for longer takes the drivers' gate
-* kicks, up to 25 mV past its rail at slow_cold.
+* DNAE_N and DNBE_N, which STOP holds high, so both boost clocks stay low
+* while the stages reset their boost nodes. The driver commands pass one lag,
+* so the drivers let go of the plates just before EQ starts to conduct and
+* each NMOS switch is off a lag earlier. A plate left floating for longer
+* takes the drivers' gate kicks, up to 25 mV past its rail at slow_cold.
 
 XPH1B PH1B  PH1   VDD VSS phase_inv
 XPH2B PH2B  PH2   VDD VSS phase_inv
 XUPA  UPAE  PH1B  PD   VDD VSS phase_nor2
 XUPB  UPBE  PH2B  PD   VDD VSS phase_nor2
-XDNA  DNAE0 PH2   PD   VDD VSS phase_nor2
-XDNB  DNBE0 PH1   PD   VDD VSS phase_nor2
+XDNA  DNAE0 PH2   VDD VSS phase_inv
+XDNB  DNBE0 PH1   VDD VSS phase_inv
 XBEA  DNAE1 DNAE0 VDD VSS phase_inv
 XBEB  DNBE1 DNBE0 VDD VSS phase_inv
-XPDB  PDB   PD    VDD VSS phase_inv
-XEA   DNAE_N DNAE1 PDB VDD VSS phase_nand2_drive
-XEB   DNBE_N DNBE1 PDB VDD VSS phase_nand2_drive
+XSTB  STOPB STOP  VDD VSS phase_inv
+XEA   DNAE_N DNAE1 STOPB VDD VSS phase_nand2_drive
+XEB   DNBE_N DNBE1 STOPB VDD VSS phase_nand2_drive
 XDUA  UPA   UPAE  VDD VSS phase_lag
 XDUB  UPB   UPBE  VDD VSS phase_lag
 XDDA  DNA_N DNAE0 VDD VSS phase_lag

@@ -2,7 +2,7 @@
 * glodub_powerdown.spice  Pump header, output pull-down and bias cut
 * ============================================================================
 
-.subckt glodub_powerdown PD VPUMP VOUT IBIAS BIASN VDD VSS
+.subckt glodub_powerdown PD VPUMP VOUT IBIAS BIASN STOP VDD VSS
 
 XPDI  PDB   PD    VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ local enable
 XPDN  PDB   PD    VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ local enable
@@ -30,6 +30,34 @@ XDEC1 VPUMP VSS   sky130_fd_pr__cap_mim_m3_1 w=50 l=50                          
 XDEC2 VPUMP VSS   sky130_fd_pr__cap_mim_m3_1 w=50 l=50                                           $ 5 pF, carries the plate edges
 XDEC3 VPUMP VSS   sky130_fd_pr__cap_mim_m3_1 w=50 l=50                                           $ 5 pF, holds the VPUMP sag under the 15 ns edges
 XDEC4 VPUMP VSS   sky130_fd_pr__cap_mim_m3_1 w=50 l=50                                           $ 5 pF, holds the VPUMP sag under the 15 ns edges
+
+* ----------------------------------------------------------------------------
+* Start level
+* ----------------------------------------------------------------------------
+* The pump waits until VPUMP can turn its PMOS switches on. Below that a
+* lifted top plate passes its charge through its switch's p+ drain, the
+* emitter of a vertical PNP. XREP is a switch PMOS with VPUMP on its source and
+* VSS on its gate, as a stage 1 switch sees them, against a sink that STOP
+* keeps on. PD lifts its gate to VDD, so it draws nothing from VPUMP while the
+* rail discharges: with its gate at VSS it drained VPUMP 0.65 V ahead of V1
+* and put 1.03 VDD across stage 1. The latch sets when DET rises and only power-down clears it, so
+* the sag of VPUMP under the first edges cannot stop the pump again.
+
+XREP  DET   PD    VPUMP VPUMP sky130_fd_pr__pfet_01v8     w=0.42 l=0.2  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ switch length; sets about 1.27, 1.14 and 1.03 V at ss -40 C, tt and ff 125 C
+XSK1  DET   STOP  SINK  VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ two long devices, a few uA, off once started
+XSK2  SINK  STOP  VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ second of the pair
+
+* STARTED = NOR(PD, STOPX), STOPX = NOR(DET, STARTED), STOP = not STARTED
+XLP1  LM1   PD    VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ hvt against power-down leakage
+XLP2  STARTED STOPX LM1 VDD   sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ two in series
+XLN1  STARTED PD  VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
+XLN2  STARTED STOPX VSS VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
+XLP3  LM2   DET   VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ hvt against power-down leakage
+XLP4  STOPX STARTED LM2 VDD   sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ two in series
+XLN3  STOPX DET   VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
+XLN4  STOPX STARTED VSS VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
+XSTP  STOP  STARTED VDD VDD   sky130_fd_pr__pfet_01v8_hvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ drives both stages' reset capacitors and the phase generator, 0.2 pF
+XSTN  STOP  STARTED VSS VSS   sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ about equal edges
 
 * ----------------------------------------------------------------------------
 * Output pull-down

@@ -19,6 +19,11 @@ set devices {
     XNBB   sky130_fd_pr__nfet_01v8      0.5   0.15  1      NGA
     XBLA   sky130_fd_pr__nfet_01v8      0.42  2     1      TA
     XBLB   sky130_fd_pr__nfet_01v8      0.42  2     1      TB
+    XRSA   sky130_fd_pr__nfet_01v8      1     0.15  1      RG
+    XRSB   sky130_fd_pr__nfet_01v8      1     0.15  1      RG
+    XCU1   sky130_fd_pr__nfet_01v8      1     0.15  1      RG
+    XCU2   sky130_fd_pr__nfet_01v8      1     0.15  1      RM
+    XCD    sky130_fd_pr__nfet_01v8_lvt  0.42  0.15  1      VIN
     XP1A   sky130_fd_pr__pfet_01v8_hvt  4.5   0.15  1      DNAE_N
     XP2A   sky130_fd_pr__pfet_01v8_hvt  4.5   0.15  1      DNA_N
     XN1A   sky130_fd_pr__nfet_01v8      1     0.15  1      DNAE_N
@@ -40,12 +45,15 @@ set devices {
     XPDB   sky130_fd_pr__pfet_01v8      12    0.2   2      GPB
     XNDB   sky130_fd_pr__nfet_01v8      4     0.15  1      GNB
     XNEQ   sky130_fd_pr__nfet_01v8      4     0.15  1      EQ
+    XWDA1  sky130_fd_pr__nfet_01v8      0.42  10    1      STOP
+    XWDA2  sky130_fd_pr__nfet_01v8      0.42  10    1      STOP
+    XWDB1  sky130_fd_pr__nfet_01v8      0.42  10    1      STOP
+    XWDB2  sky130_fd_pr__nfet_01v8      0.42  10    1      STOP
     XPEQ   sky130_fd_pr__pfet_01v8_hvt  8     0.15  1      EQB
 }
 
 #   name   w     l
 set capacitor {31.5 31.5}
-set boost_capacitor {9 9}
 
 # ----------------------------------------------------------------------------
 # Transistor row
@@ -53,8 +61,9 @@ set boost_capacitor {9 9}
 # Each group shares one body net on its guard rings. A unit is
 # {device left right}, the nets of its left and right diffusion, and the gap
 # is the space from the previous group's ring. The matched pairs are
-# A B B A, mirrored about their centre. The booster pair and the boost clock
-# gates are placed outside those units, A before B and mirrored as well.
+# A B B A, mirrored about their centre. The booster, bleeder and reset pairs
+# and the boost clock gates are placed outside those units, A before B and
+# mirrored as well. The reset gate's diode stack ends the p-well group.
 
 #   group        body   gap   units
 set groups {
@@ -62,12 +71,14 @@ set groups {
                                {XBYP VIN VOUT} {XBYP VOUT VIN} {XBYP VIN VOUT} {XBYP VOUT VIN}
                                {XBYP VIN VOUT} {XBYP VOUT VIN} {XBYP VIN VOUT} {XBYP VOUT VIN}
                                {XBYP VIN VOUT} {XBYP VOUT VIN} {XNBA NGA VIN} {XNBB VIN NGB}
-                               {XBLA NGA VIN} {XBLB VIN NGB}}
+                               {XBLA NGA VIN} {XBLB VIN NGB} {XRSA NGA VIN} {XRSB VIN NGB}
+                               {XCD VIN RG} {XCU1 RG RM} {XCU2 RM VIN}}
     island_p     VOUT   1.5   {{XMPA TA VOUT} {XMPB TB VOUT} {XMPB VOUT TB} {XMPA VOUT TA}}
     boost_n      VSS    3.5   {{XN1A VSS KA} {XN2A KA VSS} {XN2B VSS KB} {XN1B KB VSS}}
     boost_p      VDD    2.5   {{XP1A VDD PKA} {XP2A PKA KA} {XP2B KB PKB} {XP1B PKB VDD}}
     driver_n     VSS    2.5   {{XNPA GPA VSS} {XNNA GNA VSS} {XNDA BA VSS} {XNEQ BA BB}
                                {XNDB VSS BB} {XNNB VSS GNB} {XNPB VSS GPB}}
+    driver_weak  VSS    2.5   {{XWDA1 BA WA} {XWDA2 WA VSS} {XWDB2 VSS WB} {XWDB1 WB BB}}
     driver_p     VDD    2.5   {{XPPA GPA VDD} {XPNA GNA VDD} {XPEQ BA BB} {XPNB VDD GNB}
                                {XPPB VDD GPB}}
     driver_pump  VPUMP  2.0   {{XPDA BA VPUMP} {XPDB BB VPUMP} {XPDB VPUMP BB} {XPDA VPUMP BA}}
@@ -83,15 +94,15 @@ set island_end 1.5
 # Channels
 # ----------------------------------------------------------------------------
 # Metal 3 tracks above the row carry the gates, those below the diffusions
-# and bodies. Nets in both channels are joined by metal 4 straps, NGA and NGB
-# by their boost capacitors' risers. Each track runs only between its
+# and bodies. Nets in both channels are joined by metal 4 straps, NGA, NGB
+# and RG by their capacitors' risers. Each track runs only between its
 # outermost vias. NGA and NGB are kept apart, by VIN above the row and by KA
 # and KB below it with each clock beside its own gate, to keep one gate's
 # boost edge off the other.
 
-set upper_nets {NGA VIN NGB TB TA UPA DNA_N UPB DNB_N DNAE_N DNBE_N EQ EQB GPA GNA GPB GNB}
-set lower_nets {TA TB VIN VOUT GPA GNA GPB GNB BA BB VDD VPUMP VSS PKA PKB NGA KA KB NGB}
-set straps     {VIN GPA GNA GPB GNB}
+set upper_nets {NGA VIN NGB TB TA UPA DNA_N UPB DNB_N DNAE_N DNBE_N EQ EQB GPA GNA GPB GNB RG RM STOP}
+set lower_nets {TA TB VIN VOUT GPA GNA GPB GNB BA BB VDD VPUMP VSS PKA PKB NGA KA KB NGB RG RM STOP WA WB}
+set straps     {VIN GPA GNA GPB GNB RM STOP}
 set strap_gap  1.5
 set track_y0   9.5
 set track_step 1.0
@@ -109,21 +120,23 @@ set cap_x0     30.0
 set cap_pitch  35.0
 set cap_y      {80.0 46.0}
 set ta_x       6.0
-set tb_x       154.0
+set tb_x       166.5
 set bb_x       10.0
-set ba_x       158.0
+set ba_x       170.5
 
 # ----------------------------------------------------------------------------
 # Boost capacitors
 # ----------------------------------------------------------------------------
 # XCBA and XCBB stand side by side below the substrate ring, centred under the
-# boost clock gates. Each top plate rises on metal 4 to its NGA or NGB tracks,
-# and each bottom plate contact to its KA or KB track.
+# boost clock gates, and the reset capacitor XCR one pitch to the left of XCBA.
+# Each top plate rises on metal 4 to both of its tracks, and each bottom plate
+# contact to its own lower track.
 
-#   name   top   bottom
+#   name   top   bottom  w    l    slot
 set boost_units {
-    XCBA   NGA   KA
-    XCBB   NGB   KB
+    XCBA   NGA   KA      9    9    -0.5
+    XCBB   NGB   KB      9    9     0.5
+    XCR    RG    STOP    3.5  3.5  -1.5
 }
 set boost_pitch 14.0
 set boost_drop  8.5
@@ -361,25 +374,28 @@ foreach net $straps {
 # ----------------------------------------------------------------------------
 # Boost capacitor units
 # ----------------------------------------------------------------------------
-# Unit geometry as for the pump units below, at w = l = 9.
+# Unit geometry as for the pump units below, at each unit's own size.
 
-lassign $boost_capacitor bw bl
-set boost_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
-    w $bw l $bl nx 1 ny 1]
 lassign [dict get $edges boost_n] boost_left
 lassign [dict get $edges boost_p] - boost_right
 set centre [expr {($boost_left + $boost_right) / 2.0}]
 set by [expr {$sy0 - $boost_drop}]
-set riser0 [expr {$bw / 2.0 - 2.5}]
-set riser1 [expr {$bw / 2.0 - 2.0}]
-set contact0 [expr {$bw / 2.0 + 0.43}]
-set contact1 [expr {$bw / 2.0 + 0.93}]
-set contact_y [expr {$bl / 2.0 + 0.14}]
+set boost_cells {}
 
-foreach {name top bottom} $boost_units side {-0.5 0.5} {
-    set cx [expr {$centre + $side * $boost_pitch}]
+foreach {name top bottom bw bl slot} $boost_units {
+    if {![dict exists $boost_cells "$bw $bl"]} {
+        dict set boost_cells "$bw $bl" [magic::gencell_makecell \
+            sky130::sky130_fd_pr__cap_mim_m3_1 w $bw l $bl nx 1 ny 1]
+    }
+    set riser0 [expr {$bw / 2.0 - 2.5}]
+    set riser1 [expr {$bw / 2.0 - 2.0}]
+    set contact0 [expr {$bw / 2.0 + 0.43}]
+    set contact1 [expr {$bw / 2.0 + 0.93}]
+    set contact_y [expr {$bl / 2.0 + 0.14}]
+
+    set cx [expr {$centre + $slot * $boost_pitch}]
     box 0 0 0 0
-    getcell $boost_cell child 0 0 parent [um $cx] [um $by]
+    getcell [dict get $boost_cells "$bw $bl"] child 0 0 parent [um $cx] [um $by]
     identify $name
 
     # top plate to both of its tracks
@@ -516,7 +532,7 @@ foreach item $vias {
 set index 0
 foreach {net channel} {VIN upper VOUT lower UPA upper UPB upper DNA_N upper
                        DNB_N upper DNAE_N upper DNBE_N upper EQ upper EQB upper
-                       VPUMP lower VDD lower VSS lower} {
+                       STOP lower VPUMP lower VDD lower VSS lower} {
     set x0 [expr {[lindex [dict get $spans "$channel $net"] 0] - 0.4}]
     set y [track $channel $net]
     box [um $x0] [um [expr {$y - 0.25}]] [um [expr {$x0 + 0.5}]] [um [expr {$y + 0.25}]]

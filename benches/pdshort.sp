@@ -1,0 +1,59 @@
+* GLODUB short power-down during regulation
+* ============================================================================
+* pdshort.sp  EN low for 0.3 us at 20 uA, re-enabled above 3 V
+* ============================================================================
+
+.include "fixture.spice"
+.include "../cells/glodub.spice"
+.include "harness.spice"
+.include "stress.spice"
+
+.param t_en    = 10n
+.param t_off   = 3u
+.param t_again = 3.3u
+.param hold    = 0
+.param t_eqoff = 1
+.param i_load  = 20u
+.csparam half_vdd = {vdd/2}
+
+* The run starts near the regulated state, so the short power-down meets
+* plates, boost nodes and V1 as regulation leaves them. VOUT is still near
+* 3.7 V when EN rises again.
+
+.ic v(vout)=4.0 v(xdut.v1)={1.82*vdd} v(xdut.vpump)={vdd}
+
+.control
+save vout en ready switch_v plate_high plate_low
++ @d.xdut.xs1.dpw[id] @d.xdut.dpw2[id] @d.xdut.xs1.dpw[capcur] @d.xdut.dpw2[capcur]
++ @m.xdut.xs1.xmpa.msky130_fd_pr__pfet_01v8[ibd] @m.xdut.xs1.xmpb.msky130_fd_pr__pfet_01v8[ibd]
+tran 2n 6.5u
+
+meas tran off_time   when v(en)=$&half_vdd fall=1
+meas tran again_time when v(en)=$&half_vdd rise=2
+meas tran vout_again find v(vout) at=$&again_time
+meas tran ready_time when v(ready)=$&half_vdd rise=1 from=$&again_time
+let ready_us = (ready_time-again_time)*1e6
+print vout_again ready_us
+
+* wells and drains from EN falling
+* A diode's id includes the current of its depletion capacitance. Only the
+* conduction part injects into the well and feeds the vertical PNP.
+let pwell1_i = @d.xdut.xs1.dpw[id]-@d.xdut.xs1.dpw[capcur]
+let pwell2_i = @d.xdut.dpw2[id]-@d.xdut.dpw2[capcur]
+let drain1_i = 0.5*(@m.xdut.xs1.xmpa.msky130_fd_pr__pfet_01v8[ibd]+@m.xdut.xs1.xmpb.msky130_fd_pr__pfet_01v8[ibd]
++                   +abs(@m.xdut.xs1.xmpa.msky130_fd_pr__pfet_01v8[ibd]-@m.xdut.xs1.xmpb.msky130_fd_pr__pfet_01v8[ibd]))
+let pwell_i = 0.5*(pwell1_i+pwell2_i+abs(pwell1_i-pwell2_i))
+let junction_i = 0.5*(pwell_i+drain1_i+abs(pwell_i-drain1_i))
+meas tran junction_a max junction_i from=$&off_time
+let junction_ua = 1e6*junction_a
+print junction_ua
+
+* device stress from EN falling
+let vdd_level = 2*half_vdd
+meas tran switch_max max v(switch_v) from=$&off_time
+meas tran highest max v(plate_high) from=$&off_time
+meas tran lowest min v(plate_low) from=$&off_time
+let plate_v = 0.5*(highest+vdd_level-lowest+abs(highest-vdd_level+lowest))
+let stress_ratio = 0.5*(switch_max+plate_v+abs(switch_max-plate_v))/vdd_level
+print stress_ratio
+.endc
