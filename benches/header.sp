@@ -28,14 +28,14 @@ Rref     vref_src  vref      10k
 * ----------------------------------------------------------------------------
 * While VOUT climbs from 0 V the pump draws about 0.75 mA from VPUMP, so
 * r_pump stands in for it. The output is held at 0 V, as at the start. Cstop
-* is the reset capacitors, gates and wire that STOP drives in the macro.
+* is the phase generator's input and wire that STOP drives in the macro.
 
-Xdut     pd        vpump     vout      ibias     biasn     stop      vdd       0         glodub_powerdown
+Xdut     pd        vpump     vout      ibias     biasn     stop      pdl       vdd       0         glodub_powerdown
 Xcmp     vout      vref      biasn     pd        cmp       vdd       0         glodub_comparator
 Rpump    vpump     0         {r_pump}
 Vout     vout      0         0
 Ccmp     cmp       0         20f
-Cstop    stop      0         0.15p
+Cstop    stop      0         30f
 
 * ----------------------------------------------------------------------------
 * MIM density

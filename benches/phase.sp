@@ -17,7 +17,7 @@ Xclk     clk_src   gclk      bench_pin
 Vrun     run_src   0         {vdd}
 Xrun     run_src   run       bench_pin
 Xeqoff   0         eq_off    bench_pin
-Xpd      0         pd        bench_pin
+Xpdl     0         pdl       bench_pin
 Xstop    0         stop      bench_pin
 
 * ----------------------------------------------------------------------------
@@ -26,7 +26,7 @@ Xstop    0         stop      bench_pin
 * Each output carries the gate and wire load that both stages put on it in
 * the macro.
 
-Xdut     gclk run eq_off pd stop upa upb dna_n dnb_n dnae_n dnbe_n eq eqb vdd 0 glodub_phase
+Xdut     gclk run eq_off pdl stop upa upb dna_n dnb_n dnae_n dnbe_n eq eqb stopd vdd 0 glodub_phase
 Cdnae    dnae_n    0         80f
 Cdnbe    dnbe_n    0         80f
 Cdna     dna_n     0         70f
@@ -35,6 +35,7 @@ Cupa     upa       0         40f
 Cupb     upb       0         40f
 Ceq      eq        0         100f
 Ceqb     eqb       0         130f
+Cstopd   stopd     0         110f
 
 * ----------------------------------------------------------------------------
 * Measurements

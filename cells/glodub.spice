@@ -5,11 +5,11 @@
 .subckt glodub VDD VSS CLK EN IBIAS VREF HOLD_CLK EQ_OFF VOUT READY
 
 Xctrl  CLK EN CMP HOLD_CLK GCLK RUN PD READY VDD VSS                         glodub_ctrl
-Xphase GCLK RUN EQ_OFF PD STOP UPA UPB DNA_N DNB_N DNAE_N DNBE_N EQ EQB VDD VSS glodub_phase
-Xs1    VPUMP V1 UPA UPB DNA_N DNB_N DNAE_N DNBE_N EQ EQB STOP VPUMP VDD VSS  glodub_stage1
-Xs2    V1 VOUT UPA UPB DNA_N DNB_N DNAE_N DNBE_N EQ EQB STOP VPUMP VDD VSS   glodub_stage2
+Xphase GCLK RUN EQ_OFF PDL STOP UPA UPB DNA_N DNB_N DNAE_N DNBE_N EQ EQB STOPD VDD VSS glodub_phase
+Xs1    VPUMP V1 UPA UPB DNA_N DNB_N DNAE_N DNBE_N EQ EQB STOPD VPUMP VDD VSS glodub_stage1
+Xs2    V1 VOUT UPA UPB DNA_N DNB_N DNAE_N DNBE_N EQ EQB STOPD VPUMP VDD VSS  glodub_stage2
 Xcmp   VOUT VREF BIASN PD CMP VDD VSS                                        glodub_comparator
-Xpd    PD VPUMP VOUT IBIAS BIASN STOP VDD VSS                                glodub_powerdown
+Xpd    PD VPUMP VOUT IBIAS BIASN STOP PDL VDD VSS                            glodub_powerdown
 
 * ----------------------------------------------------------------------------
 * Output reservoir
@@ -37,15 +37,15 @@ XDV1B  V1    VSS  sky130_fd_pr__cap_mim_m3_1 w=35 l=35   $ 2.5 pF unit
 * Stage 2 well junctions
 * ----------------------------------------------------------------------------
 * The drawn stage holds kit devices only, so its well junctions stand here at
-* its ports, with areas from the drawing: 73.65 um by 15.15 um of deep
-* n-well and 807 um2 of p-well (149.4 um of perimeter). pw2dn stalls ngspice in
+* its ports, with areas from the drawing: 79.25 um by 15.15 um of deep
+* n-well and 880 um2 of p-well (160.6 um of perimeter). pw2dn stalls ngspice in
 * forward bias (its series resistance scales to about 1e-11 ohm), so the
 * p-well junction is its saturation current and capacitance for that area,
 * with 100 ohm of well contact.
 
 DPW2   V1    VOUT pwell_dnw2                                                $ p-well of the NMOS pair and boosters
-XDSUB2 VSS   VOUT sky130_fd_pr__model__parasitic__diode_ps2dn area=1115.8 perim=177.6   $ deep n-well to substrate
-.model pwell_dnw2 d is=1.336e-14 n=1.079 rs=100 cjo=391f m=0.34 vj=0.59 xti=3 eg=1.17 bv=16 ibv=1m
+XDSUB2 VSS   VOUT sky130_fd_pr__model__parasitic__diode_ps2dn area=1200.6 perim=188.8   $ deep n-well to substrate
+.model pwell_dnw2 d is=1.457e-14 n=1.079 rs=100 cjo=426f m=0.34 vj=0.59 xti=3 eg=1.17 bv=16 ibv=1m
 
 * ----------------------------------------------------------------------------
 * Wire loads
@@ -62,6 +62,7 @@ CWDB   DNB_N VSS  30f
 CWEA   DNAE_N VSS 30f
 CWEB   DNBE_N VSS 30f
 CWCMP  CMP   VSS  20f    $ comparator to controller
-CWSTP  STOP  VSS  60f    $ powerdown block to the phase generator and both stages
+CWSTP  STOP  VSS  20f    $ powerdown block to the phase generator
+CWSTD  STOPD VSS  60f    $ phase generator to both stages
 
 .ends glodub

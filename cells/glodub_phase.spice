@@ -2,7 +2,7 @@
 * glodub_phase.spice  Freeze latch and non-overlapping plate phases
 * ============================================================================
 
-.subckt glodub_phase GCLK RUN EQ_OFF PD STOP UPA UPB DNA_N DNB_N DNAE_N DNBE_N EQ EQB VDD VSS
+.subckt glodub_phase GCLK RUN EQ_OFF PDL STOP UPA UPB DNA_N DNB_N DNAE_N DNBE_N EQ EQB STOPD VDD VSS
 
 * ----------------------------------------------------------------------------
 * Freeze latch
@@ -67,12 +67,13 @@ XEQBD EQB   EQX   VDD VSS phase_drive
 * ----------------------------------------------------------------------------
 * Plate commands
 * ----------------------------------------------------------------------------
-* Power-down turns both pull-ups off and leaves each pull-down as the last
-* transition set it. The high plates then fall no faster than the stages'
-* weak pull-downs take them, so V1 follows VOUT down. Forcing every pull-down
-* on at once lowered stage 1's delivering top plate by VPUMP, and both its
-* PMOS switches then tied V1 to stage 1's top plates: V1 fell by 1.1 V
-* within 20 ns while VOUT was still high.
+* Power-down first leaves each plate as the last transition set it, and
+* PDL, which the powerdown block raises about 1.4 us after PD, then turns
+* every pull-up off and every pull-down on. Forcing every pull-down on at
+* once lowered stage 1's delivering top plate by VPUMP while VOUT was still
+* high, and both its PMOS switches then tied V1 to stage 1's top plates: V1
+* fell by 1.1 V within 20 ns. By the time PDL rises VOUT has fallen below
+* V1. Stage 2 takes its own plates low on STOP.
 *
 * The stages turn their NMOS switches off on the early pull-down commands
 * DNAE_N and DNBE_N, which STOP holds high, so both boost clocks stay low
@@ -83,19 +84,32 @@ XEQBD EQB   EQX   VDD VSS phase_drive
 
 XPH1B PH1B  PH1   VDD VSS phase_inv
 XPH2B PH2B  PH2   VDD VSS phase_inv
-XUPA  UPAE  PH1B  PD   VDD VSS phase_nor2
-XUPB  UPBE  PH2B  PD   VDD VSS phase_nor2
-XDNA  DNAE0 PH2   VDD VSS phase_inv
-XDNB  DNBE0 PH1   VDD VSS phase_inv
+XUPA  UPAE  PH1B  PDL  VDD VSS phase_nor2
+XUPB  UPBE  PH2B  PDL  VDD VSS phase_nor2
+XDNA  DNAE0 PH2   PDL  VDD VSS phase_nor2
+XDNB  DNBE0 PH1   PDL  VDD VSS phase_nor2
 XBEA  DNAE1 DNAE0 VDD VSS phase_inv
 XBEB  DNBE1 DNBE0 VDD VSS phase_inv
-XSTB  STOPB STOP  VDD VSS phase_inv
-XEA   DNAE_N DNAE1 STOPB VDD VSS phase_nand2_drive
-XEB   DNBE_N DNBE1 STOPB VDD VSS phase_nand2_drive
+XEA   DNAE_N DNAE1 STOPB STOPL VDD VSS phase_nand3_drive
+XEB   DNBE_N DNBE1 STOPB STOPL VDD VSS phase_nand3_drive
 XDUA  UPA   UPAE  VDD VSS phase_lag
 XDUB  UPB   UPBE  VDD VSS phase_lag
 XDDA  DNA_N DNAE0 VDD VSS phase_lag
 XDDB  DNB_N DNBE0 VDD VSS phase_lag
+
+* ----------------------------------------------------------------------------
+* Stop order
+* ----------------------------------------------------------------------------
+* The boost clocks fall as soon as STOP rises, and the stages' boost node
+* resets follow one lag later on STOPD, once no boost node is high. When STOP
+* falls the order reverses: STOPD releases the resets at once and the boost
+* clocks may rise one lag later.
+
+XSTB  STOPB STOP  VDD VSS phase_inv
+XSTL  STOPL STOPB VDD VSS phase_lag
+XSTN  STOPD0 STOPB STOPL VDD VSS phase_nor2
+XSTI  STOPD1 STOPD0 VDD VSS phase_inv
+XSTD  STOPD STOPD1 VDD VSS phase_drive
 
 .ends glodub_phase
 
@@ -154,6 +168,15 @@ XPB   Y   B   VDD VDD sky130_fd_pr__pfet_01v8_hvt w=4    l=0.15 ad=1.16 as=1.16 
 XNA   Y   A   MID VSS sky130_fd_pr__nfet_01v8     w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ two in series, as strong as phase_drive
 XNB   MID B   VSS VSS sky130_fd_pr__nfet_01v8     w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ two in series
 .ends phase_nand2_drive
+
+.subckt phase_nand3_drive Y A B C VDD VSS
+XPA   Y   A   VDD VDD sky130_fd_pr__pfet_01v8_hvt w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ drives 0.1 pF of gates and wire in about 0.3 ns
+XPB   Y   B   VDD VDD sky130_fd_pr__pfet_01v8_hvt w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ matches XPA
+XPC   Y   C   VDD VDD sky130_fd_pr__pfet_01v8_hvt w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ matches XPA
+XNA   Y   A   M1  VSS sky130_fd_pr__nfet_01v8     w=6    l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ three in series, as strong as phase_drive
+XNB   M1  B   M2  VSS sky130_fd_pr__nfet_01v8     w=6    l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ three in series
+XNC   M2  C   VSS VSS sky130_fd_pr__nfet_01v8     w=6    l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ three in series
+.ends phase_nand3_drive
 
 .subckt phase_lag Y A VDD VSS
 XI1   N1   A    VDD VSS phase_slow_inv

@@ -2,7 +2,7 @@
 * glodub_powerdown.spice  Pump header, output pull-down and bias cut
 * ============================================================================
 
-.subckt glodub_powerdown PD VPUMP VOUT IBIAS BIASN STOP VDD VSS
+.subckt glodub_powerdown PD VPUMP VOUT IBIAS BIASN STOP PDL VDD VSS
 
 XPDI  PDB   PD    VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ local enable
 XPDN  PDB   PD    VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ local enable
@@ -56,8 +56,26 @@ XLP3  LM2   DET   VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29 
 XLP4  STOPX STARTED LM2 VDD   sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ two in series
 XLN3  STOPX DET   VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
 XLN4  STOPX STARTED VSS VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
-XSTP  STOP  STARTED VDD VDD   sky130_fd_pr__pfet_01v8_hvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ drives both stages' reset capacitors and the phase generator, 0.2 pF
+XSTP  STOP  STARTED VDD VDD   sky130_fd_pr__pfet_01v8_hvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ drives the phase generator's stop order and its wire
 XSTN  STOP  STARTED VSS VSS   sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ about equal edges
+
+* ----------------------------------------------------------------------------
+* Late power-down
+* ----------------------------------------------------------------------------
+* Stage 1 keeps its plates while the output discharges. Once VPUMP falls
+* near the PMOS drivers' threshold they no longer hold the high plate, and
+* V1's fall dragged it 0.39 to 0.52 V below VSS. PDL takes every plate low
+* about 1.4 us after PD, when VOUT is below V1 and the drivers still hold.
+
+XLR   PD    LRC   VSS   sky130_fd_pr__res_xhigh_po w=0.35 l=320                                          $ 2 Mohm
+XLC   LRC   VSS   sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                                 $ 1 pF, 0.69 RC is 1.4 us
+XLCL  LRC   PDB   VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ empties LRC as EN rises
+XLIP  LRCB  LRC   VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long, so the slow edge draws little
+XLIN  LRCB  LRC   VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long, so the slow edge draws little
+XDP1  LN1   LRCB  VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ PDL = PD and LRC high
+XDP2  PDL   PDB   LN1   VDD   sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ two in series
+XDN1  PDL   LRCB  VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
+XDN2  PDL   PDB   VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ falls with PD
 
 * ----------------------------------------------------------------------------
 * Output pull-down

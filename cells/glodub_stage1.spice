@@ -51,19 +51,24 @@ XN2B  KB   DNB_N  VSS VSS  sky130_fd_pr__nfet_01v8     w=2   l=0.15 ad=0.58 as=0
 * Boost node reset
 * ----------------------------------------------------------------------------
 * While STOP is high the clock does not refresh the boost nodes, and VIN can
-* fall by the whole rail under a node that keeps its charge. XRSA and XRSB
+* fall by the whole rail under a node that keeps its charge. STOP here is the
+* phase generator's STOPD, which rises after the boost clocks have fallen and
+* falls before they may rise. XRSA and XRSB
 * tie both nodes to VIN then. Their gate RG is lifted from VIN by STOP through
 * XCR and held within two thresholds of VIN by XCU1 and XCU2 as VIN falls, so
-* the reset stays on through the whole discharge. When STOP falls RG drops
-* below VIN before the boost clocks can rise, and XCD keeps it within an lvt
-* threshold below VIN while VIN climbs.
+* the reset stays on through the whole discharge. While the stage pumps, one
+* boost node is always high and XRLA or XRLB holds RG at VIN, so RG never
+* stands more than a boost swing from either node. When STOP falls RG drops
+* to about VIN, and XCD catches it within an lvt threshold below.
 
-XRSA  NGA  RG   VIN   VIN   sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58   $ 0.5 uA holds the node as VIN falls 2.3 V/us, met with 0.15 V of overdrive at ss and -40 C
+XRSA  NGA  RG   VIN   VIN   sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58   $ 0.5 uA holds the node as VIN falls 2.3 V/us, met with 0.4 V of overdrive at ss and -40 C
 XRSB  NGB  RG   VIN   VIN   sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58   $ matches XRSA
-XCR   RG   STOP sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5                                                  $ 30 fF, three times RG's own load, so RG rises 0.75 VDD
-XCU1  RG   RG   RM    VIN   sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58   $ two diodes take RG's step down to about 1.1 V at ff and 125 C within a few ns
+XCR   RG   STOP sky130_fd_pr__cap_mim_m3_1 w=3 l=3                                                      $ 23 fF, twice RG's own load, so RG rises 0.65 VDD
+XCU1  RG   RG   RM    VIN   sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58   $ two diodes take RG's step down to about 1.1 V at ff and 125 C within a ns
 XCU2  RM   RM   VIN   VIN   sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58   $ second diode
-XCD   VIN  VIN  RG    VIN   sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ lvt, so RG sits at most 0.3 V under VIN and STOP lifts it well past the reset's threshold
+XCD   VIN  VIN  RG    VIN   sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ lvt, catches RG as STOP falls
+XRLA  RG   NGA  VIN   VIN   sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ 2 fF on the boost node; the boost clocks are low before STOP lifts RG
+XRLB  RG   NGB  VIN   VIN   sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ matches XRLA
 
 * ----------------------------------------------------------------------------
 * Start-up bypass
@@ -123,14 +128,6 @@ XPNB  GNB  DNB_N VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=3    l=0.15 ad=0.87  
 XNNB  GNB  DNB_N VSS   VSS   sky130_fd_pr__nfet_01v8     w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58   $ final gate in about 2 ns
 XPDB  BB   GPB   VPUMP VPUMP sky130_fd_pr__pfet_01v8     w=30   l=0.2  ad=8.7   as=8.7   pd=60.58 ps=60.58  $ 1.5 times the PMOS switch Ron
 XNDB  BB   GNB   VSS   VSS   sky130_fd_pr__nfet_01v8     w=8    l=0.15 ad=2.32  as=2.32  pd=16.58 ps=16.58  $ 1.5 times the NMOS switch Ron
-
-* Power-down turns the pull-ups off and lets the high plate down through a
-* long NMOS of about 3 uA, so its top plate, and the output tied to it, fall
-* at about 0.5 V/us, no faster than the pull-down takes VOUT.
-XWDA1 BA   STOP  WA    VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=10   ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ two in series, about 3 uA at the three corners
-XWDA2 WA   STOP  VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=10   ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ one 20 um device fails the kit's model check at ss and -40 C
-XWDB1 BB   STOP  WB    VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=10   ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ matches XWDA1
-XWDB2 WB   STOP  VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=10   ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ matches XWDA2
 
 * ----------------------------------------------------------------------------
 * Equalisation switch

@@ -51,19 +51,24 @@ XN2B  KB   DNB_N  VSS VSS  sky130_fd_pr__nfet_01v8     w=1   l=0.15 ad=0.29 as=0
 * Boost node reset
 * ----------------------------------------------------------------------------
 * While STOP is high the clock does not refresh the boost nodes, and VIN can
-* fall by the whole rail under a node that keeps its charge. XRSA and XRSB
+* fall by the whole rail under a node that keeps its charge. STOP here is the
+* phase generator's STOPD, which rises after the boost clocks have fallen and
+* falls before they may rise. XRSA and XRSB
 * tie both nodes to VIN then. Their gate RG is lifted from VIN by STOP through
 * XCR and held within two thresholds of VIN by XCU1 and XCU2 as VIN falls, so
-* the reset stays on through the whole discharge. When STOP falls RG drops
-* below VIN before the boost clocks can rise, and XCD keeps it within an lvt
-* threshold below VIN while VIN climbs.
+* the reset stays on through the whole discharge. While the stage pumps, one
+* boost node is always high and XRLA or XRLB holds RG at VIN, so RG never
+* stands more than a boost swing from either node. When STOP falls RG drops
+* to about VIN, and XCD catches it within an lvt threshold below.
 
-XRSA  NGA  RG   VIN   VIN   sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58   $ 0.5 uA holds the node as VIN falls 2.3 V/us, met with 0.15 V of overdrive at ss and -40 C
+XRSA  NGA  RG   VIN   VIN   sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58   $ 0.5 uA holds the node as VIN falls 2.3 V/us, met with 0.4 V of overdrive at ss and -40 C
 XRSB  NGB  RG   VIN   VIN   sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58   $ matches XRSA
-XCR   RG   STOP sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5                                                  $ 30 fF, three times RG's own load, so RG rises 0.75 VDD
-XCU1  RG   RG   RM    VIN   sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58   $ two diodes take RG's step down to about 1.1 V at ff and 125 C within a few ns
+XCR   RG   STOP sky130_fd_pr__cap_mim_m3_1 w=3 l=3                                                      $ 23 fF, twice RG's own load, so RG rises 0.65 VDD
+XCU1  RG   RG   RM    VIN   sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58   $ two diodes take RG's step down to about 1.1 V at ff and 125 C within a ns
 XCU2  RM   RM   VIN   VIN   sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58   $ second diode
-XCD   VIN  VIN  RG    VIN   sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ lvt, so RG sits at most 0.3 V under VIN and STOP lifts it well past the reset's threshold
+XCD   VIN  VIN  RG    VIN   sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ lvt, catches RG as STOP falls
+XRLA  RG   NGA  VIN   VIN   sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ 2 fF on the boost node; the boost clocks are low before STOP lifts RG
+XRLB  RG   NGB  VIN   VIN   sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ matches XRLA
 
 * ----------------------------------------------------------------------------
 * Start-up bypass
@@ -96,28 +101,35 @@ XCB4  TB BB sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5   $ 2 pF unit
 * plates. Each final device is about 1.5 times the Ron of the switch that it
 * feeds: the plate completes its edge within 15 ns, and the top plate still
 * moves no faster than the switch passes charge.
+*
+* STOP takes both bottom plates low here, while stage 1 keeps its plates. A
+* held stage 2 plate tied VOUT's fall to VPUMP through its capacitor, and
+* from the clock-held level that put V1 1.003 VDD over VPUMP; lowered, the
+* delivering plate takes its charge from VOUT's 200 pF and V1 does not move.
 
 XPPA  GPA  UPA   VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ final gate in about 2 ns
-XNPA  GPA  UPA   VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58   $ final gate in about 2 ns
+XPPA2 GPA  STOPB VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ STOP turns the pull-up off
+XNPA  GPA  UPA   MPA   VSS   sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ two in series, as fast as one of 0.5 um
+XNPA2 MPA  STOPB VSS   VSS   sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ two in series
 XPNA  GNA  DNA_N VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ final gate in about 2 ns
-XNNA  GNA  DNA_N VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58   $ final gate in about 2 ns
+XPNA2 GNA  STOPB VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ STOP turns the pull-down on
+XNNA  GNA  DNA_N MNA   VSS   sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ two in series, as fast as one of 0.5 um
+XNNA2 MNA  STOPB VSS   VSS   sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ two in series
 XPDA  BA   GPA   VPUMP VPUMP sky130_fd_pr__pfet_01v8     w=12   l=0.2  ad=3.48  as=3.48  pd=24.58 ps=24.58  $ 1.5 times XMPA's Ron
 XNDA  BA   GNA   VSS   VSS   sky130_fd_pr__nfet_01v8     w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ 1.5 times XMNA's Ron
 
 XPPB  GPB  UPB   VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ final gate in about 2 ns
-XNPB  GPB  UPB   VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58   $ final gate in about 2 ns
+XPPB2 GPB  STOPB VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ STOP turns the pull-up off
+XNPB  GPB  UPB   MPB   VSS   sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ two in series, as fast as one of 0.5 um
+XNPB2 MPB  STOPB VSS   VSS   sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ two in series
 XPNB  GNB  DNB_N VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ final gate in about 2 ns
-XNNB  GNB  DNB_N VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58   $ final gate in about 2 ns
+XPNB2 GNB  STOPB VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ STOP turns the pull-down on
+XNNB  GNB  DNB_N MNB   VSS   sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ two in series, as fast as one of 0.5 um
+XNNB2 MNB  STOPB VSS   VSS   sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ two in series
+XSTP  STOPB STOP  VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ local STOP inverter
+XSTN  STOPB STOP  VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58   $ local STOP inverter
 XPDB  BB   GPB   VPUMP VPUMP sky130_fd_pr__pfet_01v8     w=12   l=0.2  ad=3.48  as=3.48  pd=24.58 ps=24.58  $ 1.5 times XMPB's Ron
 XNDB  BB   GNB   VSS   VSS   sky130_fd_pr__nfet_01v8     w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ 1.5 times XMNB's Ron
-
-* Power-down turns the pull-ups off and lets the high plate down through a
-* long NMOS of about 3 uA, so its top plate, and the output tied to it, fall
-* at about 0.5 V/us, no faster than the pull-down takes VOUT.
-XWDA1 BA   STOP  WA    VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=10   ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ two in series, about 3 uA at the three corners
-XWDA2 WA   STOP  VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=10   ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ one 20 um device fails the kit's model check at ss and -40 C
-XWDB1 BB   STOP  WB    VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=10   ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ matches XWDA1
-XWDB2 WB   STOP  VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=10   ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ matches XWDA2
 
 * ----------------------------------------------------------------------------
 * Equalisation switch

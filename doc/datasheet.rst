@@ -102,6 +102,15 @@ The goal of the specification's mean output with mismatch,
 vout_error_with_mismatch_v, is the worst corner's mean error plus three
 times trip_sigma: 0.074 V against 0.12 V in the same run.
 
+ngspice drops the temperature coefficient of res_xhigh_po, so
+divider_current is simulated at the string's 27 C resistance at every
+corner. The kit's body coefficients (tc1 = -1.47e-3 per K, tc2 = 2.7e-6 per
+K2, about 25 C) lower the string by a factor 0.880 at 125 C and raise it by
+1.107 at -40 C. Corrected by hand with these factors, the run's 0.364 uA at
+fast_hot becomes 0.41 uA and its 0.268 uA at slow_cold becomes 0.24 uA, both
+under the 0.5 uA limit. The correction is computed from the kit's model
+card, not simulated.
+
 The smallest margins among the met rows, each as a share of the nearer
 limit, are plate_edge_ns (14.82 of 15 ns, 1.2%), vout_mean_0u (4.034 V,
 2.1%), vout_mean_20u (4.024 V, 2.3%) and efficiency (53.4%, 6.8%), all at
@@ -131,10 +140,11 @@ phase generator's freeze latch. VPUMP follows the header's soft start, and
 the switches pass no charge until VPUMP reaches V_START.
 
 The model bench fits its parameters at each corner from three block runs:
-the pump's step response with the clock held on at 20 uA (pump.sp, which
-gives Ro and V∞ from three one-period means, then Ron, Ct, Iq, V_START and
-the idle current), the comparator's trip bench (levels, delay and divider
-current) and the header bench (VPUMP ramp and bias start). It then runs the
+the pump with the clock held on (pump.sp, which gives V∞ from two output
+levels held 0.6 and 0.3 V under 3 VDD, Ro from the time the open-loop step
+response at 20 uA takes from 3.0 to 3.92 V, and from these Ron, Ct, Iq,
+V_START and the idle current), the comparator's trip bench (levels, delay
+and divider current) and the header bench (VPUMP ramp and bias start). It then runs the
 model and a wake-up of the macro (wake.sp), and prints wake_error_pct. In
 the model bench of this revision the model woke in 6.155, 7.955 and
 5.255 us at tt, slow_cold and fast_hot, against 6.121, 8.021 and 5.121 us

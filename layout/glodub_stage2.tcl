@@ -24,6 +24,8 @@ set devices {
     XCU1   sky130_fd_pr__nfet_01v8      1     0.15  1      RG
     XCU2   sky130_fd_pr__nfet_01v8      1     0.15  1      RM
     XCD    sky130_fd_pr__nfet_01v8_lvt  0.42  0.15  1      VIN
+    XRLA   sky130_fd_pr__nfet_01v8      0.42  0.5   1      NGA
+    XRLB   sky130_fd_pr__nfet_01v8      0.42  0.5   1      NGB
     XP1A   sky130_fd_pr__pfet_01v8_hvt  4.5   0.15  1      DNAE_N
     XP2A   sky130_fd_pr__pfet_01v8_hvt  4.5   0.15  1      DNA_N
     XN1A   sky130_fd_pr__nfet_01v8      1     0.15  1      DNAE_N
@@ -33,22 +35,28 @@ set devices {
     XN1B   sky130_fd_pr__nfet_01v8      1     0.15  1      DNBE_N
     XN2B   sky130_fd_pr__nfet_01v8      1     0.15  1      DNB_N
     XPPA   sky130_fd_pr__pfet_01v8_hvt  1     0.15  1      UPA
-    XNPA   sky130_fd_pr__nfet_01v8      0.5   0.15  1      UPA
+    XPPA2  sky130_fd_pr__pfet_01v8_hvt  1     0.15  1      STOPB
+    XNPA   sky130_fd_pr__nfet_01v8      1     0.15  1      UPA
+    XNPA2  sky130_fd_pr__nfet_01v8      1     0.15  1      STOPB
     XPNA   sky130_fd_pr__pfet_01v8_hvt  1     0.15  1      DNA_N
-    XNNA   sky130_fd_pr__nfet_01v8      0.5   0.15  1      DNA_N
+    XPNA2  sky130_fd_pr__pfet_01v8_hvt  1     0.15  1      STOPB
+    XNNA   sky130_fd_pr__nfet_01v8      1     0.15  1      DNA_N
+    XNNA2  sky130_fd_pr__nfet_01v8      1     0.15  1      STOPB
     XPDA   sky130_fd_pr__pfet_01v8      12    0.2   2      GPA
     XNDA   sky130_fd_pr__nfet_01v8      4     0.15  1      GNA
     XPPB   sky130_fd_pr__pfet_01v8_hvt  1     0.15  1      UPB
-    XNPB   sky130_fd_pr__nfet_01v8      0.5   0.15  1      UPB
+    XPPB2  sky130_fd_pr__pfet_01v8_hvt  1     0.15  1      STOPB
+    XNPB   sky130_fd_pr__nfet_01v8      1     0.15  1      UPB
+    XNPB2  sky130_fd_pr__nfet_01v8      1     0.15  1      STOPB
     XPNB   sky130_fd_pr__pfet_01v8_hvt  1     0.15  1      DNB_N
-    XNNB   sky130_fd_pr__nfet_01v8      0.5   0.15  1      DNB_N
+    XPNB2  sky130_fd_pr__pfet_01v8_hvt  1     0.15  1      STOPB
+    XNNB   sky130_fd_pr__nfet_01v8      1     0.15  1      DNB_N
+    XNNB2  sky130_fd_pr__nfet_01v8      1     0.15  1      STOPB
+    XSTP   sky130_fd_pr__pfet_01v8_hvt  1     0.15  1      STOP
+    XSTN   sky130_fd_pr__nfet_01v8      0.5   0.15  1      STOP
     XPDB   sky130_fd_pr__pfet_01v8      12    0.2   2      GPB
     XNDB   sky130_fd_pr__nfet_01v8      4     0.15  1      GNB
     XNEQ   sky130_fd_pr__nfet_01v8      4     0.15  1      EQ
-    XWDA1  sky130_fd_pr__nfet_01v8      0.42  10    1      STOP
-    XWDA2  sky130_fd_pr__nfet_01v8      0.42  10    1      STOP
-    XWDB1  sky130_fd_pr__nfet_01v8      0.42  10    1      STOP
-    XWDB2  sky130_fd_pr__nfet_01v8      0.42  10    1      STOP
     XPEQ   sky130_fd_pr__pfet_01v8_hvt  8     0.15  1      EQB
 }
 
@@ -72,15 +80,17 @@ set groups {
                                {XBYP VIN VOUT} {XBYP VOUT VIN} {XBYP VIN VOUT} {XBYP VOUT VIN}
                                {XBYP VIN VOUT} {XBYP VOUT VIN} {XNBA NGA VIN} {XNBB VIN NGB}
                                {XBLA NGA VIN} {XBLB VIN NGB} {XRSA NGA VIN} {XRSB VIN NGB}
+                               {XRLA RG VIN} {XRLB VIN RG}
                                {XCD VIN RG} {XCU1 RG RM} {XCU2 RM VIN}}
     island_p     VOUT   1.5   {{XMPA TA VOUT} {XMPB TB VOUT} {XMPB VOUT TB} {XMPA VOUT TA}}
     boost_n      VSS    3.5   {{XN1A VSS KA} {XN2A KA VSS} {XN2B VSS KB} {XN1B KB VSS}}
     boost_p      VDD    2.5   {{XP1A VDD PKA} {XP2A PKA KA} {XP2B KB PKB} {XP1B PKB VDD}}
-    driver_n     VSS    2.5   {{XNPA GPA VSS} {XNNA GNA VSS} {XNDA BA VSS} {XNEQ BA BB}
-                               {XNDB VSS BB} {XNNB VSS GNB} {XNPB VSS GPB}}
-    driver_weak  VSS    2.5   {{XWDA1 BA WA} {XWDA2 WA VSS} {XWDB2 VSS WB} {XWDB1 WB BB}}
-    driver_p     VDD    2.5   {{XPPA GPA VDD} {XPNA GNA VDD} {XPEQ BA BB} {XPNB VDD GNB}
-                               {XPPB VDD GPB}}
+    driver_n     VSS    2.5   {{XNPA2 VSS MPA} {XNPA MPA GPA} {XNNA2 VSS MNA} {XNNA MNA GNA}
+                               {XNDA BA VSS} {XNEQ BA BB} {XNDB VSS BB} {XNNB GNB MNB}
+                               {XNNB2 MNB VSS} {XNPB GPB MPB} {XNPB2 MPB VSS} {XSTN STOPB VSS}}
+    driver_p     VDD    2.5   {{XPPA GPA VDD} {XPPA2 VDD GPA} {XPNA GNA VDD} {XPNA2 VDD GNA}
+                               {XPEQ BA BB} {XPNB2 GNB VDD} {XPNB VDD GNB} {XPPB2 GPB VDD}
+                               {XPPB VDD GPB} {XSTP STOPB VDD}}
     driver_pump  VPUMP  2.0   {{XPDA BA VPUMP} {XPDB BB VPUMP} {XPDB VPUMP BB} {XPDA VPUMP BA}}
 }
 set unit_gap 0.7
@@ -100,9 +110,9 @@ set island_end 1.5
 # and KB below it with each clock beside its own gate, to keep one gate's
 # boost edge off the other.
 
-set upper_nets {NGA VIN NGB TB TA UPA DNA_N UPB DNB_N DNAE_N DNBE_N EQ EQB GPA GNA GPB GNB RG RM STOP}
-set lower_nets {TA TB VIN VOUT GPA GNA GPB GNB BA BB VDD VPUMP VSS PKA PKB NGA KA KB NGB RG RM STOP WA WB}
-set straps     {VIN GPA GNA GPB GNB RM STOP}
+set upper_nets {NGA VIN NGB TB TA UPA DNA_N UPB DNB_N DNAE_N DNBE_N EQ EQB GPA GNA GPB GNB RG RM STOP STOPB}
+set lower_nets {TA TB VIN VOUT GPA GNA GPB GNB BA BB VDD VPUMP VSS PKA PKB NGA KA KB NGB RG RM STOP MPA MNA MPB MNB STOPB}
+set straps     {VIN GPA GNA GPB GNB RM STOP STOPB}
 set strap_gap  1.5
 set track_y0   9.5
 set track_step 1.0
@@ -118,7 +128,7 @@ set track_step 1.0
 set cap_rows   {{A B B A} {B A A B}}
 set cap_x0     30.0
 set cap_pitch  35.0
-set cap_y      {80.0 46.0}
+set cap_y      {83.0 49.0}
 set ta_x       6.0
 set tb_x       166.5
 set bb_x       10.0
@@ -136,7 +146,7 @@ set ba_x       170.5
 set boost_units {
     XCBA   NGA   KA      9    9    -0.5
     XCBB   NGB   KB      9    9     0.5
-    XCR    RG    STOP    3.5  3.5  -1.5
+    XCR    RG    STOP    3    3    -1.5
 }
 set boost_pitch 14.0
 set boost_drop  8.5
