@@ -23,6 +23,11 @@
 * Device stress is taken here, on the simulator's own time points, after
 * READY and from EN to READY.
 
+* Every node starts discharged, as power-down leaves it. Pinning the rails
+* keeps the operating point off a false solution of the divider's poly
+* resistors that the default search met at fast_hot.
+.ic v(vout)=0 v(xdut.v1)=0 v(xdut.vpump)=0
+
 .control
 * KLU gives the default solver's figures about 15% sooner on this long run.
 * The short runs keep the default solver, whose operating point converges

@@ -35,7 +35,8 @@ meas tran ready_time when v(ready)=$&half_vdd rise=1 from=$&again_time
 let ready_us = (ready_time-again_time)*1e6
 print vout_again ready_us
 
-* wells and drains from EN falling
+* wells and drains from EN falling to READY; after READY the rail regulates
+* as in load20
 * A diode's id includes the current of its depletion capacitance. Only the
 * conduction part injects into the well and feeds the vertical PNP.
 let pwell1_i = @d.xdut.xs1.dpw[id]-@d.xdut.xs1.dpw[capcur]
@@ -44,15 +45,15 @@ let drain1_i = 0.5*(@m.xdut.xs1.xmpa.msky130_fd_pr__pfet_01v8[ibd]+@m.xdut.xs1.x
 +                   +abs(@m.xdut.xs1.xmpa.msky130_fd_pr__pfet_01v8[ibd]-@m.xdut.xs1.xmpb.msky130_fd_pr__pfet_01v8[ibd]))
 let pwell_i = 0.5*(pwell1_i+pwell2_i+abs(pwell1_i-pwell2_i))
 let junction_i = 0.5*(pwell_i+drain1_i+abs(pwell_i-drain1_i))
-meas tran junction_a max junction_i from=$&off_time
+meas tran junction_a max junction_i from=$&off_time to=$&ready_time
 let junction_ua = 1e6*junction_a
 print junction_ua
 
-* device stress from EN falling
+* device stress from EN falling to READY
 let vdd_level = 2*half_vdd
-meas tran switch_max max v(switch_v) from=$&off_time
-meas tran highest max v(plate_high) from=$&off_time
-meas tran lowest min v(plate_low) from=$&off_time
+meas tran switch_max max v(switch_v) from=$&off_time to=$&ready_time
+meas tran highest max v(plate_high) from=$&off_time to=$&ready_time
+meas tran lowest min v(plate_low) from=$&off_time to=$&ready_time
 let plate_v = 0.5*(highest+vdd_level-lowest+abs(highest-vdd_level+lowest))
 let stress_ratio = 0.5*(switch_max+plate_v+abs(switch_max-plate_v))/vdd_level
 print stress_ratio

@@ -22,6 +22,11 @@
 * behind the open header and its output held at 3.3 V, which no real
 * sequence reaches.
 
+* Every node starts discharged, as power-down leaves it. Pinning the rails
+* keeps the operating point off a false solution of the divider's poly
+* resistors that the default search met at fast_hot.
+.ic v(vout)=0 v(xdut.v1)=0 v(xdut.vpump)=0
+
 .control
 * KLU gives the default solver's figures about 15% sooner on this long run.
 * The short runs keep the default solver, whose operating point converges

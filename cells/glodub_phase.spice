@@ -90,8 +90,8 @@ XDNA  DNAE0 PH2   PDL  VDD VSS phase_nor2
 XDNB  DNBE0 PH1   PDL  VDD VSS phase_nor2
 XBEA  DNAE1 DNAE0 VDD VSS phase_inv
 XBEB  DNBE1 DNBE0 VDD VSS phase_inv
-XEA   DNAE_N DNAE1 STOPB STOPL VDD VSS phase_nand3_drive
-XEB   DNBE_N DNBE1 STOPB STOPL VDD VSS phase_nand3_drive
+XEA   DNAE_N DNAE1 STOPB KEN VDD VSS phase_nand3_drive
+XEB   DNBE_N DNBE1 STOPB KEN VDD VSS phase_nand3_drive
 XDUA  UPA   UPAE  VDD VSS phase_lag
 XDUB  UPB   UPBE  VDD VSS phase_lag
 XDDA  DNA_N DNAE0 VDD VSS phase_lag
@@ -102,14 +102,22 @@ XDDB  DNB_N DNBE0 VDD VSS phase_lag
 * ----------------------------------------------------------------------------
 * The boost clocks fall as soon as STOP rises, and the stages' boost node
 * resets follow one lag later on STOPD, once no boost node is high. When STOP
-* falls the order reverses: STOPD releases the resets at once and the boost
-* clocks may rise one lag later.
+* falls the order reverses: STOPD releases the resets at once, and the boost
+* clocks rise no sooner than the first transition.
 
 XSTB  STOPB STOP  VDD VSS phase_inv
 XSTL  STOPL STOPB VDD VSS phase_lag
 XSTN  STOPD0 STOPB STOPL VDD VSS phase_nor2
 XSTI  STOPD1 STOPD0 VDD VSS phase_inv
 XSTD  STOPD STOPD1 VDD VSS phase_drive
+
+* After STOP the boost clocks wait for the first transition. A top plate left
+* low in power-down floats off VIN as VIN moves, and a boost the moment STOP
+* fell discharged it through its switch and kicked its bottom plate 80 to
+* 115 mV below VSS. Lifted by the transition, its surplus goes out as pump
+* charge. KEN is set by the transition's gap and cleared by STOP.
+XKN1  KEN   STOP  KENB VDD VSS phase_nor2
+XKN2  KENB  GAP   KEN  VDD VSS phase_nor2
 
 .ends glodub_phase
 

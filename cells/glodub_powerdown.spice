@@ -4,7 +4,7 @@
 
 .subckt glodub_powerdown PD VPUMP VOUT IBIAS BIASN STOP PDL VDD VSS
 
-XPDI  PDB   PD    VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ local enable
+XPDI  PDB   PD    VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ local enable; its 1.2 pF load slows PDB to match HGATE
 XPDN  PDB   PD    VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ local enable
 
 * ----------------------------------------------------------------------------
@@ -22,10 +22,15 @@ XHDR  VPUMP HGATE VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=120  l=0.15 ad=34.8 
 * junction carried 0.48 mA at tt; with it, 93 uA at tt and still 187 uA at
 * fast_hot. The gate is pulled up hard, so power-down opens the header at
 * once.
+*
+* HGATE's rise at power-down lifted VPUMP by 50 mV through XHMC, and the
+* plates that stage 1 holds at VPUMP stood 50 mV over VDD. XHMK, the same
+* capacitor from PDB, takes that charge back.
 
 XHUP  HGATE PDB   VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ opens the header within a few ns
 XHDN  HGATE BIASN VSS   VSS   sky130_fd_pr__nfet_01v8     w=2    l=4    ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1 uA unit of the bias mirror
 XHMC  HGATE VPUMP sky130_fd_pr__cap_mim_m3_1 w=24 l=24                                           $ 1.2 pF Miller, sets the VPUMP slope with XHDN
+XHMK  VPUMP PDB   sky130_fd_pr__cap_mim_m3_1 w=24 l=24                                           $ matches XHMC, so PDB's fall cancels HGATE's rise on VPUMP
 XDEC1 VPUMP VSS   sky130_fd_pr__cap_mim_m3_1 w=50 l=50                                           $ 5 pF, carries the plate edges
 XDEC2 VPUMP VSS   sky130_fd_pr__cap_mim_m3_1 w=50 l=50                                           $ 5 pF, carries the plate edges
 XDEC3 VPUMP VSS   sky130_fd_pr__cap_mim_m3_1 w=50 l=50                                           $ 5 pF, holds the VPUMP sag under the 15 ns edges

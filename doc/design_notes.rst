@@ -570,3 +570,30 @@ asynchronous reset saw no edge. EN now starts unknown and falls at 1 ns.
 The first duty-cycled record ran 1 us past its last whole period, so it
 held an EN rise with no READY after it and the record failed. It now ends
 at the last whole period.
+
+39 Where the power-down stress was set
+--------------------------------------
+
+Scratch runs of powerdown, pdhold and load20 at fast_hot on the sources of
+df79b2d, schematic with stage 2 extracted and every stage node saved, put
+each missed figure at its own instant:
+
+- powerdown: as EN fell at 12 us, V1 fell from 3.49 to 2.27 V within 28 ns
+  while VOUT stayed at 3.98 V, so stage 2's top plate TB stood 1.71 V over
+  V1. Stage 2's boost node NGA was left at 3.26 V and stayed near 2.98 V
+  while V1 fell to 0.14 V, 2.84 V across XMNA's gate and source at the end
+  of the power-down. The row was set 0.32 us after EN rose again at 25 us:
+  stage 1's first boost edge lifted NGA to 4.64 V with V1 at 0.14 V, 4.50 V
+  across XMNA (2.27 VDD). The re-enable sets the row, not the entry.
+- pdhold: V1 fell from 3.93 to 2.81 V within 18 ns of EN falling while
+  VOUT was at 5.70 V, 2.89 V from V1 to VOUT across stage 2, then NGA kept
+  3.20 V while V1 fell to 0.17 V. The 1.531 is XMNA's gate to source at the
+  end of the run, 10 us after EN fell.
+- load20: wake_stress 1.020 is XMNA's gate to drain at 4.98 us, NGA at
+  4.89 V over a top plate TA pulled to 2.87 V, with V1 at 3.06 V. NGA stood
+  0.2 V over V1 before its boost, because V1 fell within the period and
+  nothing returned the node to it.
+
+Both power-down figures come from one mechanism: a boost node keeps its
+charge while V1 moves without the clock. The collapse of V1 at entry is the
+bottom plates all pulled low at once (note 17).
