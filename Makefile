@@ -4,7 +4,7 @@
 
 CONFIG ?= signoff/glodub.toml
 CORNER ?= tt
-BENCHES = load20 load0 eqsave powerdown trip tapstep reenable pdhold
+BENCHES = load20 load0 eqsave powerdown trip tapstep reenable pdhold pdclk pdshort
 
 .PHONY: all ctrl layout layout-png test signoff signoff-stage2 pytest sim trip-corners pnp-study \
         model-records ctrl-flow $(BENCHES)

@@ -59,15 +59,15 @@ Xeqb     eqb_src   eqb       bench_pin
 * Stage, well junctions and load
 * ----------------------------------------------------------------------------
 * The junctions stand at the ports as in the macro, with areas and perimeters
-* taken from the drawn island: 79.25 by 15.15 um of deep n-well, and
-* 880 um2 of p-well (160.6 um of perimeter) inside its n-well ring. DPW2 is
+* taken from the drawn island: 91.5 by 15.15 um of deep n-well, and
+* 1040 um2 of p-well (185.1 um of perimeter) inside its n-well ring. DPW2 is
 * typed in with pw2dn's saturation current and capacitance for that p-well.
 
 Xdut     vin vout upa upb dna_n dnb_n dnae_n dnbe_n eq eqb stop vpump vdd 0 glodub_stage2
 Vstop    stop      0         0
 DPW2     vin       vout      pwell_dnw2
-XDSUB2   0         vout      sky130_fd_pr__model__parasitic__diode_ps2dn area=1200.6 perim=188.8
-.model pwell_dnw2 d is=1.457e-14 n=1.079 rs=100 cjo=426f m=0.34 vj=0.59 xti=3 eg=1.17 bv=16 ibv=1m
+XDSUB2   0         vout      sky130_fd_pr__model__parasitic__diode_ps2dn area=1386.2 perim=213.3
+.model pwell_dnw2 d is=1.722e-14 n=1.079 rs=100 cjo=504f m=0.34 vj=0.59 xti=3 eg=1.17 bv=16 ibv=1m
 Cload    vout      0         200p
 Iload    vout      0         20u
 

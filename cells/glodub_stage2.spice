@@ -77,7 +77,7 @@ XRLB  RG   NGB  VIN   VIN   sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.1218 
 * the start-up and power-down charge while VOUT is below VIN, at a lower drop
 * than the p-well junction, and sees Vgs = 0 in regulation.
 
-XBYP  VIN VIN VOUT VIN sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 ad=29 as=29 pd=200.58 ps=200.58  $ carries most of the 0.5 mA soft-start inrush at fast_hot below the p-well junction's drop; leaks about 0.1 uA in regulation there
+XBYP  VIN VIN VOUT VIN sky130_fd_pr__nfet_01v8_lvt w=150 l=0.15 ad=43.5 as=43.5 pd=300.58 ps=300.58  $ carries stage 1's surplus at the start with V1 about 40 mV nearer VOUT than 100 um did, which the p-well grown by the resets needs at fast_hot; leaks about 0.15 uA in regulation there
 
 * ----------------------------------------------------------------------------
 * Pump capacitors

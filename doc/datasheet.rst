@@ -27,6 +27,17 @@ and discharges the output below 2.0 V through a 5 V NMOS. Stage 2 is drawn
 in Magic from the kit's device generators and every bench of the macro
 simulates its extraction.
 
+Every node of both stages keeps a path to its stage's rails through each
+mode change. The powerdown block raises STOP in power-down and until VPUMP
+clears the threshold of a replica of the switch PMOS, a level latched once
+taken. STOP stops the transitions and takes both boost clocks low, and one
+lag later each stage resets both boost nodes to its input. Stage 1 keeps its
+plates as the last transition set them while the pull-down discharges the
+output from the top, so V1 follows VOUT through stage 2's start-up bypass
+and VPUMP follows V1, and takes them low 1.4 us after EN falls (PDL). Stage
+2 takes its plates low at once. After STOP falls the resets release first,
+and the boost clocks wait for the first transition.
+
 2 Block diagram
 ---------------
 

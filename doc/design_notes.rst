@@ -597,3 +597,72 @@ each missed figure at its own instant:
 Both power-down figures come from one mechanism: a boost node keeps its
 charge while V1 moves without the clock. The collapse of V1 at entry is the
 bottom plates all pulled low at once (note 17).
+
+40 The first boost node reset stood outside VDD of its own node
+----------------------------------------------------------------
+
+Each stage now resets both boost nodes to VIN while STOP is high (XRSA and
+XRSB), with their gate RG lifted from VIN through XCR and clamped by two
+diodes. In the first version RG was held only by diodes in both
+directions, so in the run it rested anywhere from an lvt threshold below VIN
+to two thresholds above it, 0.44 V over V1 after a fall of V1 at fast_hot.
+The clamps were too weak to take STOP's full step at once, and STOP reached
+RG before the boost clocks had fallen. A short power-down at fast_hot
+(schematic) then put 2.07 V across XRSA at entry and 2.36 V at the
+re-enable, where a node boosted 3 ns after STOP fell met RG still 0.6 V
+under V1. Three changes closed it: XRLA and XRLB hold RG at VIN whenever
+either boost node is high, so RG rests at VIN while the stage pumps; the
+phase generator's STOPD lifts RG one lag after the boost clocks fall and
+lets it go before they may rise; and XCR was cut to 23 fF, so RG rises
+0.65 VDD, with clamps of 1 um. Extracted, no reset device has since stood
+more than 0.98 VDD in any power-down bench at fast_hot.
+
+41 A held plate drained VPUMP, and a slowly released one went below VSS
+-----------------------------------------------------------------------
+
+Power-down first held every plate as the last transition set it (scratch
+runs, schematic, fast_hot). From the clock-held level V1 then stood 2.04 V
+over VPUMP: the start detector's sink, on in power-down, drained VPUMP
+0.65 V in 1 us while V1 had not yet moved. Its replica now has PD on its
+gate. A second version released the high plates through long NMOS of
+about 3 uA. V1 then followed VOUT down as planned, but once a plate reached
+VSS the output's fall, 2 V/us through the bypass, dragged it to -0.47 V at
+fast_hot and -0.56 V at slow_cold, since 3 uA cannot hold 24 pF against
+that. With the plates held and the replica off, the pull-ups lost the high
+plate once VPUMP fell near their threshold and V1's fall took it to -0.39
+and -0.52 V. Stage 1 now holds its plates until PDL, 1.4 us after PD, when
+VOUT is below V1 and the collapse of V1 onto stage 1's top plates costs no
+stress, and stage 2 takes its plates low on STOP, so that VOUT's fall
+reaches VPUMP through no held capacitor.
+
+42 A 20 um NMOS failed the kit's model check at ss and -40 C
+------------------------------------------------------------
+
+The stage2 bench stopped at 7 ns at slow_cold with the long pull-downs of
+note 41 drawn as one nfet_01v8 of l = 20 um: the kit's bin for that length
+gives a negative Pclm at ss and -40 C, which ngspice rejects or meets with
+a time step collapse. Two devices of 10 um in series ran at every corner.
+Those devices have since gone with the scheme that used them.
+
+43 The header's soft-start capacitor lifted VPUMP at power-down
+---------------------------------------------------------------
+
+With the plates held, power-down from the clock-held level put a stage 1
+plate at 2.030 V at fast_hot and 1.674 V at slow_cold, 50 mV over VDD. PD
+pulls the header gate up within about 20 ns, and the 1.2 pF Miller
+capacitor XHMC carries that edge onto VPUMP, which the header no longer
+holds. XHMK, the same capacitor from VPUMP to PDB, whose fall now matches
+the gate's rise, takes the charge back: the highest plate of the same run
+at fast_hot became 1.980 V.
+
+44 The first boost after a short power-down kicked a plate below VSS
+--------------------------------------------------------------------
+
+A top plate left low in power-down floats once its NMOS switch is reset,
+and VIN moves under it: after 0.3 us of power-down at fast_hot, stage 1's
+low top plate stood 0.13 V over VPUMP. The boost that followed STOP's fall
+discharged it through the switch, and the driver that holds its bottom
+plate carried 0.7 mA, so the plate went to -80 mV, and stage 2's to
+-115 mV. The boost clocks now wait for the first transition after STOP
+(KEN in the phase generator), which lifts that plate, so its surplus is
+delivered as pump charge.

@@ -14,7 +14,7 @@ set devices {
     XMNB   sky130_fd_pr__nfet_01v8      8     0.15  2      NGB
     XMPA   sky130_fd_pr__pfet_01v8      20    0.2   2      TB
     XMPB   sky130_fd_pr__pfet_01v8      20    0.2   2      TA
-    XBYP   sky130_fd_pr__nfet_01v8_lvt  100   0.15  10     VIN
+    XBYP   sky130_fd_pr__nfet_01v8_lvt  150   0.15  15     VIN
     XNBA   sky130_fd_pr__nfet_01v8      0.5   0.15  1      NGB
     XNBB   sky130_fd_pr__nfet_01v8      0.5   0.15  1      NGA
     XBLA   sky130_fd_pr__nfet_01v8      0.42  2     1      TA
@@ -78,7 +78,9 @@ set groups {
     island_n     VIN    2.0   {{XMNA TA VIN} {XMNB TB VIN} {XMNB VIN TB} {XMNA VIN TA}
                                {XBYP VIN VOUT} {XBYP VOUT VIN} {XBYP VIN VOUT} {XBYP VOUT VIN}
                                {XBYP VIN VOUT} {XBYP VOUT VIN} {XBYP VIN VOUT} {XBYP VOUT VIN}
-                               {XBYP VIN VOUT} {XBYP VOUT VIN} {XNBA NGA VIN} {XNBB VIN NGB}
+                               {XBYP VIN VOUT} {XBYP VOUT VIN} {XBYP VIN VOUT} {XBYP VOUT VIN}
+                               {XBYP VIN VOUT} {XBYP VOUT VIN} {XBYP VIN VOUT}
+                               {XNBA NGA VIN} {XNBB VIN NGB}
                                {XBLA NGA VIN} {XBLB VIN NGB} {XRSA NGA VIN} {XRSB VIN NGB}
                                {XRLA RG VIN} {XRLB VIN RG}
                                {XCD VIN RG} {XCU1 RG RM} {XCU2 RM VIN}}

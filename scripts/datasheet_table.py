@@ -22,6 +22,8 @@ SOURCES = {
     "eqsave":     MACRO,
     "powerdown":  MACRO,
     "pdhold":     MACRO,
+    "pdclk":      MACRO,
+    "pdshort":    MACRO,
     "reenable":   MACRO,
     "model":      "model against schematic, stage 2 extracted",
     "trip":       "schematic",
@@ -97,7 +99,10 @@ def main(argv):
         cells = []
         for corner in CORNERS:
             matching = [value for where, value in found.items() if where.startswith(corner)]
-            cells.append(cell(row, matching[0]) if matching else "")
+            # A row swept with at = {...} gives one value a setting; the
+            # table shows the one nearest to failing.
+            worst = max if "max" in row else min
+            cells.append(cell(row, worst(matching)) if matching else "")
         limit = limit_text(row) + (", stretch" if row.get("stretch") else "")
         bench = row["figure"].split(".")[0]
         if bench not in SOURCES:
