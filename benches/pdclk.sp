@@ -9,7 +9,7 @@
 .include "stress.spice"
 
 .param t_en      = 10n
-.param t_off     = {3u+clk_level*45n}
+.param t_off     = {2u+clk_level*45n}
 .param t_again   = 1
 .param clk_stop  = {t_off}
 .param hold      = 0
@@ -27,7 +27,7 @@
 save vout en switch_v plate_high plate_low
 + @d.xdut.xs1.dpw[id] @d.xdut.dpw2[id] @d.xdut.xs1.dpw[capcur] @d.xdut.dpw2[capcur]
 + @m.xdut.xs1.xmpa.msky130_fd_pr__pfet_01v8[ibd] @m.xdut.xs1.xmpb.msky130_fd_pr__pfet_01v8[ibd]
-tran 2n 7u
+tran 2n 6u
 
 meas tran off_time   when v(en)=$&half_vdd fall=1
 meas tran low_time when v(vout)=2.0 fall=1 from=$&off_time

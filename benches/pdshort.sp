@@ -9,8 +9,8 @@
 .include "stress.spice"
 
 .param t_en    = 10n
-.param t_off   = 3u
-.param t_again = 3.3u
+.param t_off   = 2u
+.param t_again = 2.3u
 .param hold    = 0
 .param t_eqoff = 1
 .param i_load  = 20u
@@ -26,7 +26,7 @@
 save vout en ready switch_v plate_high plate_low
 + @d.xdut.xs1.dpw[id] @d.xdut.dpw2[id] @d.xdut.xs1.dpw[capcur] @d.xdut.dpw2[capcur]
 + @m.xdut.xs1.xmpa.msky130_fd_pr__pfet_01v8[ibd] @m.xdut.xs1.xmpb.msky130_fd_pr__pfet_01v8[ibd]
-tran 2n 6.5u
+tran 2n 8u
 
 meas tran off_time   when v(en)=$&half_vdd fall=1
 meas tran again_time when v(en)=$&half_vdd rise=2

@@ -100,18 +100,19 @@ Load                100 pF and 0 to 20 uA (50 uA in the model)
 ----------------------------
 
 The table gives every row of the specification at the three corners.
-Transistor figures are from ``signoff run signoff/glodub.toml`` of this
-revision in a clean clone (.ci/run), with every block but stage 2 simulated
-as its schematic and stage 2 as its drawn layout, extracted with
-capacitance only (source "extracted"). The model row compares the fitted
-model with the same extracted macro. Rows marked missed are listed, with
-their cause and attempts, in signoff/pending and the design notes.
+Transistor figures are from ``signoff run signoff/glodub.toml`` of commit
+46e6b1a, with every block but stage 2 simulated as its schematic and stage
+2 as its drawn layout, extracted with capacitance only. The model row
+compares the fitted model with the same extracted macro. Rows marked missed
+are listed, with their cause and attempts, in signoff/pending and the
+design notes. The pdshort rows are missing because that run's slow_cold
+deck ended before READY; the bench now runs longer.
 
 .. include:: datasheet_results.rst
 
 The goal of the specification's mean output with mismatch,
 vout_error_with_mismatch_v, is the worst corner's mean error plus three
-times trip_sigma: 0.074 V against 0.12 V in the same run.
+times trip_sigma: 0.066 V against 0.12 V in the same run.
 
 ngspice drops the temperature coefficient of res_xhigh_po, so
 divider_current is simulated at the string's 27 C resistance at every
@@ -123,10 +124,11 @@ under the 0.5 uA limit. The correction is computed from the kit's model
 card, not simulated.
 
 The smallest margins among the met rows, each as a share of the nearer
-limit, are plate_edge_ns (14.82 of 15 ns, 1.2%), vout_mean_0u (4.034 V,
-2.1%), vout_mean_20u (4.024 V, 2.3%) and efficiency (53.4%, 6.8%), all at
-fast_hot, then wake_up at slow_cold (8.02 us, 20%). The controller's hold
-slack at the fast corner is 0.156 ns.
+limit, are plate_edge_ns (14.82 of 15 ns, 1.2%), vout_mean_0u and
+vout_mean_20u (4.026 and 4.022 V, 2.3% and 2.5%) and efficiency (52.86%,
+5.7%), all at fast_hot, then wake_pwell_forward_ua and pwell_forward_ua at
+fast_hot (78.4 and 78.1 uA, 22%) and wake_up at slow_cold (8.22 us, 18%).
+The controller's hold slack at the fast corner is 0.156 ns.
 
 6 Model
 -------
@@ -155,26 +157,26 @@ the pump with the clock held on (pump.sp, which gives V∞ from two output
 levels held 0.6 and 0.3 V under 3 VDD, Ro from the time the open-loop step
 response at 20 uA takes from 3.0 to 3.92 V, and from these Ron, Ct, Iq,
 V_START and the idle current), the comparator's trip bench (levels, delay
-and divider current) and the header bench (VPUMP ramp and bias start). It then runs the
-model and a wake-up of the macro (wake.sp), and prints wake_error_pct. In
-the model bench of this revision the model woke in 6.155, 7.955 and
-5.255 us at tt, slow_cold and fast_hot, against 6.121, 8.021 and 5.121 us
-for the extracted macro, errors of 0.56, 0.83 and 2.63% (limit 10%).
+and divider current) and the header bench (VPUMP ramp and bias start). It
+then runs the model and a wake-up of the macro (wake.sp), and prints
+wake_error_pct. In the model bench of commit 46e6b1a the model woke in
+6.155, 7.955 and 5.155 us at tt, slow_cold and fast_hot, against 6.121,
+8.121 and 5.121 us for the extracted macro, errors of 0.56, 2.05 and 0.67%
+(limit 10%).
 
-The fitted Ct is 6.4 to 8.0% of C, over the 3% that the plan budgeted for
-the top plates alone. The model's Ct stands for every loss that lowers the
-open-circuit level (5.168 V at tt, 0.23 V under 3 VDD), reversion and the
-header's drop included. Iq with the clock held on is 63.1 uA at tt, and
-72.4 uA with equalisation held off, as the eqsave bench measures (63.2 and
-71.2 uA).
+The fitted Ct is 6.5 to 8.1% of C in that run, over the 3% that the plan
+budgeted for the top plates alone. The model's Ct stands for every loss
+that lowers the open-circuit level, reversion and the header's drop
+included. Iq with the clock held on is 62.2 uA at tt, and 71.8 uA with
+equalisation held off.
 
 The fitted parameters of each corner, the efficiency against load and a
-duty-cycled record follow. They come from ``make model-records``, on the
-model bench of commit 82d3c98 at the three corners, whose macro and model
-sources are those of this revision. At 20 uA the model's efficiency is 56.0, 55.7 and
-51.1% against 59.1, 62.4 and 53.4% on the extracted macro, and with no load
-it draws 10.8 uA against 9.56 uA at tt, so its efficiency curves read a few
-points low.
+duty-cycled record follow. They come from ``make model-records`` on the
+model bench of commit 82d3c98, a revision before the boost node resets and
+the start level, and were not regenerated for this one. In that run the
+model's efficiency at 20 uA was 56.0, 55.7 and 51.1% against 59.1, 62.4 and
+53.4% on the extracted macro of the time, and with no load it drew 10.8 uA
+against 9.56 uA at tt, so its efficiency curves read a few points low.
 
 .. include:: model_records.rst
    :start-line: 8
@@ -202,21 +204,25 @@ Stage 2 is drawn by a Magic script from the kit's device generators
 (layout/glodub_stage2.tcl). The eight 2 pF pump units stand in two rows,
 A B B A over B A A B, above one row of transistors: the switch island in its
 deep n-well, then the boost clock gates and the drivers, inside a substrate
-ring on VSS. The stage's well junctions stand at its ports in the top level,
-with areas from the drawing: 930 um2 of deep n-well and 646 um2 of p-well.
+ring on VSS. The boost node resets stand at the end of the island's p-well,
+and their coupling capacitor beside the boost capacitors. The stage's well
+junctions stand at its ports in the top level, with areas from the drawing:
+1386 um2 of deep n-well and 1040 um2 of p-well.
 
 signoff/glodub_stage2.toml checks the stage alone and ends SIGNOFF PASS, with
-zero DRC errors in Magic and the kit's KLayout deck, an LVS match (41
-devices, 13 ports) and its planted layout fault caught by LVS. Its bench
+zero DRC errors in Magic and the kit's KLayout deck, an LVS match (67
+devices, 14 ports) and its planted layout fault caught by LVS. Its bench
 feeds the extracted stage from 2 VDD through 2.08 kohm and clocks it open
-loop into 200 pF and 20 uA. The figures of that run are listed below.
+loop into 200 pF and 20 uA, with STOP low. The figures below are from
+``signoff run signoff/glodub_stage2.toml`` of commit 46e6b1a; the wiring
+capacitance is the sum of the capacitors in its extracted netlist.
 
 ========================== ================ ======== ========= ========
 Figure                     Limit            tt       slow_cold fast_hot
 ========================== ================ ======== ========= ========
-stage2_output (extracted)  at least 4.12 V  5.195    4.649     5.735
-Area, drawn (um2)                           21740
-Wiring capacitance (fF)                     1685
+stage2_output (extracted)  at least 4.12 V  5.192    4.646     5.729
+Area, drawn (um2)                           31406
+Wiring capacitance (fF)                     2073
 ========================== ================ ======== ========= ========
 
 .. image:: glodub_stage2_layout.png
@@ -225,34 +231,35 @@ The rest of the macro is not drawn. Its area is estimated from the device
 areas of the schematics (``python3 scripts/area.py``), which count w l for
 each MIM capacitor and poly resistor and w l plus the drain and source areas
 for each transistor, and nothing for spacing, wells or wiring. The drawn
-stage 2 takes 2.6 times its own device area (8273 um2).
+stage 2 takes 3.8 times its own device area (8331 um2).
 
 ====================== ================ ===========================
 Part                   Area (um2)       Source
 ====================== ================ ===========================
-Stage 2                21740            drawn
-Stage 1                24184            estimated, device area
+Stage 2                31406            drawn
+Stage 1                24197            estimated, device area
 Cres and V1 decoupling 52268            estimated, device area
 Comparator and divider 6799             estimated, device area
-Power-down and header  10681            estimated, device area
-Phase generator        82               estimated, device area
+Power-down and header  11867            estimated, device area
+Phase generator        104              estimated, device area
 Controller             350              estimated, cell area
-Total                  116104           estimated
+Total                  126991           estimated
 ====================== ================ ===========================
 
 The estimate is a lower bound for the undrawn blocks. MIM arrays such as
-Cres pack close to their device area, while switch islands take about 2.6
+Cres pack close to their device area, while switch islands take about 3.8
 times theirs as stage 2 does.
 
 9 Power-down and no-load currents
 ---------------------------------
 
 The supply current counts the VDD pin and the bench's 1 uA bias mirror. With
-EN low and the clock running, the macro draws 0.43 uA at fast_hot
-(powerdown bench, extracted, limit 2 uA) and the output falls below 2.0 V
-within 0.87, 1.10 and 0.84 us at tt, slow_cold and fast_hot. Regulating with
-no load it draws 9.56 uA at tt (load0 bench, extracted, limit 30 uA), with
-the divider as the only load on VOUT.
+EN low and the clock running, the macro draws 0.45 uA at fast_hot
+(powerdown bench, stage 2 extracted, limit 2 uA) and the output falls below
+2.0 V within 0.90, 1.13 and 0.85 us at tt, slow_cold and fast_hot. Regulating
+with no load it draws 9.80 uA at tt (load0 bench, stage 2 extracted, limit
+30 uA), with the divider as the only load on VOUT. These figures are from
+the sign-off run of commit 46e6b1a.
 
 10 Noise
 --------
@@ -290,6 +297,12 @@ the rail's range, with a 5% derate. The kit's hd views stop at 1.60 V slow,
 
 The rows still missed are listed in signoff/pending with their best figure,
 their cause and the attempts recorded in the design notes. They are
-device_stress, wake_stress, powerdown_stress, pwell_forward_ua,
-pdhold_stress and eq_saving, the stretch rows efficiency_stretch and
-eq_saving_stretch, and the CI time against the 30 minutes aimed at.
+device_stress, wake_stress, powerdown_stress, pdhold_stress, pdclk_stress,
+pdshort_stress, drain_forward_ua, top_plate_forward_mv and eq_saving, the
+stretch rows efficiency_stretch and eq_saving_stretch, and the CI time
+against the 30 minutes aimed at. In the load20, powerdown and pdhold
+benches the switches, boost nodes and resets stay within VDD, and what the
+stress rows count is bottom plates driven 20 to 80 mV past their rails by
+driver edges. pdclk and pdshort at fast_hot also show a stage 2 boost node
+2.27 V over V1, left by those benches' start from an initial condition. The
+stage 1 drains conduct while V1 leads VPUMP by less than a PMOS threshold.

@@ -666,3 +666,75 @@ plate carried 0.7 mA, so the plate went to -80 mV, and stage 2's to
 -115 mV. The boost clocks now wait for the first transition after STOP
 (KEN in the phase generator), which lifts that plate, so its surplus is
 delivered as pump charge.
+
+45 The start level does not keep the stage 1 drains from conducting
+-------------------------------------------------------------------
+
+The pump now waits until VPUMP clears a replica of the switch PMOS (1.27,
+1.14 and 1.03 V at ss and -40 C, tt and ff and 125 C), but load20 on the
+extracted macro still gave drain_forward_ua of 572 uA at tt, 606 uA at
+fast_hot and 708 uA at slow_cold, against 518, 511 and 706 uA before. At
+slow_cold the peak came at 4.2 us, 0.6 us after the start, with VPUMP at
+1.56 V: the lifted top plate stood 0.92 V over V1, and its PMOS saw only
+0.82 V from its gate, the opposite top plate held at VIN. A cross-coupled
+PMOS has VIN on its gate, so while V1 leads VIN by less than its threshold
+less a junction drop, about 0.3 V at ss and -40 C, the lifted plate passes
+its charge through the drain junction whatever VPUMP is. With the start
+level wake_stress at tt went from 1.0326 to 1.0205, since no plate moves
+while VPUMP sits near 0 V (the tt cause of note 31), and READY came at the
+same time as before at all three corners. The cure
+left is a start-up boost of the PMOS gates below VIN, as in the reference
+paper's Fig. 3. drain_forward_ua and top_plate_forward_mv stay listed.
+
+46 A false divider solution voided the powerdown bench at fast_hot
+------------------------------------------------------------------
+
+With the new stage nodes, the operating point of the powerdown bench at
+fast_hot under KLU passed through a point at which the divider's poly
+resistor body model raised 9.2e247 to a power, an ngspice error that voids
+the run although the transient went on. load20 and powerdown now start
+from an initial condition with VOUT, V1 and VPUMP at 0 V, the state that
+power-down leaves and that EN's first rise meets.
+
+47 The resets grew stage 2's p-well past the junction's budget
+--------------------------------------------------------------
+
+The boost node resets sit in stage 2's p-well, which grew from 646 to
+880 um2, and the typed-in junction with it. load20 at fast_hot then gave
+wake_pwell_forward_ua of 100.09 uA against 100, with V1 leading VOUT by
+about 0.45 V in the first transitions after the start. The start-up bypass
+is now 150 um wide, which takes stage 1's surplus about 40 mV nearer VOUT
+and brings the p-well to 1040 um2.
+
+48 Low-threshold stage 1 switches cut the drains and the efficiency
+-------------------------------------------------------------------
+
+As a second attempt at the drains of note 45, stage 1's PMOS switches were
+made pfet_01v8_lvt of 70 by 0.35 um (its shortest length) on a scratch copy
+of 7c3e75a, and load20 was run at slow_cold and fast_hot with stage 2
+extracted. drain_forward_ua fell from 708 to 257 uA at slow_cold and from
+606 to 9.8 uA at fast_hot, but efficiency at fast_hot fell to 38.7% against
+50%, wake_stress rose to 1.050 and 1.071, and wake_pwell_forward_ua at
+fast_hot rose to 233 uA: the switches leak and revert at 125 C. Not kept.
+
+49 What the short and clock-stopped power-downs still show
+----------------------------------------------------------
+
+The sign-off run of 46e6b1a left three findings in the new benches:
+
+- pdshort at tt put a stage 1 bottom plate at -0.19 V 0.43 us after EN rose
+  again. The header reopens through its soft start while the pump, whose
+  start level VPUMP still clears, runs at once, so VPUMP sags until V1
+  stands over twice VPUMP and a lowered top plate discharges into VPUMP
+  through its switch. Holding the start until the header conducts would
+  cure it, at a cost in wake-up not yet measured.
+- pdclk and pdshort at fast_hot, with EN falling 8 ns after a CLK edge,
+  gave 2.27 V from a stage 2 boost node to V1 (scratch run with the stage
+  nodes saved). The node had stood there since 0.5 us: both benches start
+  from an initial condition, V1 overshot VOUT at the first transition and
+  fell back by 0.8 V while the node stayed boosted through a pause. The
+  figure belongs to the bench's start, not to the power-down; a start that
+  reaches regulation from power-down is the mend, not yet made.
+- pdshort at slow_cold ended at 6.5 us before READY, so its rows gave no
+  figure. EN now falls at 2 us and the run ends at 8 us, and pdclk starts
+  its power-down at 2 us as well.

@@ -12,7 +12,9 @@ The plan was reviewed before design by reviewers who had only the
 specification and the plan. The table below lists each finding, the fix that
 the design carries, and the run and figure that cover it. Figures are from
 ``signoff run signoff/glodub.toml`` as .ci/run runs it, on the schematic with
-stage 2 extracted, at the corners named.
+stage 2 extracted, at the corners named, of the revision that closed each
+finding; section 5 gives this revision's figures for the rows that the
+stage 2 revision changed.
 
 .. list-table::
    :header-rows: 1
@@ -189,7 +191,8 @@ re-simulated before its corners were closed. The table below lists each
 finding, the fix in this revision, and the run and figure that cover it.
 Unless a row says otherwise, figures are from ``signoff run
 signoff/glodub.toml`` as CI runs it, on the schematic with stage 2 extracted
-(capacitance only), at tt, slow_cold and fast_hot in that order.
+(capacitance only), at tt, slow_cold and fast_hot in that order. Where a
+status quotes an earlier figure, section 5 gives this revision's.
 
 .. list-table::
    :header-rows: 1
@@ -258,7 +261,7 @@ signoff/glodub.toml`` as CI runs it, on the schematic with stage 2 extracted
      - Own rows pwell_forward_ua (powerdown), pdhold_stress and
        pdhold_pwell_forward_ua (power-down from the clock-held level at
        fast_hot)
-     - Partly met: pdhold_pwell_forward_ua 21.5 uA, and pwell_forward_ua 32.8 uA at tt and 0.40 uA at slow_cold, conduction alone (design notes 30). Missed after three attempts: pwell_forward_ua 221.2 uA at fast_hot, powerdown_stress 2.274 and pdhold_stress 1.531 at fast_hot, because V1 still collapses into stage 1's top plates at power-down entry, and the two schemes that avoid it leave a stage 2 boost gate at its last level as V1 falls (design notes 17 and 27); listed
+     - Partly met after the stage 2 build (section 5, B13 and B14): pwell_forward_ua 3.58, 0.050 and 78.1 uA and pdhold_pwell_forward_ua 15.8 uA are met; powerdown_stress 1.0386, 1.0313 and 1.0348 and pdhold_stress 1.0206 are missed on bottom plates only; listed
    * - B7, B10
      - From 0 V each p-well junction carried the first charge, and a hard
        header would drive 6.5 to 27 mA through the bypasses.
@@ -277,7 +280,7 @@ signoff/glodub.toml`` as CI runs it, on the schematic with stage 2 extracted
        extracted devices are renumbered, so their currents cannot be
        probed by name).
      - load20 drain1_ua, drain2_forward_mv from EN to READY
-     - Printed: drain1_ua 518, 706 and 511 uA, drain2_forward_mv 924, 989 and 780 mV. The drain junctions still conduct hundreds of uA from EN to READY; open
+     - Own rows since the stage 2 build (section 5, B15): drain_forward_ua 585, 680 and 596 uA and top_plate_forward_mv 923, 987 and 785 mV, missed; listed
    * - B8
      - The whole sign-off took about 50 minutes.
      - Minor
@@ -285,7 +288,7 @@ signoff/glodub.toml`` as CI runs it, on the schematic with stage 2 extracted
        started below its lower threshold and averaged over two cycles
        (design notes 29).
      - CI time
-     - Met for 60 minutes: .ci/run took 1794 to 1998 s (29.9 to 33.3 minutes) in clean clones of baed424, a6182fc and 3ec4dd2 on 8 cores with the model and controller benches added, against 3592 s for the previous revision in an earlier run (116 minutes before the cuts); the specification's aim of 30 minutes is not met reliably, listed as ci_time
+     - The sign-off run of 46e6b1a took 53 minutes on 8 cores with the pdclk and pdshort benches added, its first 20 minutes beside two other simulations; the previous revision's .ci/run took 29.9 to 33.3 minutes; the 30 minutes aimed at are not met, listed as ci_time
 
 4 Findings on the model and the controller
 ------------------------------------------
@@ -364,3 +367,96 @@ stage 2 extracted.
      - The flow repairs hold at both corners with 0.1 ns of margin.
      - flow_hold_fast (ctrl_flow)
      - 0.156 ns at ff_n40C_1v95 with the 5% derate; the flow's routed layout was not checked with Magic's full DRC deck in CI (a single run found 14 licon.8a markers, not traced)
+
+5 Findings on the stage 2 build
+-------------------------------
+
+The build with stage 2 drawn was re-run in a clean clone and read with the
+stage nodes saved, and the plan's revision was then read by hand against the
+specification. The table below lists each finding, its fix in this revision
+and the run that covers it. Unless a row says otherwise, figures are from
+``signoff run signoff/glodub.toml`` of commit 46e6b1a, on the schematic with
+stage 2 extracted (capacitance only), at tt, slow_cold and fast_hot in that
+order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 17 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - B13
+     - A boost node keeps its charge while its stage's input moves without
+       the clock: 4.50 V across stage 2's XMNA 0.32 us after EN rises from
+       a full discharge at fast_hot, 2.84 V through the power-down (design
+       notes 39).
+     - Fatal
+     - Each boost node is reset to its stage's input while STOP is high, by
+       XRSA and XRSB on a gate lifted from STOP and clamped to VIN; STOPD
+       orders the reset after the boost clocks (design notes 40).
+     - powerdown_stress, pdhold_stress, pdclk_stress, pdshort_stress
+     - Switches, boost nodes and resets within VDD in powerdown and pdhold (largest 1.940 V, 0.98 VDD, and 1.979 V, 0.9995 VDD, at fast_hot). Rows missed on bottom plates: powerdown_stress 1.0386, 1.0313 and 1.0348 (from 2.239, 2.161 and 2.274), pdhold_stress 1.0206 (from 1.531), pdclk_stress 1.039, 1.033 and 1.146, the last set by a boost node left 2.27 V over V1 by the bench's start from an initial condition; pdshort_stress 1.106 and 1.073 at tt and slow_cold in a scratch run of the bench as committed (design notes 49); listed
+   * - B14
+     - Power-down pulled every bottom plate low at once and collapsed V1
+       into stage 1's top plates while VOUT was high.
+     - Fatal
+     - Stage 1 holds its plates until PDL, 1.4 us after PD; stage 2 takes
+       its plates low on STOP; the header's soft-start capacitor is
+       cancelled at power-down (design notes 41 and 43).
+     - pwell_forward_ua, pdhold_pwell_forward_ua, pdclk_junction_ua
+     - Met: pwell_forward_ua 3.58, 0.050 and 78.1 uA (from 32.8, 0.40 and 221.2), pdhold_pwell_forward_ua 15.8 uA, pdclk_junction_ua 16.5, 14.3 and 22.9 uA
+   * - B15
+     - The stage 1 PMOS drains carry the wake-up charge (518 to 706 uA).
+     - Serious
+     - Pumping starts at a latched level from a replica of the switch PMOS.
+       It does not cure the drains: a cross-coupled PMOS has VIN on its
+       gate (design notes 45). Own rows drain_forward_ua and
+       top_plate_forward_mv.
+     - drain_forward_ua, top_plate_forward_mv (load20)
+     - Missed: drain_forward_ua 585, 680 and 596 uA, top_plate_forward_mv 923, 987 and 785 mV; a second attempt with low-threshold switches (design notes 48) was not kept; listed
+   * - B16, B20
+     - A bottom plate is kicked 13 to 31 mV past VPUMP = VDD as its driver
+       lets go before EQ.
+     - Serious
+     - Out of reach in the lock after the recorded attempts (architecture
+       Section 9.3); the redesign must not raise it.
+     - device_stress
+     - Not raised: 1.0144, 1.0117 and 1.0131 (from 1.0155, 1.0120 and 1.0146); listed as out of reach, where signoff cannot read the lock's records (a 'tool:' pending row)
+   * - B17, B21
+     - EQ and EQB cost 6.9 uA of the 16.6 uA that equalisation saves.
+     - Serious
+     - Not in this revision: the EQ drive is the next piece of work.
+     - eq_saving
+     - Open: eq_saving 11.26%; listed
+   * - B18
+     - divider_current at fast_hot is simulated without res_xhigh_po's
+       temperature coefficient, and the datasheet described a replaced fit.
+     - Minor
+     - The datasheet gives the current corrected by the kit's tc1 and tc2
+       beside the simulated one, and describes the fit in use.
+     - Read, no run
+     - Done: 0.41 uA corrected at fast_hot, 0.24 uA at slow_cold (datasheet Section 5)
+   * - B19
+     - A passive boost node leak is five times slower than planned.
+     - Fatal
+     - No leak: an active reset in STOP only (B13).
+     - powerdown_stress, pdshort_stress
+     - No leak on a boost node; covered with B13
+   * - B22
+     - The start-up cures cost slow_cold wake-up margin.
+     - Serious
+     - The start level is latched from a replica of the switch PMOS.
+     - wake_up at slow_cold, at most 9.0 us
+     - Met: wake_up at slow_cold 8.22 us (8.02 before), READY at the same times as before at tt and fast_hot
+   * - B23
+     - A continuous leak on a boost node breaks the paused mode.
+     - Serious
+     - No continuous leak; the bleeders keep their role in pauses, and the
+       reset acts in STOP only. The reset's gate is held at VIN while the
+       stage pumps (XRLA, XRLB).
+     - device_stress and wake_stress (load20), load0
+     - No boost node leak; device_stress not raised; noload_current 9.80 uA and vout_mean_0u 4.026, 4.013 and 4.026 V (load0)

@@ -27,43 +27,49 @@ READY ◄─┤          │◄─────CMP───────┌──�
 
 ## Results
 
-The figures below are from the .ci/run of this revision in a clean clone,
-`signoff run signoff/glodub.toml`, on the schematic of every block but stage
-2, which is simulated as its drawn layout, extracted with capacitance only.
-model_wake compares the model fitted at each corner with that extracted
-macro. The controller rows come from Icarus and from the stock OpenROAD
-flow. Missed rows are marked and listed, with their cause and attempts, in
-signoff/pending. trip_sigma runs its 30 mismatch samples at tt, and the goal
-vout_error_with_mismatch_v, the worst mean error plus 3 sigma, is 0.074 V
-against 0.12 V.
+The figures below are from `signoff run signoff/glodub.toml` of commit
+46e6b1a, on the schematic of every block but stage 2, which is simulated as
+its drawn layout, extracted with capacitance only. model_wake compares the
+model fitted at each corner with that extracted macro. The controller rows
+come from Icarus and from the stock OpenROAD flow. Missed rows are marked
+and listed, with their cause and attempts, in signoff/pending. trip_sigma
+runs its 30 mismatch samples at tt, and the goal vout_error_with_mismatch_v,
+the worst mean error plus 3 sigma, is 0.066 V against 0.12 V. pdclk takes
+the worse of CLK stopped low and high. The pdshort rows gave no figure in
+that run, because its slow_cold deck ended before READY, and the bench now
+runs 1.5 us longer.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
 | function_tt, function | regulating = 1 | 1 | 1 | 1 | load20 |
-| vout_mean_20u | 3.88 to 4.12 V | 4.006 | 4.004 | 4.024 | load20 |
-| vout_mean_0u | 3.88 to 4.12 V | 4.020 | 4.012 | 4.034 | load0 |
-| wake_up | at most 10 us | 6.12 | 8.02 | 5.12 | load20 |
-| ripple | at most 150 mV | 74.0 | 64.1 | 107.0 | load20 |
-| efficiency | at least 50% | 59.1 | 62.4 | 53.4 | load20 |
-| efficiency_stretch | at least 60% | 59.1, missed | 62.4 | 53.4, missed | load20 |
-| eq_saving | at least 15% | 11.2, missed |  |  | eqsave |
-| eq_saving_stretch | at least 25% | 11.2, missed |  |  | eqsave |
-| powerdown_current | at most 2 uA |  |  | 0.43 | powerdown |
-| powerdown_discharge | at most 10 us | 0.87 | 1.10 | 0.84 | powerdown |
-| noload_current | at most 30 uA | 9.56 |  |  | load0 |
-| device_stress | at most 1.0 | 1.0155, missed | 1.0120, missed | 1.0146, missed | load20 |
-| powerdown_stress | at most 1.0 | 2.239, missed | 2.161, missed | 2.274, missed | powerdown |
+| vout_mean_20u | 3.88 to 4.12 V | 4.006 | 4.003 | 4.022 | load20 |
+| vout_mean_0u | 3.88 to 4.12 V | 4.026 | 4.013 | 4.026 | load0 |
+| wake_up | at most 10 us | 6.12 | 8.22 | 5.12 | load20 |
+| ripple | at most 150 mV | 65.5 | 64.0 | 110.2 | load20 |
+| efficiency | at least 50% | 58.75 | 62.29 | 52.86 | load20 |
+| efficiency_stretch | at least 60% | 58.75, missed | 62.29 | 52.86, missed | load20 |
+| eq_saving | at least 15% | 11.26, missed |  |  | eqsave |
+| eq_saving_stretch | at least 25% | 11.26, missed |  |  | eqsave |
+| powerdown_current | at most 2 uA |  |  | 0.45 | powerdown |
+| powerdown_discharge | at most 10 us | 0.90 | 1.13 | 0.85 | powerdown |
+| noload_current | at most 30 uA | 9.80 |  |  | load0 |
+| device_stress | at most 1.0 | 1.0144, missed | 1.0117, missed | 1.0131, missed | load20 |
+| powerdown_stress | at most 1.0 | 1.0386, missed | 1.0313, missed | 1.0348, missed | powerdown |
 | trip_sigma (goal, stretch) | 3 sigma within 0.12 V with the mean error | 13.11 mV, 30 samples |  |  | trip |
 | divider_current | at most 0.5 uA | 0.308 | 0.268 | 0.364 | trip |
-| ready_reenable (own) | at most 10 us | 1.81 | 2.81 | 1.81 | reenable |
+| model_wake | at most 10% | 0.56 | 2.05 | 0.67 | model |
+| ready_reenable (own) | at most 10 us | 1.81 | 3.01 | 1.81 | reenable |
 | tap_error_mv (own) | at most 2 mV | 0.163 | 0.392 | 0.048 | tapstep |
-| plate_edge_ns (own) | at most 15 ns | 12.76 | 13.04 | 14.82 | load20 |
-| wake_stress (own) | at most 1.0 | 1.0326, missed | 1.0206, missed | 1.0203, missed | load20 |
-| wake_pwell_forward_ua (own) | at most 100 uA | 2.88 | 0.057 | 78.1 | load20 |
-| pwell_forward_ua (own) | at most 100 uA | 32.8 | 0.40 | 221.2, missed | powerdown |
-| pdhold_stress (own) | at most 1.0 |  |  | 1.531, missed | pdhold |
-| pdhold_pwell_forward_ua (own) | at most 100 uA |  |  | 21.5 | pdhold |
-| model_wake | at most 10% | 0.56 | 0.83 | 2.63 | model |
+| plate_edge_ns (own) | at most 15 ns | 12.78 | 13.17 | 14.82 | load20 |
+| wake_stress (own) | at most 1.0 | 1.0205, missed | 1.0207, missed | 1.0179, missed | load20 |
+| wake_pwell_forward_ua (own) | at most 100 uA | 4.95 | 0.20 | 78.4 | load20 |
+| drain_forward_ua (own) | at most 100 uA | 585, missed | 680, missed | 596, missed | load20 |
+| top_plate_forward_mv (own) | at most 400 mV | 923, missed | 987, missed | 785, missed | load20 |
+| pwell_forward_ua (own) | at most 100 uA | 3.58 | 0.050 | 78.1 | powerdown |
+| pdhold_stress (own) | at most 1.0 |  |  | 1.0206, missed | pdhold |
+| pdhold_pwell_forward_ua (own) | at most 100 uA |  |  | 15.8 | pdhold |
+| pdclk_stress (own) | at most 1.0 | 1.039, missed | 1.033, missed | 1.146, missed | pdclk |
+| pdclk_junction_ua (own) | at most 100 uA | 16.5 | 14.3 | 22.9 | pdclk |
 | trip_center (own) | 3.88 to 4.12 V | 4.001 | 4.001 | 4.002 | trip |
 | logic_bench | 0 failed checks | 0 of 247 |  |  | ctrl_bench |
 | logic_reset | 0 unknown outputs | 0 |  |  | ctrl_reset |
@@ -82,10 +88,10 @@ make test
 ```
 
 `make test` draws stage 2, runs `signoff run signoff/glodub_stage2.toml`,
-then `signoff run signoff/glodub.toml` and the pytest suite. .ci/run as a
-whole took 1794 to 1998 s (29.9 to 33.3 minutes) on 8 cores in clean
-clones of baed424 and a6182fc, whose benches are those of this revision,
-around the 30 minutes that the specification aims at.
+then `signoff run signoff/glodub.toml` and the pytest suite. The sign-off
+run of 46e6b1a alone took 53 minutes on 8 cores (its first 20 minutes
+beside two other simulations), over the 30 minutes that the specification
+aims at.
 
 Other targets are listed below.
 
