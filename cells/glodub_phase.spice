@@ -170,18 +170,11 @@ XP    Y   A   VDD VDD sky130_fd_pr__pfet_01v8_hvt w=4    l=0.15 ad=1.16 as=1.16 
 XN    Y   A   VSS VSS sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ about equal edges
 .ends phase_drive
 
-.subckt phase_nand2_drive Y A B VDD VSS
-XPA   Y   A   VDD VDD sky130_fd_pr__pfet_01v8_hvt w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ drives 0.1 pF of gates and wire in about 0.3 ns
-XPB   Y   B   VDD VDD sky130_fd_pr__pfet_01v8_hvt w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ matches XPA
-XNA   Y   A   MID VSS sky130_fd_pr__nfet_01v8     w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ two in series, as strong as phase_drive
-XNB   MID B   VSS VSS sky130_fd_pr__nfet_01v8     w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ two in series
-.ends phase_nand2_drive
-
 .subckt phase_nand3_drive Y A B C VDD VSS
 XPA   Y   A   VDD VDD sky130_fd_pr__pfet_01v8_hvt w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ drives 0.1 pF of gates and wire in about 0.3 ns
 XPB   Y   B   VDD VDD sky130_fd_pr__pfet_01v8_hvt w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ matches XPA
 XPC   Y   C   VDD VDD sky130_fd_pr__pfet_01v8_hvt w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ matches XPA
-XNA   Y   A   M1  VSS sky130_fd_pr__nfet_01v8     w=6    l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ three in series, as strong as phase_drive
+XNA   Y   A   M1  VSS sky130_fd_pr__nfet_01v8     w=6    l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ three in series pull down as one of 2 um, as phase_drive does
 XNB   M1  B   M2  VSS sky130_fd_pr__nfet_01v8     w=6    l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ three in series
 XNC   M2  C   VSS VSS sky130_fd_pr__nfet_01v8     w=6    l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ three in series
 .ends phase_nand3_drive

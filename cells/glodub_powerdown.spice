@@ -39,14 +39,15 @@ XDEC4 VPUMP VSS   sky130_fd_pr__cap_mim_m3_1 w=50 l=50                          
 * ----------------------------------------------------------------------------
 * Start level
 * ----------------------------------------------------------------------------
-* The pump waits until VPUMP can turn its PMOS switches on. Below that a
-* lifted top plate passes its charge through its switch's p+ drain, the
-* emitter of a vertical PNP. XREP is a switch PMOS with VPUMP on its source and
-* VSS on its gate, as a stage 1 switch sees them, against a sink that STOP
-* keeps on. PD lifts its gate to VDD, so it draws nothing from VPUMP while the
-* rail discharges: with its gate at VSS it drained VPUMP 0.65 V ahead of V1
-* and put 1.03 VDD across stage 1. The latch sets when DET rises and only power-down clears it, so
-* the sag of VPUMP under the first edges cannot stop the pump again.
+* The pump waits until VPUMP could turn a switch PMOS on, so no plate moves
+* while VPUMP is near 0 V. XREP is a switch PMOS with VPUMP on its source and
+* VSS on its gate against a sink that STOP keeps on. PD lifts its gate to
+* VDD, so it draws nothing from VPUMP while the rail discharges: with its
+* gate at VSS it drained VPUMP 0.65 V ahead of V1 and put 1.03 VDD across
+* stage 1. The latch sets when DET rises and only power-down clears it, so
+* the sag of VPUMP under the first edges cannot stop the pump again. The
+* level does not keep the switch drains from conducting, because a switch's
+* gate is the opposite top plate at VIN (design notes 45).
 
 XREP  DET   PD    VPUMP VPUMP sky130_fd_pr__pfet_01v8     w=0.42 l=0.2  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ switch length; sets about 1.27, 1.14 and 1.03 V at ss -40 C, tt and ff 125 C
 XSK1  DET   STOP  SINK  VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ two long devices, a few uA, off once started

@@ -51,15 +51,15 @@ XN2B  KB   DNB_N  VSS VSS  sky130_fd_pr__nfet_01v8     w=2   l=0.15 ad=0.58 as=0
 * Boost node reset
 * ----------------------------------------------------------------------------
 * While STOP is high the clock does not refresh the boost nodes, and VIN can
-* fall by the whole rail under a node that keeps its charge. STOP here is the
-* phase generator's STOPD, which rises after the boost clocks have fallen and
-* falls before they may rise. XRSA and XRSB
-* tie both nodes to VIN then. Their gate RG is lifted from VIN by STOP through
-* XCR and held within two thresholds of VIN by XCU1 and XCU2 as VIN falls, so
-* the reset stays on through the whole discharge. While the stage pumps, one
-* boost node is always high and XRLA or XRLB holds RG at VIN, so RG never
-* stands more than a boost swing from either node. When STOP falls RG drops
-* to about VIN, and XCD catches it within an lvt threshold below.
+* fall by the whole rail under a node that keeps its charge. XRSA and XRSB
+* tie both nodes to VIN then. STOP here is the phase generator's STOPD, which
+* rises after the boost clocks have fallen and falls before they may rise.
+* It lifts the reset gate RG through XCR, and XCU1 and XCU2 hold RG within
+* two thresholds of VIN as VIN falls, so the reset stays on through the whole
+* discharge. While the stage pumps, one boost node is always high and XRLA or
+* XRLB holds RG at VIN, so RG never stands more than a boost swing from
+* either node. When STOP falls RG drops to about VIN, and XCD catches it
+* within an lvt threshold below.
 
 XRSA  NGA  RG   VIN   VIN   sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58   $ 0.5 uA holds the node as VIN falls 2.3 V/us, met with 0.4 V of overdrive at ss and -40 C
 XRSB  NGB  RG   VIN   VIN   sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58   $ matches XRSA
