@@ -100,13 +100,12 @@ Load                100 pF and 0 to 20 uA (50 uA in the model)
 ----------------------------
 
 The table gives every row of the specification at the three corners.
-Transistor figures are from ``signoff run signoff/glodub.toml`` of commit
-46e6b1a, with every block but stage 2 simulated as its schematic and stage
-2 as its drawn layout, extracted with capacitance only. The model row
-compares the fitted model with the same extracted macro. Rows marked missed
-are listed, with their cause and attempts, in signoff/pending and the
-design notes. The pdshort rows are missing because that run's slow_cold
-deck ended before READY; the bench now runs longer.
+Transistor figures are from ``signoff run signoff/glodub.toml`` in the
+.ci/run of commit e37e90a in a clean clone, with every block but stage 2
+simulated as its schematic and stage 2 as its drawn layout, extracted with
+capacitance only. The model row compares the fitted model with the same
+extracted macro. Rows marked missed are listed, with their cause and
+attempts, in signoff/pending and the design notes.
 
 .. include:: datasheet_results.rst
 

@@ -288,7 +288,7 @@ status quotes an earlier figure, section 5 gives this revision's.
        started below its lower threshold and averaged over two cycles
        (design notes 29).
      - CI time
-     - The sign-off run of 46e6b1a took 53 minutes on 8 cores with the pdclk and pdshort benches added, its first 20 minutes beside two other simulations; the previous revision's .ci/run took 29.9 to 33.3 minutes; the 30 minutes aimed at are not met, listed as ci_time
+     - .ci/run took 3603 s (60.1 minutes) on 8 cores in a clean clone of e37e90a, with the pdclk and pdshort benches added; the previous revision's took 29.9 to 33.3 minutes; the 30 minutes aimed at are not met, listed as ci_time
 
 4 Findings on the model and the controller
 ------------------------------------------
@@ -375,7 +375,8 @@ The build with stage 2 drawn was re-run in a clean clone and read with the
 stage nodes saved, and the plan's revision was then read by hand against the
 specification. The table below lists each finding, its fix in this revision
 and the run that covers it. Unless a row says otherwise, figures are from
-``signoff run signoff/glodub.toml`` of commit 46e6b1a, on the schematic with
+``signoff run signoff/glodub.toml`` of commit 46e6b1a, and for pdclk and
+pdshort from the .ci/run of e37e90a in a clean clone, on the schematic with
 stage 2 extracted (capacitance only), at tt, slow_cold and fast_hot in that
 order.
 
@@ -399,7 +400,7 @@ order.
        XRSA and XRSB on a gate lifted from STOP and clamped to VIN; STOPD
        orders the reset after the boost clocks (design notes 40).
      - powerdown_stress, pdhold_stress, pdclk_stress, pdshort_stress
-     - Switches, boost nodes and resets within VDD in powerdown and pdhold (largest 1.940 V, 0.98 VDD, and 1.979 V, 0.9995 VDD, at fast_hot). Rows missed on bottom plates: powerdown_stress 1.0386, 1.0313 and 1.0348 (from 2.239, 2.161 and 2.274), pdhold_stress 1.0206 (from 1.531), pdclk_stress 1.039, 1.033 and 1.146, the last set by a boost node left 2.27 V over V1 by the bench's start from an initial condition; pdshort_stress 1.106 and 1.073 at tt and slow_cold in a scratch run of the bench as committed (design notes 49); listed
+     - Switches, boost nodes and resets within VDD in powerdown and pdhold (largest 1.940 V, 0.98 VDD, and 1.979 V, 0.9995 VDD, at fast_hot). Rows missed on bottom plates: powerdown_stress 1.0386, 1.0313 and 1.0348 (from 2.239, 2.161 and 2.274), pdhold_stress 1.0206 (from 1.531), pdclk_stress 1.039, 1.031 and 1.145 and pdshort_stress 1.106, 1.073 and 1.145, the fast_hot figures set by a boost node left 2.27 V over V1 by the benches' start from an initial condition (design notes 49); pdclk_junction_ua, pdshort_junction_ua and pdshort_ready met; listed
    * - B14
      - Power-down pulled every bottom plate low at once and collapsed V1
        into stage 1's top plates while VOUT was high.
@@ -408,7 +409,7 @@ order.
        its plates low on STOP; the header's soft-start capacitor is
        cancelled at power-down (design notes 41 and 43).
      - pwell_forward_ua, pdhold_pwell_forward_ua, pdclk_junction_ua
-     - Met: pwell_forward_ua 3.58, 0.050 and 78.1 uA (from 32.8, 0.40 and 221.2), pdhold_pwell_forward_ua 15.8 uA, pdclk_junction_ua 16.5, 14.3 and 22.9 uA
+     - Met: pwell_forward_ua 3.58, 0.050 and 78.1 uA (from 32.8, 0.40 and 221.2), pdhold_pwell_forward_ua 15.8 uA, pdclk_junction_ua 16.9, 14.4 and 23.6 uA, pdshort_junction_ua under 4 uA
    * - B15
      - The stage 1 PMOS drains carry the wake-up charge (518 to 706 uA).
      - Serious

@@ -27,17 +27,16 @@ READY ◄─┤          │◄─────CMP───────┌──�
 
 ## Results
 
-The figures below are from `signoff run signoff/glodub.toml` of commit
-46e6b1a, on the schematic of every block but stage 2, which is simulated as
-its drawn layout, extracted with capacitance only. model_wake compares the
+The figures below are from `signoff run signoff/glodub.toml` in the .ci/run
+of commit e37e90a in a clean clone, on the schematic of every block but
+stage 2, which is simulated as its drawn layout, extracted with capacitance
+only. model_wake compares the
 model fitted at each corner with that extracted macro. The controller rows
 come from Icarus and from the stock OpenROAD flow. Missed rows are marked
 and listed, with their cause and attempts, in signoff/pending. trip_sigma
 runs its 30 mismatch samples at tt, and the goal vout_error_with_mismatch_v,
 the worst mean error plus 3 sigma, is 0.066 V against 0.12 V. pdclk takes
-the worse of CLK stopped low and high. The pdshort rows gave no figure in
-that run, because its slow_cold deck ended before READY, and the bench now
-runs 1.5 us longer.
+the worse of CLK stopped low and high.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
@@ -68,8 +67,11 @@ runs 1.5 us longer.
 | pwell_forward_ua (own) | at most 100 uA | 3.58 | 0.050 | 78.1 | powerdown |
 | pdhold_stress (own) | at most 1.0 |  |  | 1.0206, missed | pdhold |
 | pdhold_pwell_forward_ua (own) | at most 100 uA |  |  | 15.8 | pdhold |
-| pdclk_stress (own) | at most 1.0 | 1.039, missed | 1.033, missed | 1.146, missed | pdclk |
-| pdclk_junction_ua (own) | at most 100 uA | 16.5 | 14.3 | 22.9 | pdclk |
+| pdclk_stress (own) | at most 1.0 | 1.039, missed | 1.031, missed | 1.145, missed | pdclk |
+| pdclk_junction_ua (own) | at most 100 uA | 16.9 | 14.4 | 23.6 | pdclk |
+| pdshort_stress (own) | at most 1.0 | 1.106, missed | 1.073, missed | 1.145, missed | pdshort |
+| pdshort_junction_ua (own) | at most 100 uA | 0.0003 | 0.0000002 | 3.62 | pdshort |
+| pdshort_ready (own) | at most 10 us | 2.22 | 3.12 | 1.82 | pdshort |
 | trip_center (own) | 3.88 to 4.12 V | 4.001 | 4.001 | 4.002 | trip |
 | logic_bench | 0 failed checks | 0 of 247 |  |  | ctrl_bench |
 | logic_reset | 0 unknown outputs | 0 |  |  | ctrl_reset |
@@ -88,10 +90,9 @@ make test
 ```
 
 `make test` draws stage 2, runs `signoff run signoff/glodub_stage2.toml`,
-then `signoff run signoff/glodub.toml` and the pytest suite. The sign-off
-run of 46e6b1a alone took 53 minutes on 8 cores (its first 20 minutes
-beside two other simulations), over the 30 minutes that the specification
-aims at.
+then `signoff run signoff/glodub.toml` and the pytest suite. .ci/run as a
+whole took 3603 s (60.1 minutes) on 8 cores in a clean clone of e37e90a,
+over the 30 minutes that the specification aims at.
 
 Other targets are listed below.
 
