@@ -17,8 +17,8 @@
 .csparam half_vdd = {vdd/2}
 
 * The run starts near the regulated state, so the short power-down meets
-* plates, boost nodes and V1 as regulation leaves them. VOUT is still near
-* 3.7 V when EN rises again.
+* plates, boost nodes and V1 as regulation leaves them. VOUT is still 3.2 to
+* 3.4 V when EN rises again.
 
 .ic v(vout)=4.0 v(xdut.v1)={1.82*vdd} v(xdut.vpump)={vdd}
 

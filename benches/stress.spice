@@ -2,9 +2,9 @@
 * stress.spice  Voltage meters for the device stress figures
 * ============================================================================
 * switch_v is the largest voltage between two terminals of any stage switch,
-* gate booster, boost node reset or start-up bypass. plate_high and plate_low are the extremes
-* of the four bottom plates, which the drivers and equalising gates see
-* against VSS and VDD.
+* gate booster, boost node reset or start-up bypass. plate_high and plate_low
+* are the extremes of the four bottom plates, which the drivers and
+* equalising gates see against VSS and VDD.
 
 * ----------------------------------------------------------------------------
 * Stage 1, VPUMP to V1

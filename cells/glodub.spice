@@ -38,10 +38,10 @@ XDV1B  V1    VSS  sky130_fd_pr__cap_mim_m3_1 w=35 l=35   $ 2.5 pF unit
 * ----------------------------------------------------------------------------
 * The drawn stage holds kit devices only, so its well junctions stand here at
 * its ports, with areas from the drawing: 91.5 um by 15.15 um of deep
-* n-well and 1040 um2 of p-well (185.1 um of perimeter). pw2dn stalls ngspice in
-* forward bias (its series resistance scales to about 1e-11 ohm), so the
-* p-well junction is its saturation current and capacitance for that area,
-* with 100 ohm of well contact.
+* n-well and 1040 um2 of p-well (185.1 um of perimeter). pw2dn stalls
+* ngspice in forward bias (its series resistance scales to about 1e-11 ohm),
+* so the p-well junction is its saturation current and capacitance for that
+* area, with 100 ohm of well contact.
 
 DPW2   V1    VOUT pwell_dnw2                                                $ p-well of the NMOS pair and boosters
 XDSUB2 VSS   VOUT sky130_fd_pr__model__parasitic__diode_ps2dn area=1386.2 perim=213.3   $ deep n-well to substrate
