@@ -17,11 +17,12 @@
 .param i_load    = 20u
 .csparam half_vdd = {vdd/2}
 
-* The run starts near the regulated state. CLK stops as EN falls, high with
+* The run starts with VOUT and V1 below their regulated levels, as pdshort
+* does, and regulates before EN falls. CLK stops as EN falls, high with
 * clk_level = 1 (45 ns into a period) and low with clk_level = 0, so the
 * phase generator and the stages see no further edge in power-down.
 
-.ic v(vout)=4.0 v(xdut.v1)={1.82*vdd} v(xdut.vpump)={vdd}
+.ic v(vout)=3.75 v(xdut.v1)={1.7*vdd} v(xdut.vpump)={vdd}
 
 .control
 save vout en switch_v plate_high plate_low

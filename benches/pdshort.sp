@@ -16,11 +16,14 @@
 .param i_load  = 20u
 .csparam half_vdd = {vdd/2}
 
-* The run starts near the regulated state, so the short power-down meets
-* plates, boost nodes and V1 as regulation leaves them. VOUT is still 3.2 to
-* 3.4 V when EN rises again.
+* The run starts with VOUT and V1 below their regulated levels, so the pump
+* runs until VOUT enters its band and every boost node is refreshed before
+* the first pause; the short power-down then meets plates, boost nodes and V1
+* as regulation leaves them. Started at the regulated levels, V1 overshot VOUT
+* at the first transition and a stage 2 boost node stood 2.27 V over V1
+* through the pause that followed (design notes 49 and 50).
 
-.ic v(vout)=4.0 v(xdut.v1)={1.82*vdd} v(xdut.vpump)={vdd}
+.ic v(vout)=3.75 v(xdut.v1)={1.7*vdd} v(xdut.vpump)={vdd}
 
 .control
 save vout en ready switch_v plate_high plate_low

@@ -6,7 +6,7 @@
 
 Xctrl  CLK EN CMP HOLD_CLK GCLK RUN PD READY VDD VSS                         glodub_ctrl
 Xphase GCLK RUN EQ_OFF PDL STOP UPA UPB DNA_N DNB_N DNAE_N DNBE_N EQ EQB STOPD VDD VSS glodub_phase
-Xs1    VPUMP V1 UPA UPB DNA_N DNB_N DNAE_N DNBE_N EQ EQB STOPD VPUMP VDD VSS glodub_stage1
+Xs1    VPUMP V1 UPA UPB DNA_N DNB_N DNAE_N DNBE_N EQ EQB STOPD PDL VPUMP VDD VSS glodub_stage1
 Xs2    V1 VOUT UPA UPB DNA_N DNB_N DNAE_N DNBE_N EQ EQB STOPD VPUMP VDD VSS  glodub_stage2
 Xcmp   VOUT VREF BIASN PD CMP VDD VSS                                        glodub_comparator
 Xpd    PD VPUMP VOUT IBIAS BIASN STOP PDL VDD VSS                            glodub_powerdown

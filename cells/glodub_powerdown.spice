@@ -4,7 +4,7 @@
 
 .subckt glodub_powerdown PD VPUMP VOUT IBIAS BIASN STOP PDL VDD VSS
 
-XPDI  PDB   PD    VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ local enable; its 1.2 pF load slows PDB to match HGATE
+XPDI  PDB   PD    VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ local enable
 XPDN  PDB   PD    VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ local enable
 
 * ----------------------------------------------------------------------------
@@ -23,14 +23,22 @@ XHDR  VPUMP HGATE VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=120  l=0.15 ad=34.8 
 * fast_hot. The gate is pulled up hard, so power-down opens the header at
 * once.
 *
-* HGATE's rise at power-down lifted VPUMP by 50 mV through XHMC, and the
-* plates that stage 1 holds at VPUMP stood 50 mV over VDD. XHMK, the same
-* capacitor from PDB, takes that charge back.
+* HGATE's rise at power-down lifts VPUMP through XHMC, and the plates that
+* stage 1 holds at VPUMP stood up to 49 mV over VDD. XHMK, the same
+* capacitor, takes that charge back from HGK, which falls as HGATE rises:
+* XHKN matches XHUP, and both start as PDB falls. Driven from PDB itself,
+* XHMK moved a whole edge ahead of HGATE, while the header was still on and
+* returned its charge to VDD, so it cancelled nothing (design notes 52).
+* HGK rises over about a microsecond as the soft start lowers HGATE.
 
 XHUP  HGATE PDB   VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ opens the header within a few ns
 XHDN  HGATE BIASN VSS   VSS   sky130_fd_pr__nfet_01v8     w=2    l=4    ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1 uA unit of the bias mirror
 XHMC  HGATE VPUMP sky130_fd_pr__cap_mim_m3_1 w=24 l=24                                           $ 1.2 pF Miller, sets the VPUMP slope with XHDN
-XHMK  VPUMP PDB   sky130_fd_pr__cap_mim_m3_1 w=24 l=24                                           $ matches XHMC, so PDB's fall cancels HGATE's rise on VPUMP
+XHMK  VPUMP HGK   sky130_fd_pr__cap_mim_m3_1 w=24 l=24                                           $ matches XHMC, so HGK's fall cancels HGATE's rise on VPUMP
+XPBP  PDBB  PDB   VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ PDB inverted, within a gate delay of XHUP's turn-on
+XPBN  PDBB  PDB   VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ minimum
+XHKP  HGK   PDBB  VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ a few uA, so HGK's rise on re-enable spreads over the soft start
+XHKN  HGK   PDBB  VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.8  l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18  $ about XHUP's current, so HGK falls as HGATE rises
 XDEC1 VPUMP VSS   sky130_fd_pr__cap_mim_m3_1 w=50 l=50                                           $ 5 pF, carries the plate edges
 XDEC2 VPUMP VSS   sky130_fd_pr__cap_mim_m3_1 w=50 l=50                                           $ 5 pF, carries the plate edges
 XDEC3 VPUMP VSS   sky130_fd_pr__cap_mim_m3_1 w=50 l=50                                           $ 5 pF, holds the VPUMP sag under the 15 ns edges
@@ -53,14 +61,32 @@ XREP  DET   PD    VPUMP VPUMP sky130_fd_pr__pfet_01v8     w=0.42 l=0.2  ad=0.121
 XSK1  DET   STOP  SINK  VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ two long devices, a few uA, off once started
 XSK2  SINK  STOP  VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ second of the pair
 
-* STARTED = NOR(PD, STOPX), STOPX = NOR(DET, STARTED), STOP = not STARTED
+* The start also waits for the header. After a short power-down VPUMP still
+* clears the level while the soft start has HGATE near VDD for about 1 us, and
+* a pump started then drew VPUMP down until V1 stood over twice VPUMP and a
+* bottom plate went to -0.19 V (design notes 49 and 50). XHRP is the header
+* device at a 50th of its width against a 1 uA unit of the bias mirror, so
+* HON rises once the header carries about 50 uA, early in the soft start:
+* from a discharged VPUMP it rises before VPUMP reaches the level, and
+* wake-up loses nothing. A replica of 0.42 um against the STOP sink rose only
+* once VPUMP neared VDD, and cost 0.5 us of wake-up at tt; one of 6 um, 20 uA,
+* let VPUMP sag 0.22 to 0.24 V at the restart after a short power-down.
+
+XHRP  HON   HGATE VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=2.4  l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38  $ the header's length at a 50th of its width
+XHK1  HON   BIASN HSINK VSS   sky130_fd_pr__nfet_01v8     w=2    l=4    ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1 uA unit of the bias mirror, as XHDN
+XHK2  HSINK STOP  VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ off once started, so the replica draws nothing while pumping
+XHCL  HON   PD    VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds HON low in power-down, when the mirror is off
+
+* STARTED = NOR(PD, STOPX), STOPX = NOR(DET and HON, STARTED), STOP = not STARTED
 XLP1  LM1   PD    VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ hvt against power-down leakage
 XLP2  STARTED STOPX LM1 VDD   sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ two in series
 XLN1  STARTED PD  VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
 XLN2  STARTED STOPX VSS VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
 XLP3  LM2   DET   VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ hvt against power-down leakage
+XLP5  LM2   HON   VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ either input low holds STOPX up
 XLP4  STOPX STARTED LM2 VDD   sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ two in series
-XLN3  STOPX DET   VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
+XLN3  STOPX DET   LN3   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
+XLN5  LN3   HON   VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ in series: DET and HON set the latch
 XLN4  STOPX STARTED VSS VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
 XSTP  STOP  STARTED VDD VDD   sky130_fd_pr__pfet_01v8_hvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ drives the phase generator's stop order and its wire
 XSTN  STOP  STARTED VSS VSS   sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ about equal edges

@@ -2,7 +2,7 @@
 * glodub_stage1.spice  First cross-coupled doubler, VPUMP to V1
 * ============================================================================
 
-.subckt glodub_stage1 VIN VOUT UPA UPB DNA_N DNB_N DNAE_N DNBE_N EQ EQB STOP VPUMP VDD VSS
+.subckt glodub_stage1 VIN VOUT UPA UPB DNA_N DNB_N DNAE_N DNBE_N EQ EQB STOP PDL VPUMP VDD VSS
 
 * ----------------------------------------------------------------------------
 * Cross-coupled switches
@@ -128,6 +128,14 @@ XPNB  GNB  DNB_N VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=3    l=0.15 ad=0.87  
 XNNB  GNB  DNB_N VSS   VSS   sky130_fd_pr__nfet_01v8     w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58   $ final gate in about 2 ns
 XPDB  BB   GPB   VPUMP VPUMP sky130_fd_pr__pfet_01v8     w=30   l=0.2  ad=8.7   as=8.7   pd=60.58 ps=60.58  $ 1.5 times the PMOS switch Ron
 XNDB  BB   GNB   VSS   VSS   sky130_fd_pr__nfet_01v8     w=8    l=0.15 ad=2.32  as=2.32  pd=16.58 ps=16.58  $ 1.5 times the NMOS switch Ron
+
+* Late power-down. PDL turns the pull-ups off, and these weak devices lower
+* the high plate while the pull-downs wait for the phase generator's PDLD,
+* some tens of ns later. With the switches reset the top plate carries no charge,
+* and the final pull-down took the freed plate down at several V/ns and
+* pulled the other plate 34 mV below VSS at fast_hot (design notes 51).
+XWKA  BA   PDL   VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ tens of uA: the freed plate falls at about 0.1 V/ns
+XWKB  BB   PDL   VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ matches XWKA
 
 * ----------------------------------------------------------------------------
 * Equalisation switch

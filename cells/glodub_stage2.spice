@@ -107,17 +107,24 @@ XCB4  TB BB sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5   $ 2 pF unit
 * from the clock-held level that put V1 1.003 VDD over VPUMP. Lowered, the
 * delivering plate draws its charge from VOUT through its PMOS switch, and
 * from V1 through its reset NMOS switch where that PMOS is weak (V1 fell
-* 0.28 V in pdclk at fast_hot). The edge pulls the other bottom plate 50 to
-* 83 mV below VSS, which pdclk_stress still counts.
+* 0.28 V in pdclk at fast_hot). STOP turns the pull-ups off at once and
+* lowers the high plate through XWKA or XWKB alone, while the low plate stays
+* on its own pull-down: with the switches off the top plate carries no
+* charge, and the final pull-down took the plate down in 0.2 ns and pulled
+* the other plate 74 mV below VSS through the switches' gates. STOPL, STOP
+* delayed until the freed plate has fallen, then puts both final pull-downs
+* on, because the weak device alone let the discharge pull a plate 0.19 V
+* below VSS (design notes 51).
 
 XPPA  GPA  UPA   VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ final gate in about 2 ns
 XPPA2 GPA  STOPB VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ STOP turns the pull-up off
 XNPA  GPA  UPA   MPA   VSS   sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ two in series, as fast as one of 0.5 um
 XNPA2 MPA  STOPB VSS   VSS   sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ two in series
 XPNA  GNA  DNA_N VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ final gate in about 2 ns
-XPNA2 GNA  STOPB VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ STOP turns the pull-down on
+XPNA2 GNA  STOPL VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ STOPL turns the pull-down on
 XNNA  GNA  DNA_N MNA   VSS   sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ two in series, as fast as one of 0.5 um
-XNNA2 MNA  STOPB VSS   VSS   sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ two in series
+XNNA2 MNA  STOPL VSS   VSS   sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ two in series
+XWKA  BA   STOP  VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ tens of uA: the freed plate falls about 1 V/ns, not 4 V/ns
 XPDA  BA   GPA   VPUMP VPUMP sky130_fd_pr__pfet_01v8     w=12   l=0.2  ad=3.48  as=3.48  pd=24.58 ps=24.58  $ 1.5 times XMPA's Ron
 XNDA  BA   GNA   VSS   VSS   sky130_fd_pr__nfet_01v8     w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ 1.5 times XMNA's Ron
 
@@ -126,11 +133,15 @@ XPPB2 GPB  STOPB VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29  
 XNPB  GPB  UPB   MPB   VSS   sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ two in series, as fast as one of 0.5 um
 XNPB2 MPB  STOPB VSS   VSS   sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ two in series
 XPNB  GNB  DNB_N VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ final gate in about 2 ns
-XPNB2 GNB  STOPB VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ STOP turns the pull-down on
+XPNB2 GNB  STOPL VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ STOPL turns the pull-down on
 XNNB  GNB  DNB_N MNB   VSS   sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ two in series, as fast as one of 0.5 um
-XNNB2 MNB  STOPB VSS   VSS   sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ two in series
+XNNB2 MNB  STOPL VSS   VSS   sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ two in series
+XWKB  BB   STOP  VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ tens of uA: the freed plate falls about 1 V/ns, not 4 V/ns
 XSTP  STOPB STOP  VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ local STOP inverter
 XSTN  STOPB STOP  VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58   $ local STOP inverter
+XSLP  STOPL STOP  VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ STOPL rises within a ns as STOP falls
+XSLN  STOPL STOP  VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=8    ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ a few uA into XSLC, so STOPL falls some ns after STOP rises
+XSLC  VSS   STOPL VSS   VSS   sky130_fd_pr__nfet_01v8     w=2    l=2    ad=0.58  as=0.58  pd=4.58 ps=4.58   $ 34 fF gate capacitor for the delay
 XPDB  BB   GPB   VPUMP VPUMP sky130_fd_pr__pfet_01v8     w=12   l=0.2  ad=3.48  as=3.48  pd=24.58 ps=24.58  $ 1.5 times XMPB's Ron
 XNDB  BB   GNB   VSS   VSS   sky130_fd_pr__nfet_01v8     w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ 1.5 times XMNB's Ron
 

@@ -738,3 +738,77 @@ The sign-off run of 46e6b1a left three findings in the new benches:
 - pdshort at slow_cold ended at 6.5 us before READY, so its rows gave no
   figure. EN now falls at 2 us and the run ends at 8 us, and pdclk starts
   its power-down at 2 us as well.
+
+50 The pump restarted before the header conducted
+--------------------------------------------------
+
+After a short power-down VPUMP still clears the start level, but the soft
+start holds HGATE near VDD for about a microsecond, so the pump ran from the
+decoupling capacitors alone (note 49). The start now also needs HON, from a
+replica of the header at its own length. A replica of 0.42 um against the
+start detector's sink fired only once VPUMP neared VDD, because in the soft
+start the header carries a few hundred microamps at most: load20 at tt on a
+scratch copy gave wake_up 6.62 us against 6.12 us and drain_forward_ua
+1240 uA against 585 uA. A replica of 6 um, a 20th of the header, against a
+1 uA unit of the bias mirror fired at about 20 uA and cost no wake-up
+(6.12 us at tt, 8.22 us at slow_cold), but after a short power-down the pump
+then ran while the header still carried little, and VPUMP sagged by 0.22 to
+0.24 V, so that V1 again stood over twice VPUMP at the first transitions and
+a plate went to -44 mV at tt and -71 mV at slow_cold (scratch runs of
+pdshort). The replica is now 2.4 um, a 50th, and fires at about 50 uA:
+pdshort_stress 1.0175 at tt and 1.0192 at slow_cold on scratch runs, with
+READY 2.52 and 3.32 us after EN. The benches of pdshort and pdclk also start
+with VOUT at 3.75 V and V1 at 1.7 VDD, below regulation, so that the pump
+refreshes every boost node before the first pause, and the boost node of
+note 49 is gone.
+
+51 A plate freed by the reset fell at the final pull-down's speed
+-----------------------------------------------------------------
+
+With the stage nodes saved, pdclk at fast_hot put stage 2's BB 74 mV below
+VSS 3 ns after EN fell: STOP took the delivering plate BA down through the
+final pull-down, and with both switches reset its top plate carried no
+charge, so the plate fell 0.86 V in 0.2 ns and the top plate's edge reached
+the other plate through the switches' gates. Stage 1 did the same at PDL,
+34 mV at fast_hot. STOP and PDL now turn the pull-ups off at once and lower
+the high plate through a weak device of 0.42 by 1 um, about 1 V/ns in stage
+2 and 0.1 V/ns in stage 1, and the final pull-downs follow on STOPL and PDLD,
+each a long NMOS into a gate capacitor. With PDLD's capacitor at 34 fF the
+pull-down came 8 ns after PDL at fast_hot, before stage 1's plate had
+fallen, and the other plate still went 37 mV below VSS; it is now 0.2 pF. The weak devices alone let the discharge pull a plate
+0.19 V below VSS (scratch run at fast_hot), so the hand-over stays. Scratch
+runs of pdclk with stage 2 extracted gave 1.0048 at tt (CLK stopped low),
+1.0035 at slow_cold and 1.0071 at fast_hot (CLK stopped high), from 1.039,
+1.031 and 1.145; what is left are plates 6 to 14 mV past their rails at the
+last transition before EN falls and at PDLD, the mechanism of device_stress.
+
+52 The header's kick cancellation moved a whole edge early
+----------------------------------------------------------
+
+XHMK was to take back the charge that HGATE's rise puts on VPUMP at
+power-down, but it was driven from PDB, which falls first and makes HGATE
+rise: with HGATE and PDB saved, pdclk at slow_cold showed PDB down from 2046
+to 2058 ns while the header was fully on and returned the charge to VDD, and
+HGATE rising from 2058 to 2080 ns while VPUMP rose by 52 mV. XHMK now hangs
+from HGK, which an NMOS matched to XHUP pulls down as HGATE rises. With it,
+the held stage 1 plate stayed at 1.6174 V at slow_cold (VDD 1.62 V), and
+VPUMP fell 0.16 V below VDD at fast_hot, where the header stays on for more
+of HGATE's rise; a VPUMP under VDD only lowers the held plate. A slower PDB
+(0.42 by 2 um pull-down) was tried first and moved both edges together,
+which left 42 mV.
+
+53 Start-up NMOS switches from the boost nodes reverted their charge
+--------------------------------------------------------------------
+
+As a third attempt at the drains of note 45, each top plate got an NMOS of
+4 um (2 um in stage 2) to its stage's output, gated by the opposite boost
+node, which stands at VIN + 0.81 VDD while the plate delivers, so that the
+device conducts at start-up, while V1 leads VIN by less than a threshold,
+and is off in regulation. load20 at tt with both stages as schematics
+(scratch copy) gave drain_forward_ua 369 uA against 647 uA and
+top_plate_forward_mv 925 mV against 924 mV, but wake_stress 1.334, with a
+bottom plate at -0.60 V: an NMOS conducts both ways, and while the lifted
+plate is still rising after EQ the boost node is already high, so V1 ran
+back into the plate. Not kept. A start-up switch must conduct one way only,
+as the PMOS does, so the cure left is the PMOS gate boost of the reference
+paper's Fig. 3.

@@ -39,9 +39,10 @@ set devices {
     XNPA   sky130_fd_pr__nfet_01v8      1     0.15  1      UPA
     XNPA2  sky130_fd_pr__nfet_01v8      1     0.15  1      STOPB
     XPNA   sky130_fd_pr__pfet_01v8_hvt  1     0.15  1      DNA_N
-    XPNA2  sky130_fd_pr__pfet_01v8_hvt  1     0.15  1      STOPB
+    XPNA2  sky130_fd_pr__pfet_01v8_hvt  1     0.15  1      STOPL
     XNNA   sky130_fd_pr__nfet_01v8      1     0.15  1      DNA_N
-    XNNA2  sky130_fd_pr__nfet_01v8      1     0.15  1      STOPB
+    XNNA2  sky130_fd_pr__nfet_01v8      1     0.15  1      STOPL
+    XWKA   sky130_fd_pr__nfet_01v8      0.42  1     1      STOP
     XPDA   sky130_fd_pr__pfet_01v8      12    0.2   2      GPA
     XNDA   sky130_fd_pr__nfet_01v8      4     0.15  1      GNA
     XPPB   sky130_fd_pr__pfet_01v8_hvt  1     0.15  1      UPB
@@ -49,11 +50,15 @@ set devices {
     XNPB   sky130_fd_pr__nfet_01v8      1     0.15  1      UPB
     XNPB2  sky130_fd_pr__nfet_01v8      1     0.15  1      STOPB
     XPNB   sky130_fd_pr__pfet_01v8_hvt  1     0.15  1      DNB_N
-    XPNB2  sky130_fd_pr__pfet_01v8_hvt  1     0.15  1      STOPB
+    XPNB2  sky130_fd_pr__pfet_01v8_hvt  1     0.15  1      STOPL
     XNNB   sky130_fd_pr__nfet_01v8      1     0.15  1      DNB_N
-    XNNB2  sky130_fd_pr__nfet_01v8      1     0.15  1      STOPB
+    XNNB2  sky130_fd_pr__nfet_01v8      1     0.15  1      STOPL
+    XWKB   sky130_fd_pr__nfet_01v8      0.42  1     1      STOP
     XSTP   sky130_fd_pr__pfet_01v8_hvt  1     0.15  1      STOP
     XSTN   sky130_fd_pr__nfet_01v8      0.5   0.15  1      STOP
+    XSLP   sky130_fd_pr__pfet_01v8_hvt  1     0.15  1      STOP
+    XSLN   sky130_fd_pr__nfet_01v8      0.42  8     1      STOP
+    XSLC   sky130_fd_pr__nfet_01v8      2     2     1      STOPL
     XPDB   sky130_fd_pr__pfet_01v8      12    0.2   2      GPB
     XNDB   sky130_fd_pr__nfet_01v8      4     0.15  1      GNB
     XNEQ   sky130_fd_pr__nfet_01v8      4     0.15  1      EQ
@@ -87,12 +92,13 @@ set groups {
     island_p     VOUT   1.5   {{XMPA TA VOUT} {XMPB TB VOUT} {XMPB VOUT TB} {XMPA VOUT TA}}
     boost_n      VSS    3.5   {{XN1A VSS KA} {XN2A KA VSS} {XN2B VSS KB} {XN1B KB VSS}}
     boost_p      VDD    2.5   {{XP1A VDD PKA} {XP2A PKA KA} {XP2B KB PKB} {XP1B PKB VDD}}
-    driver_n     VSS    2.5   {{XNPA2 VSS MPA} {XNPA MPA GPA} {XNNA2 VSS MNA} {XNNA MNA GNA}
-                               {XNDA BA VSS} {XNEQ BA BB} {XNDB VSS BB} {XNNB GNB MNB}
-                               {XNNB2 MNB VSS} {XNPB GPB MPB} {XNPB2 MPB VSS} {XSTN STOPB VSS}}
+    driver_n     VSS    2.5   {{XNPA2 VSS MPA} {XNPA MPA GPA} {XNNA2 VSS MNA} {XNNA MNA GNA} {XWKA VSS BA}
+                               {XNDA BA VSS} {XNEQ BA BB} {XNDB VSS BB} {XWKB BB VSS} {XNNB GNB MNB}
+                               {XNNB2 MNB VSS} {XNPB GPB MPB} {XNPB2 MPB VSS} {XSTN STOPB VSS}
+                               {XSLN STOPL VSS} {XSLC VSS VSS}}
     driver_p     VDD    2.5   {{XPPA GPA VDD} {XPPA2 VDD GPA} {XPNA GNA VDD} {XPNA2 VDD GNA}
                                {XPEQ BA BB} {XPNB2 GNB VDD} {XPNB VDD GNB} {XPPB2 GPB VDD}
-                               {XPPB VDD GPB} {XSTP STOPB VDD}}
+                               {XPPB VDD GPB} {XSTP STOPB VDD} {XSLP STOPL VDD}}
     driver_pump  VPUMP  2.0   {{XPDA BA VPUMP} {XPDB BB VPUMP} {XPDB VPUMP BB} {XPDA VPUMP BA}}
 }
 set unit_gap 0.7
@@ -112,9 +118,9 @@ set island_end 1.5
 # and KB below it with each clock beside its own gate, to keep one gate's
 # boost edge off the other.
 
-set upper_nets {NGA VIN NGB TB TA UPA DNA_N UPB DNB_N DNAE_N DNBE_N EQ EQB GPA GNA GPB GNB RG RM STOP STOPB}
-set lower_nets {TA TB VIN VOUT GPA GNA GPB GNB BA BB VDD VPUMP VSS PKA PKB NGA KA KB NGB RG RM STOP MPA MNA MPB MNB STOPB}
-set straps     {VIN GPA GNA GPB GNB RM STOP STOPB}
+set upper_nets {NGA VIN NGB TB TA UPA DNA_N UPB DNB_N DNAE_N DNBE_N EQ EQB GPA GNA GPB GNB RG RM STOP STOPB STOPL}
+set lower_nets {TA TB VIN VOUT GPA GNA GPB GNB BA BB VDD VPUMP VSS PKA PKB NGA KA KB NGB RG RM STOP MPA MNA MPB MNB STOPB STOPL}
+set straps     {VIN GPA GNA GPB GNB RM STOP STOPB STOPL}
 set strap_gap  1.5
 set track_y0   9.5
 set track_step 1.0
