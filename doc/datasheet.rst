@@ -29,14 +29,19 @@ simulates its extraction.
 
 Every node of both stages keeps a path to its stage's rails through each
 mode change. The powerdown block raises STOP in power-down and until VPUMP
-clears the threshold of a replica of the switch PMOS, a level latched once
-taken. STOP stops the transitions and takes both boost clocks low, and one
-lag later each stage resets both boost nodes to its input. Stage 1 keeps its
-plates as the last transition set them while the pull-down discharges the
-output from the top, so V1 follows VOUT through stage 2's start-up bypass
-and VPUMP follows V1, and takes them low 1.4 us after EN falls (PDL). Stage
-2 takes its plates low at once. After STOP falls the resets release first,
-and the boost clocks wait for the first transition.
+clears the threshold of a replica of the switch PMOS and a replica of the
+header carries about 50 uA, a start latched once taken. STOP stops the
+transitions and takes both boost clocks low, and one lag later each stage
+resets both boost nodes to its input. Stage 1 keeps its plates as the last
+transition set them while the pull-down discharges the output from the top,
+so V1 follows VOUT through stage 2's start-up bypass and VPUMP follows V1,
+and takes them low 1.4 us after EN falls (PDL). Stage 2 takes its plates
+low at once. In both stages the pull-ups let go at once, a weak device
+lowers the high plate, whose top plate is free once the switches are reset,
+and the final pull-downs follow after a delay, so that no freed plate is
+pulled down at the driver's full speed. The header's gate is cancelled on
+VPUMP by a capacitor driven in step with it. After STOP falls the resets
+release first, and the boost clocks wait for the first transition.
 
 2 Block diagram
 ---------------
@@ -101,7 +106,7 @@ Load                100 pF and 0 to 20 uA (50 uA in the model)
 
 The table gives every row of the specification at the three corners.
 Transistor figures are from ``signoff run signoff/glodub.toml`` in the
-.ci/run of commit e37e90a in a clean clone, with every block but stage 2
+.ci/run of commit 77f1776 in a clean clone, with every block but stage 2
 simulated as its schematic and stage 2 as its drawn layout, extracted with
 capacitance only. The model row compares the fitted model with the same
 extracted macro. Rows marked missed are listed, with their cause and
@@ -123,10 +128,10 @@ under the 0.5 uA limit. The correction is computed from the kit's model
 card, not simulated.
 
 The smallest margins among the met rows, each as a share of the nearer
-limit, are plate_edge_ns (14.82 of 15 ns, 1.2%), vout_mean_0u and
-vout_mean_20u (4.026 and 4.022 V, 2.3% and 2.5%) and efficiency (52.86%,
-5.7%), all at fast_hot, then wake_pwell_forward_ua and pwell_forward_ua at
-fast_hot (78.4 and 78.1 uA, 22%) and wake_up at slow_cold (8.22 us, 18%).
+limit, are plate_edge_ns (14.86 of 15 ns, 0.9%), vout_mean_0u and
+vout_mean_20u (4.026 and 4.023 V, 2.3% and 2.4%) and efficiency (52.98%,
+6.0%), all at fast_hot, then pwell_forward_ua and wake_pwell_forward_ua at
+fast_hot (80.0 and 80.3 uA, 20%) and wake_up at slow_cold (8.22 us, 18%).
 The controller's hold slack at the fast corner is 0.156 ns.
 
 6 Model
@@ -158,16 +163,20 @@ response at 20 uA takes from 3.0 to 3.92 V, and from these Ron, Ct, Iq,
 V_START and the idle current), the comparator's trip bench (levels, delay
 and divider current) and the header bench (VPUMP ramp and bias start). It
 then runs the model and a wake-up of the macro (wake.sp), and prints
-wake_error_pct. In the model bench of commit 46e6b1a the model woke in
-6.155, 7.955 and 5.155 us at tt, slow_cold and fast_hot, against 6.121,
-8.121 and 5.121 us for the extracted macro, errors of 0.56, 2.05 and 0.67%
-(limit 10%).
+wake_error_pct. In the model bench of the .ci/run of commit 77f1776 the
+model woke in 6.155, 7.955 and 5.255 us at tt, slow_cold and fast_hot,
+against 6.121, 8.121 and 5.121 us for the extracted macro, errors of 0.56,
+2.05 and 2.63% (limit 10%).
 
 The fitted Ct is 6.5 to 8.1% of C in that run, over the 3% that the plan
 budgeted for the top plates alone. The model's Ct stands for every loss
 that lowers the open-circuit level, reversion and the header's drop
-included. Iq with the clock held on is 62.2 uA at tt, and 71.8 uA with
-equalisation held off.
+included. Iq with the clock held on near the open-circuit level is 77.2 uA
+at tt, and 86.9 uA with equalisation held off (58.1 and 66.1 uA at
+slow_cold, 75.3 and 81.6 uA at fast_hot). The model bench of commit
+46e6b1a gave 62.2 and 71.8 uA at tt; the rise has not been traced yet.
+eqsave rose less, from 63.2 to 66.1 uA with equalisation, and efficiency at
+20 uA did not fall.
 
 The fitted parameters of each corner, the efficiency against load and a
 duty-cycled record follow. They come from ``make model-records`` on the
@@ -204,24 +213,27 @@ Stage 2 is drawn by a Magic script from the kit's device generators
 A B B A over B A A B, above one row of transistors: the switch island in its
 deep n-well, then the boost clock gates and the drivers, inside a substrate
 ring on VSS. The boost node resets stand at the end of the island's p-well,
-and their coupling capacitor beside the boost capacitors. The stage's well
+and their coupling capacitor beside the boost capacitors. The drivers' row
+also holds the weak pull-downs that lower a freed plate at STOP and the
+delay that hands the plates to the final pull-downs. The stage's well
 junctions stand at its ports in the top level, with areas from the drawing:
 1386 um2 of deep n-well and 1040 um2 of p-well.
 
 signoff/glodub_stage2.toml checks the stage alone and ends SIGNOFF PASS, with
-zero DRC errors in Magic and the kit's KLayout deck, an LVS match (67
+zero DRC errors in Magic and the kit's KLayout deck, an LVS match (72
 devices, 14 ports) and its planted layout fault caught by LVS. Its bench
 feeds the extracted stage from 2 VDD through 2.08 kohm and clocks it open
 loop into 200 pF and 20 uA, with STOP low. The figures below are from
-``signoff run signoff/glodub_stage2.toml`` of commit 46e6b1a; the wiring
+``signoff run signoff/glodub_stage2.toml`` in the .ci/run of commit 77f1776
+in a clean clone; the wiring
 capacitance is the sum of the capacitors in its extracted netlist.
 
 ========================== ================ ======== ========= ========
 Figure                     Limit            tt       slow_cold fast_hot
 ========================== ================ ======== ========= ========
 stage2_output (extracted)  at least 4.12 V  5.192    4.646     5.729
-Area, drawn (um2)                           31406
-Wiring capacitance (fF)                     2073
+Area, drawn (um2)                           35487
+Wiring capacitance (fF)                     2171
 ========================== ================ ======== ========= ========
 
 .. image:: glodub_stage2_layout.png
@@ -230,35 +242,35 @@ The rest of the macro is not drawn. Its area is estimated from the device
 areas of the schematics (``python3 scripts/area.py``), which count w l for
 each MIM capacitor and poly resistor and w l plus the drain and source areas
 for each transistor, and nothing for spacing, wells or wiring. The drawn
-stage 2 takes 3.8 times its own device area (8331 um2).
+stage 2 takes 4.3 times its own device area (8341 um2).
 
 ====================== ================ ===========================
 Part                   Area (um2)       Source
 ====================== ================ ===========================
-Stage 2                31406            drawn
-Stage 1                24197            estimated, device area
+Stage 2                35487            drawn
+Stage 1                24199            estimated, device area
 Cres and V1 decoupling 52268            estimated, device area
 Comparator and divider 6799             estimated, device area
-Power-down and header  11867            estimated, device area
-Phase generator        104              estimated, device area
+Power-down and header  11883            estimated, device area
+Phase generator        125              estimated, device area
 Controller             350              estimated, cell area
-Total                  126991           estimated
+Total                  131111           estimated
 ====================== ================ ===========================
 
 The estimate is a lower bound for the undrawn blocks. MIM arrays such as
-Cres pack close to their device area, while switch islands take about 3.8
-times theirs as stage 2 does.
+Cres pack close to their device area, while stage 2 takes 4.3 times its
+own, most of it in the row of small devices and its wiring channels.
 
 9 Power-down and no-load currents
 ---------------------------------
 
 The supply current counts the VDD pin and the bench's 1 uA bias mirror. With
-EN low and the clock running, the macro draws 0.45 uA at fast_hot
+EN low and the clock running, the macro draws 0.46 uA at fast_hot
 (powerdown bench, stage 2 extracted, limit 2 uA) and the output falls below
-2.0 V within 0.90, 1.13 and 0.85 us at tt, slow_cold and fast_hot. Regulating
-with no load it draws 9.80 uA at tt (load0 bench, stage 2 extracted, limit
+2.0 V within 0.90, 1.11 and 0.84 us at tt, slow_cold and fast_hot. Regulating
+with no load it draws 9.85 uA at tt (load0 bench, stage 2 extracted, limit
 30 uA), with the divider as the only load on VOUT. These figures are from
-the sign-off run of commit 46e6b1a.
+the .ci/run of commit 77f1776.
 
 10 Noise
 --------
@@ -299,9 +311,10 @@ their cause and the attempts recorded in the design notes. They are
 device_stress, wake_stress, powerdown_stress, pdhold_stress, pdclk_stress,
 pdshort_stress, drain_forward_ua, top_plate_forward_mv and eq_saving, the
 stretch rows efficiency_stretch and eq_saving_stretch, and the CI time
-against the 30 minutes aimed at. In the load20, powerdown and pdhold
-benches the switches, boost nodes and resets stay within VDD, and what the
-stress rows count is bottom plates driven 20 to 80 mV past their rails by
-driver edges. pdclk and pdshort at fast_hot also show a stage 2 boost node
-2.27 V over V1, left by those benches' start from an initial condition. The
-stage 1 drains conduct while V1 leads VPUMP by less than a PMOS threshold.
+against the 30 minutes aimed at. In every bench the switches, boost nodes
+and resets stay within VDD, and what the stress rows count is bottom plates
+driven past their rails by driver edges: 6 to 18 mV at power-down entry
+(pdclk, pdhold and the powerdown bench's discharge), and 27 to 77 mV at the
+driver edges of a wake-up or restart (wake_stress, pdshort and the
+powerdown bench's first wake-up and re-enable). The stage 1 drains conduct
+while V1 leads VPUMP by less than a PMOS threshold.

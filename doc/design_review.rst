@@ -280,7 +280,7 @@ status quotes an earlier figure, section 5 gives this revision's.
        extracted devices are renumbered, so their currents cannot be
        probed by name).
      - load20 drain1_ua, drain2_forward_mv from EN to READY
-     - Own rows since the stage 2 build (section 5, B15): drain_forward_ua 585, 680 and 596 uA and top_plate_forward_mv 923, 987 and 785 mV, missed; listed
+     - Own rows since the stage 2 build (section 5, B15): drain_forward_ua 641, 689 and 639 uA and top_plate_forward_mv 924, 987 and 785 mV, missed; listed
    * - B8
      - The whole sign-off took about 50 minutes.
      - Minor
@@ -288,7 +288,7 @@ status quotes an earlier figure, section 5 gives this revision's.
        started below its lower threshold and averaged over two cycles
        (design notes 29).
      - CI time
-     - .ci/run took 3603 s (60.1 minutes) on 8 cores in a clean clone of e37e90a, with the pdclk and pdshort benches added; the previous revision's took 29.9 to 33.3 minutes; the 30 minutes aimed at are not met, listed as ci_time
+     - .ci/run took 3983 s (66.4 minutes) on 8 cores in a clean clone of 77f1776 (60.1 minutes for e37e90a, 29.9 to 33.3 before the pdclk and pdshort benches); the 30 minutes aimed at are not met, listed as ci_time
 
 4 Findings on the model and the controller
 ------------------------------------------
@@ -375,10 +375,9 @@ The build with stage 2 drawn was re-run in a clean clone and read with the
 stage nodes saved, and the plan's revision was then read by hand against the
 specification. The table below lists each finding, its fix in this revision
 and the run that covers it. Unless a row says otherwise, figures are from
-``signoff run signoff/glodub.toml`` of commit 46e6b1a, and for pdclk and
-pdshort from the .ci/run of e37e90a in a clean clone, on the schematic with
-stage 2 extracted (capacitance only), at tt, slow_cold and fast_hot in that
-order.
+``signoff run signoff/glodub.toml`` in the .ci/run of commit 77f1776 in a
+clean clone, on the schematic with stage 2 extracted (capacitance only), at
+tt, slow_cold and fast_hot in that order.
 
 .. list-table::
    :header-rows: 1
@@ -398,9 +397,13 @@ order.
      - Fatal
      - Each boost node is reset to its stage's input while STOP is high, by
        XRSA and XRSB on a gate lifted from STOP and clamped to VIN; STOPD
-       orders the reset after the boost clocks (design notes 40).
+       orders the reset after the boost clocks (design notes 40). A plate
+       freed by the reset is lowered by a weak device before the final
+       pull-down takes it, the header's kick on VPUMP is cancelled from HGK,
+       and the start waits until the header conducts (design notes 50 to
+       52).
      - powerdown_stress, pdhold_stress, pdclk_stress, pdshort_stress
-     - Switches, boost nodes and resets within VDD in powerdown and pdhold (largest 1.940 V, 0.98 VDD, and 1.979 V, 0.9995 VDD, at fast_hot). Rows missed on bottom plates: powerdown_stress 1.0386, 1.0313 and 1.0348 (from 2.239, 2.161 and 2.274), pdhold_stress 1.0206 (from 1.531), pdclk_stress 1.039, 1.031 and 1.145 and pdshort_stress 1.106, 1.073 and 1.145, the fast_hot figures set by a boost node left 2.27 V over V1 by the benches' start from an initial condition (design notes 49); pdclk_junction_ua, pdshort_junction_ua and pdshort_ready met; listed
+     - Switches, boost nodes and resets within VDD in every bench (largest 1.948 V, 0.984 VDD, in powerdown and 1.963 V, 0.991 VDD, in pdhold at fast_hot). Rows missed on bottom plates: powerdown_stress 1.0428, 1.0217 and 1.0161 (from 2.239, 2.161 and 2.274; the discharge alone 1.0049, 1.0055 and 1.0077, and the tt figure from the bench's first wake-up), pdhold_stress 1.0090 (from 1.531), pdclk_stress 1.0048, 1.0036 and 1.0070 (from 1.039, 1.031 and 1.145) and pdshort_stress 1.0176, 1.0192 and 1.0149 (from 1.106, 1.073 and 1.145); pdclk_junction_ua, pdshort_junction_ua and pdshort_ready met; listed
    * - B14
      - Power-down pulled every bottom plate low at once and collapsed V1
        into stage 1's top plates while VOUT was high.
@@ -409,16 +412,17 @@ order.
        its plates low on STOP; the header's soft-start capacitor is
        cancelled at power-down (design notes 41 and 43).
      - pwell_forward_ua, pdhold_pwell_forward_ua, pdclk_junction_ua
-     - Met: pwell_forward_ua 3.58, 0.050 and 78.1 uA (from 32.8, 0.40 and 221.2), pdhold_pwell_forward_ua 15.8 uA, pdclk_junction_ua 16.9, 14.4 and 23.6 uA, pdshort_junction_ua under 4 uA
+     - Met: pwell_forward_ua 4.84, 0.051 and 80.0 uA (from 32.8, 0.40 and 221.2), pdhold_pwell_forward_ua 16.1 uA, pdclk_junction_ua 17.3, 14.6 and 23.1 uA, pdshort_junction_ua under 3 uA
    * - B15
      - The stage 1 PMOS drains carry the wake-up charge (518 to 706 uA).
      - Serious
      - Pumping starts at a latched level from a replica of the switch PMOS.
        It does not cure the drains: a cross-coupled PMOS has VIN on its
        gate (design notes 45). Own rows drain_forward_ua and
-       top_plate_forward_mv.
+       top_plate_forward_mv. Start-up NMOS switches from the boost nodes
+       were tried and not kept (design notes 53).
      - drain_forward_ua, top_plate_forward_mv (load20)
-     - Missed: drain_forward_ua 585, 680 and 596 uA, top_plate_forward_mv 923, 987 and 785 mV; a second attempt with low-threshold switches (design notes 48) was not kept; listed
+     - Missed: drain_forward_ua 641, 689 and 639 uA, top_plate_forward_mv 924, 987 and 785 mV; low-threshold switches (design notes 48) and start-up NMOS switches (design notes 53) were not kept; listed
    * - B16, B20
      - A bottom plate is kicked 13 to 31 mV past VPUMP = VDD as its driver
        lets go before EQ.
@@ -426,13 +430,13 @@ order.
      - Out of reach in the lock after the recorded attempts (architecture
        Section 9.3); the redesign must not raise it.
      - device_stress
-     - Not raised: 1.0144, 1.0117 and 1.0131 (from 1.0155, 1.0120 and 1.0146); listed as out of reach, where signoff cannot read the lock's records (a 'tool:' pending row)
+     - Not raised: 1.0133, 1.0108 and 1.0123 (from 1.0155, 1.0120 and 1.0146); listed as out of reach, where signoff cannot read the lock's records (a 'tool:' pending row)
    * - B17, B21
      - EQ and EQB cost 6.9 uA of the 16.6 uA that equalisation saves.
      - Serious
      - Not in this revision: the EQ drive is the next piece of work.
      - eq_saving
-     - Open: eq_saving 11.26%; listed
+     - Open: eq_saving 11.41%; listed
    * - B18
      - divider_current at fast_hot is simulated without res_xhigh_po's
        temperature coefficient, and the datasheet described a replaced fit.
@@ -452,7 +456,7 @@ order.
      - Serious
      - The start level is latched from a replica of the switch PMOS.
      - wake_up at slow_cold, at most 9.0 us
-     - Met: wake_up at slow_cold 8.22 us (8.02 before), READY at the same times as before at tt and fast_hot
+     - Met: wake_up at slow_cold 8.22 us (8.02 before), READY at the same times as before at tt and fast_hot; the wait for the header costs none
    * - B23
      - A continuous leak on a boost node breaks the paused mode.
      - Serious
@@ -460,4 +464,4 @@ order.
        reset acts in STOP only. The reset's gate is held at VIN while the
        stage pumps (XRLA, XRLB).
      - device_stress and wake_stress (load20), load0
-     - No boost node leak; device_stress not raised; noload_current 9.80 uA and vout_mean_0u 4.026, 4.013 and 4.026 V (load0)
+     - No boost node leak; device_stress not raised; noload_current 9.85 uA and vout_mean_0u 4.018, 4.012 and 4.026 V (load0)

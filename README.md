@@ -28,7 +28,7 @@ READY ◄─┤          │◄─────CMP───────┌──�
 ## Results
 
 The figures below are from `signoff run signoff/glodub.toml` in the .ci/run
-of commit e37e90a in a clean clone, on the schematic of every block but
+of commit 77f1776 in a clean clone, on the schematic of every block but
 stage 2, which is simulated as its drawn layout, extracted with capacitance
 only. model_wake compares the
 model fitted at each corner with that extracted macro. The controller rows
@@ -41,37 +41,37 @@ the worse of CLK stopped low and high.
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
 | function_tt, function | regulating = 1 | 1 | 1 | 1 | load20 |
-| vout_mean_20u | 3.88 to 4.12 V | 4.006 | 4.003 | 4.022 | load20 |
-| vout_mean_0u | 3.88 to 4.12 V | 4.026 | 4.013 | 4.026 | load0 |
+| vout_mean_20u | 3.88 to 4.12 V | 4.011 | 4.004 | 4.023 | load20 |
+| vout_mean_0u | 3.88 to 4.12 V | 4.018 | 4.012 | 4.026 | load0 |
 | wake_up | at most 10 us | 6.12 | 8.22 | 5.12 | load20 |
-| ripple | at most 150 mV | 65.5 | 64.0 | 110.2 | load20 |
-| efficiency | at least 50% | 58.75 | 62.29 | 52.86 | load20 |
-| efficiency_stretch | at least 60% | 58.75, missed | 62.29 | 52.86, missed | load20 |
-| eq_saving | at least 15% | 11.26, missed |  |  | eqsave |
-| eq_saving_stretch | at least 25% | 11.26, missed |  |  | eqsave |
-| powerdown_current | at most 2 uA |  |  | 0.45 | powerdown |
-| powerdown_discharge | at most 10 us | 0.90 | 1.13 | 0.85 | powerdown |
-| noload_current | at most 30 uA | 9.80 |  |  | load0 |
-| device_stress | at most 1.0 | 1.0144, missed | 1.0117, missed | 1.0131, missed | load20 |
-| powerdown_stress | at most 1.0 | 1.0386, missed | 1.0313, missed | 1.0348, missed | powerdown |
+| ripple | at most 150 mV | 67.0 | 63.8 | 110.2 | load20 |
+| efficiency | at least 50% | 58.82 | 62.04 | 52.98 | load20 |
+| efficiency_stretch | at least 60% | 58.82, missed | 62.04 | 52.98, missed | load20 |
+| eq_saving | at least 15% | 11.41, missed |  |  | eqsave |
+| eq_saving_stretch | at least 25% | 11.41, missed |  |  | eqsave |
+| powerdown_current | at most 2 uA |  |  | 0.46 | powerdown |
+| powerdown_discharge | at most 10 us | 0.90 | 1.11 | 0.84 | powerdown |
+| noload_current | at most 30 uA | 9.85 |  |  | load0 |
+| device_stress | at most 1.0 | 1.0133, missed | 1.0108, missed | 1.0123, missed | load20 |
+| powerdown_stress | at most 1.0 | 1.0428, missed | 1.0217, missed | 1.0161, missed | powerdown |
 | trip_sigma (goal, stretch) | 3 sigma within 0.12 V with the mean error | 13.11 mV, 30 samples |  |  | trip |
 | divider_current | at most 0.5 uA | 0.308 | 0.268 | 0.364 | trip |
-| model_wake | at most 10% | 0.56 | 2.05 | 0.67 | model |
+| model_wake | at most 10% | 0.56 | 2.05 | 2.63 | model |
 | ready_reenable (own) | at most 10 us | 1.81 | 3.01 | 1.81 | reenable |
 | tap_error_mv (own) | at most 2 mV | 0.163 | 0.392 | 0.048 | tapstep |
-| plate_edge_ns (own) | at most 15 ns | 12.78 | 13.17 | 14.82 | load20 |
-| wake_stress (own) | at most 1.0 | 1.0205, missed | 1.0207, missed | 1.0179, missed | load20 |
-| wake_pwell_forward_ua (own) | at most 100 uA | 4.95 | 0.20 | 78.4 | load20 |
-| drain_forward_ua (own) | at most 100 uA | 585, missed | 680, missed | 596, missed | load20 |
-| top_plate_forward_mv (own) | at most 400 mV | 923, missed | 987, missed | 785, missed | load20 |
-| pwell_forward_ua (own) | at most 100 uA | 3.58 | 0.050 | 78.1 | powerdown |
-| pdhold_stress (own) | at most 1.0 |  |  | 1.0206, missed | pdhold |
-| pdhold_pwell_forward_ua (own) | at most 100 uA |  |  | 15.8 | pdhold |
-| pdclk_stress (own) | at most 1.0 | 1.039, missed | 1.031, missed | 1.145, missed | pdclk |
-| pdclk_junction_ua (own) | at most 100 uA | 16.9 | 14.4 | 23.6 | pdclk |
-| pdshort_stress (own) | at most 1.0 | 1.106, missed | 1.073, missed | 1.145, missed | pdshort |
-| pdshort_junction_ua (own) | at most 100 uA | 0.0003 | 0.0000002 | 3.62 | pdshort |
-| pdshort_ready (own) | at most 10 us | 2.22 | 3.12 | 1.82 | pdshort |
+| plate_edge_ns (own) | at most 15 ns | 12.79 | 13.23 | 14.86 | load20 |
+| wake_stress (own) | at most 1.0 | 1.0177, missed | 1.0199, missed | 1.0229, missed | load20 |
+| wake_pwell_forward_ua (own) | at most 100 uA | 14.4 | 0.15 | 80.3 | load20 |
+| drain_forward_ua (own) | at most 100 uA | 641, missed | 689, missed | 639, missed | load20 |
+| top_plate_forward_mv (own) | at most 400 mV | 924, missed | 987, missed | 785, missed | load20 |
+| pwell_forward_ua (own) | at most 100 uA | 4.84 | 0.051 | 80.0 | powerdown |
+| pdhold_stress (own) | at most 1.0 |  |  | 1.0090, missed | pdhold |
+| pdhold_pwell_forward_ua (own) | at most 100 uA |  |  | 16.1 | pdhold |
+| pdclk_stress (own) | at most 1.0 | 1.0048, missed | 1.0036, missed | 1.0070, missed | pdclk |
+| pdclk_junction_ua (own) | at most 100 uA | 17.3 | 14.6 | 23.1 | pdclk |
+| pdshort_stress (own) | at most 1.0 | 1.0176, missed | 1.0192, missed | 1.0149, missed | pdshort |
+| pdshort_junction_ua (own) | at most 100 uA | 0.0001 | 0.0000002 | 2.91 | pdshort |
+| pdshort_ready (own) | at most 10 us | 2.52 | 3.32 | 1.92 | pdshort |
 | trip_center (own) | 3.88 to 4.12 V | 4.001 | 4.001 | 4.002 | trip |
 | logic_bench | 0 failed checks | 0 of 247 |  |  | ctrl_bench |
 | logic_reset | 0 unknown outputs | 0 |  |  | ctrl_reset |
@@ -91,7 +91,7 @@ make test
 
 `make test` draws stage 2, runs `signoff run signoff/glodub_stage2.toml`,
 then `signoff run signoff/glodub.toml` and the pytest suite. .ci/run as a
-whole took 3603 s (60.1 minutes) on 8 cores in a clean clone of e37e90a,
+whole took 3983 s (66.4 minutes) on 8 cores in a clean clone of 77f1776,
 over the 30 minutes that the specification aims at.
 
 Other targets are listed below.
