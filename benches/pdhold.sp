@@ -24,7 +24,7 @@
 
 .control
 save vout en switch_v plate_high plate_low @d.xdut.xs1.dpw[id] @d.xdut.dpw2[id] @d.xdut.xs1.dpw[capcur] @d.xdut.dpw2[capcur]
-tran 1n 14u
+tran 1n 11u
 
 meas tran off_time when v(en)=$&half_vdd fall=1
 meas tran vout_off find v(vout) at=$&off_time

@@ -29,7 +29,7 @@
 save vout en ready switch_v plate_high plate_low
 + @d.xdut.xs1.dpw[id] @d.xdut.dpw2[id] @d.xdut.xs1.dpw[capcur] @d.xdut.dpw2[capcur]
 + @m.xdut.xs1.xmpa.msky130_fd_pr__pfet_01v8[ibd] @m.xdut.xs1.xmpb.msky130_fd_pr__pfet_01v8[ibd]
-tran 2n 8u
+tran 2n 7u
 
 meas tran off_time   when v(en)=$&half_vdd fall=1
 meas tran again_time when v(en)=$&half_vdd rise=2
