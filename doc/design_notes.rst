@@ -812,3 +812,16 @@ plate is still rising after EQ the boost node is already high, so V1 ran
 back into the plate. Not kept. A start-up switch must conduct one way only,
 as the PMOS does, so the cure left is the PMOS gate boost of the reference
 paper's Fig. 3.
+
+54 A wider stage 1 bypass raised the plates' kick after READY
+-------------------------------------------------------------
+
+Scratch runs of the powerdown bench at fast_hot put stage 1's p-well at
+97 to 102 uA at the restart, near its 100 uA limit, with a start-up replica
+of 6 um. As a cure the stage 1 start-up bypass was widened from 40 to 80 um,
+with the typed-in p-well scaled by the same area. load20 at fast_hot gave
+stress_ratio 1.042 against 1.012, a bottom plate at -83 mV after READY, and
+was not kept. With the replica at 2.4 um the .ci/run of 77f1776 gave
+pwell_forward_ua 80.0 uA and wake_pwell_forward_ua 80.3 uA at fast_hot with
+the 40 um bypass, 20% under the limit; the cause of the plate's kick with
+the wider bypass was not traced.

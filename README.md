@@ -28,7 +28,8 @@ READY ◄─┤          │◄─────CMP───────┌──�
 ## Results
 
 The figures below are from `signoff run signoff/glodub.toml` in the .ci/run
-of commit 77f1776 in a clean clone, on the schematic of every block but
+of commit 77f1776 in a clean clone (the .ci/run of f00c544, which starts
+the longest own benches first, gave the same figures), on the schematic of every block but
 stage 2, which is simulated as its drawn layout, extracted with capacitance
 only. model_wake compares the
 model fitted at each corner with that extracted macro. The controller rows
@@ -91,7 +92,7 @@ make test
 
 `make test` draws stage 2, runs `signoff run signoff/glodub_stage2.toml`,
 then `signoff run signoff/glodub.toml` and the pytest suite. .ci/run as a
-whole took 3983 s (66.4 minutes) on 8 cores in a clean clone of 77f1776,
+whole took 3663 s (61.0 minutes) on 8 cores in a clean clone of f00c544,
 over the 30 minutes that the specification aims at.
 
 Other targets are listed below.
