@@ -74,7 +74,7 @@ XEQBD EQB   EQX   VDD VSS phase_drive
 * high, and both its PMOS switches then tied V1 to stage 1's top plates: V1
 * fell by 1.1 V within 20 ns. By the time PDL rises VOUT has fallen below
 * V1. Stage 2 takes its own plates low on STOP. The pull-downs wait for
-* PDLD, some tens of ns after PDL, while stage 1's weak devices lower the high
+* PDLD, 32 to 42 ns after PDL, while stage 1's weak devices lower the high
 * plate, so that no free plate is taken down at the final pull-down's speed
 * (design notes 51). PDLD falls within two gate delays of PDL.
 *
@@ -92,7 +92,7 @@ XUPB  UPBE  PH2B  PDL  VDD VSS phase_nor2
 XDNA  DNAE0 PH2   PDLD VDD VSS phase_nor2
 XDNB  DNBE0 PH1   PDLD VDD VSS phase_nor2
 XPLP  PDLS  PDL   VDD  VDD sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58  $ PDLS rises within a ns as PDL falls
-XPLN  PDLS  PDL   VSS  VSS sky130_fd_pr__nfet_01v8     w=0.42 l=8    ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ a few uA into XPLC, so PDLS falls 40 ns or more after PDL rises
+XPLN  PDLS  PDL   VSS  VSS sky130_fd_pr__nfet_01v8     w=0.42 l=8    ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ a few uA into XPLC: PDLD follows PDL by 32 ns at fast_hot and 42 ns at slow_cold
 XPLC  VSS   PDLS  VSS  VSS sky130_fd_pr__nfet_01v8     w=5    l=5    ad=1.45   as=1.45   pd=10.58 ps=10.58 $ 0.2 pF gate capacitor: stage 1's weak devices take about 12 ns to free a plate at fast_hot
 XPLI  PDLD  PDLS  VDD  VSS phase_inv
 XBEA  DNAE1 DNAE0 VDD VSS phase_inv

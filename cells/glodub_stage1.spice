@@ -131,7 +131,7 @@ XNDB  BB   GNB   VSS   VSS   sky130_fd_pr__nfet_01v8     w=8    l=0.15 ad=2.32  
 
 * Late power-down. PDL turns the pull-ups off, and these weak devices lower
 * the high plate while the pull-downs wait for the phase generator's PDLD,
-* some tens of ns later. With the switches reset the top plate carries no charge,
+* 32 to 42 ns later. With the switches reset the top plate carries no charge,
 * and the final pull-down took the freed plate down at several V/ns and
 * pulled the other plate 34 mV below VSS at fast_hot (design notes 51).
 XWKA  BA   PDL   VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ tens of uA: the freed plate falls at about 0.1 V/ns

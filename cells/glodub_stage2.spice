@@ -140,7 +140,7 @@ XWKB  BB   STOP  VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=1    ad=0.1218
 XSTP  STOPB STOP  VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ local STOP inverter
 XSTN  STOPB STOP  VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58   $ local STOP inverter
 XSLP  STOPL STOP  VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ STOPL rises within a ns as STOP falls
-XSLN  STOPL STOP  VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=8    ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ a few uA into XSLC, so STOPL falls some ns after STOP rises
+XSLN  STOPL STOP  VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=8    ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ a few uA into XSLC: STOPL follows STOP by 10 to 12 ns, after the freed plate has fallen
 XSLC  VSS   STOPL VSS   VSS   sky130_fd_pr__nfet_01v8     w=2    l=2    ad=0.58  as=0.58  pd=4.58 ps=4.58   $ 34 fF gate capacitor for the delay
 XPDB  BB   GPB   VPUMP VPUMP sky130_fd_pr__pfet_01v8     w=12   l=0.2  ad=3.48  as=3.48  pd=24.58 ps=24.58  $ 1.5 times XMPB's Ron
 XNDB  BB   GNB   VSS   VSS   sky130_fd_pr__nfet_01v8     w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ 1.5 times XMNB's Ron

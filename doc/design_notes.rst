@@ -775,7 +775,10 @@ the high plate through a weak device of 0.42 by 1 um, about 1 V/ns in stage
 2 and 0.1 V/ns in stage 1, and the final pull-downs follow on STOPL and PDLD,
 each a long NMOS into a gate capacitor. With PDLD's capacitor at 34 fF the
 pull-down came 8 ns after PDL at fast_hot, before stage 1's plate had
-fallen, and the other plate still went 37 mV below VSS; it is now 0.2 pF. The weak devices alone let the discharge pull a plate
+fallen, and the other plate still went 37 mV below VSS; it is now 0.2 pF.
+A scratch run of pdclk with PDL, PDLD, STOPD and STOPL saved gave PDLD 32 ns
+after PDL at fast_hot and 42 ns at slow_cold, and STOPL 9.5 and 11.7 ns
+after STOPD. The weak devices alone let the discharge pull a plate
 0.19 V below VSS (scratch run at fast_hot), so the hand-over stays. Scratch
 runs of pdclk with stage 2 extracted gave 1.0048 at tt (CLK stopped low),
 1.0035 at slow_cold and 1.0071 at fast_hot (CLK stopped high), from 1.039,
