@@ -6,7 +6,7 @@ CONFIG ?= signoff/glodub.toml
 CORNER ?= tt
 BENCHES = load20 load0 eqsave powerdown trip tapstep reenable pdhold pdclk pdshort
 
-.PHONY: all ctrl layout layout-png test signoff signoff-stage2 pytest sim trip-corners pnp-study \
+.PHONY: all ctrl branches layout layout-png test signoff signoff-stage2 pytest sim trip-corners pnp-study \
         model-records ctrl-flow $(BENCHES)
 
 all: test
@@ -19,6 +19,13 @@ ctrl: cells/glodub_ctrl.spice
 
 cells/glodub_ctrl.spice: rtl/glodub_ctrl.sv rtl/glodub_clock_gate.sv scripts/map_ctrl.sh
 	scripts/map_ctrl.sh
+
+# eqsave's top level with a 0 V meter on each block's supply pins
+
+branches: benches/glodub_branches.spice
+
+benches/glodub_branches.spice: cells/glodub.spice scripts/branch_top.py
+	python3 scripts/branch_top.py
 
 # ----------------------------------------------------------------------------
 # Drawn second stage

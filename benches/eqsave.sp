@@ -4,7 +4,7 @@
 * ============================================================================
 
 .include "fixture.spice"
-.include "../cells/glodub.spice"
+.include "glodub_branches.spice"
 .include "harness.spice"
 
 .param t_en    = 10n
@@ -18,6 +18,10 @@
 
 * The pump runs open loop towards 3 VDD with only the divider as load. It
 * starts near that level so that each half settles within a few us.
+*
+* The macro is the top level of glodub_branches.spice: cells/glodub.spice
+* with a 0 V source on every block pin that meets VDD or VPUMP, so the run
+* also prints each supply branch.
 
 .ic v(vout)=5.0 v(xdut.v1)=3.5
 
@@ -37,6 +41,9 @@ Rqeq     qeq       0         1e15
 * where KLU meets a singular matrix in the divider.
 option klu
 save vout qsup qeq xdut.eq
++ v.xdut.vxctrl_vdd#branch v.xdut.vxphase_vdd#branch v.xdut.vxs1_vdd#branch v.xdut.vxs2_vdd#branch
++ v.xdut.vxcmp_vdd#branch v.xdut.vxpd_vdd#branch v.xdut.vxpd_vpump#branch v.xdut.vxs1_vin#branch
++ v.xdut.vxs1_vpump#branch v.xdut.vxs2_vpump#branch vmirror#branch
 tran 1n 24u
 
 * equalisation on, then held off; windows of whole clock periods
@@ -65,4 +72,66 @@ meas tran vout_off_end   find v(vout) at=23u
 let drift_on_mv  = 1e3*(vout_on_end-vout_on_start)
 let drift_off_mv = 1e3*(vout_off_end-vout_off_start)
 print drift_on_mv drift_off_mv
+
+* Supply branches in uA, equalisation on and then held off: the VDD pin of
+* the controller, the phase generator, each stage (boost clocks and plate
+* pre-drivers), the comparator and the powerdown block, whose VDD includes
+* the header; the header's VPUMP output, and what VPUMP feeds: stage 1's
+* top plates and each stage's plate drivers. The bench's 1 uA bias enters
+* through IBIAS and is printed apart.
+meas tran ctrl_on_a avg i(v.xdut.vxctrl_vdd) from=7u to=11u
+meas tran ctrl_off_a avg i(v.xdut.vxctrl_vdd) from=19u to=23u
+meas tran phase_on_a avg i(v.xdut.vxphase_vdd) from=7u to=11u
+meas tran phase_off_a avg i(v.xdut.vxphase_vdd) from=19u to=23u
+meas tran s1_vdd_on_a avg i(v.xdut.vxs1_vdd) from=7u to=11u
+meas tran s1_vdd_off_a avg i(v.xdut.vxs1_vdd) from=19u to=23u
+meas tran s2_vdd_on_a avg i(v.xdut.vxs2_vdd) from=7u to=11u
+meas tran s2_vdd_off_a avg i(v.xdut.vxs2_vdd) from=19u to=23u
+meas tran cmp_on_a avg i(v.xdut.vxcmp_vdd) from=7u to=11u
+meas tran cmp_off_a avg i(v.xdut.vxcmp_vdd) from=19u to=23u
+meas tran pd_vdd_on_a avg i(v.xdut.vxpd_vdd) from=7u to=11u
+meas tran pd_vdd_off_a avg i(v.xdut.vxpd_vdd) from=19u to=23u
+meas tran header_on_a avg i(v.xdut.vxpd_vpump) from=7u to=11u
+meas tran header_off_a avg i(v.xdut.vxpd_vpump) from=19u to=23u
+meas tran s1_top_on_a avg i(v.xdut.vxs1_vin) from=7u to=11u
+meas tran s1_top_off_a avg i(v.xdut.vxs1_vin) from=19u to=23u
+meas tran s1_drive_on_a avg i(v.xdut.vxs1_vpump) from=7u to=11u
+meas tran s1_drive_off_a avg i(v.xdut.vxs1_vpump) from=19u to=23u
+meas tran s2_drive_on_a avg i(v.xdut.vxs2_vpump) from=7u to=11u
+meas tran s2_drive_off_a avg i(v.xdut.vxs2_vpump) from=19u to=23u
+let ctrl_on_ua = 1e6*ctrl_on_a
+let ctrl_off_ua = 1e6*ctrl_off_a
+let phase_on_ua = 1e6*phase_on_a
+let phase_off_ua = 1e6*phase_off_a
+let s1_vdd_on_ua = 1e6*s1_vdd_on_a
+let s1_vdd_off_ua = 1e6*s1_vdd_off_a
+let s2_vdd_on_ua = 1e6*s2_vdd_on_a
+let s2_vdd_off_ua = 1e6*s2_vdd_off_a
+let cmp_on_ua = 1e6*cmp_on_a
+let cmp_off_ua = 1e6*cmp_off_a
+let pd_vdd_on_ua = 1e6*pd_vdd_on_a
+let pd_vdd_off_ua = 1e6*pd_vdd_off_a
+let header_on_ua = -1e6*header_on_a
+let header_off_ua = -1e6*header_off_a
+let s1_top_on_ua = 1e6*s1_top_on_a
+let s1_top_off_ua = 1e6*s1_top_off_a
+let s1_drive_on_ua = 1e6*s1_drive_on_a
+let s1_drive_off_ua = 1e6*s1_drive_off_a
+let s2_drive_on_ua = 1e6*s2_drive_on_a
+let s2_drive_off_ua = 1e6*s2_drive_off_a
+print ctrl_on_ua ctrl_off_ua
+print phase_on_ua phase_off_ua
+print s1_vdd_on_ua s1_vdd_off_ua
+print s2_vdd_on_ua s2_vdd_off_ua
+print cmp_on_ua cmp_off_ua
+print pd_vdd_on_ua pd_vdd_off_ua
+print header_on_ua header_off_ua
+print s1_top_on_ua s1_top_off_ua
+print s1_drive_on_ua s1_drive_off_ua
+print s2_drive_on_ua s2_drive_off_ua
+meas tran bias_on_a  avg i(vmirror) from=7u to=11u
+meas tran bias_off_a avg i(vmirror) from=19u to=23u
+let bias_on_ua  = 1e6*bias_on_a
+let bias_off_ua = 1e6*bias_off_a
+print bias_on_ua bias_off_ua
 .endc

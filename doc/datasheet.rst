@@ -317,4 +317,6 @@ driven past their rails by driver edges: 6 to 18 mV at power-down entry
 (pdclk, pdhold and the powerdown bench's discharge), and 27 to 77 mV at the
 driver edges of a wake-up or restart (wake_stress, pdshort and the
 powerdown bench's first wake-up and re-enable). The stage 1 drains conduct
-while V1 leads VPUMP by less than a PMOS threshold.
+while V1 leads VPUMP by less than a PMOS threshold, and stage 2's top plates
+stand over VOUT in the EQ before a plate's rise while the start-up bypass
+holds VOUT under V1 (design notes 55).

@@ -828,3 +828,33 @@ was not kept. With the replica at 2.4 um the .ci/run of 77f1776 gave
 pwell_forward_ua 80.0 uA and wake_pwell_forward_ua 80.3 uA at fast_hot with
 the 40 um bypass, 20% under the limit; the cause of the plate's kick with
 the wider bypass was not traced.
+
+55 A start-up PMOS with a boosted gate does not reach EQ's lift
+----------------------------------------------------------------
+
+The instant of top_plate_forward_mv, read on scratch runs of load20 with the
+stage nodes saved (stage 2 extracted), is the EQ before a plate's rise. At
+tt, 4.83 us after the start, VOUT stood at 2.21 V and V1 at 2.67 V: the
+start-up bypass carries VOUT's charging current 0.46 V below V1, so the
+low top plate, held at V1 by its NMOS, already stands over VOUT. EQ then
+lifts it by about half of VPUMP while its NMOS is off and its PMOS, whose
+gate is the falling opposite plate, has not yet turned on, and the plate
+stood 0.92 V over VOUT with its drain junction conducting. At fast_hot the
+peak, 0.79 V, came at the same phase, 4.78 us after the start, with VOUT
+0.2 V under V1.
+
+As the third attempt, each stage 2 plate got a second PMOS switch of 20 by
+0.2 um to VOUT whose gate is boosted to about 0.7 VDD below VOUT, from its
+own 98 fF capacitor and a cross-coupled PMOS pair, while the plate's pull-up
+command is high and READY is low (the reference paper's Fig. 3, one side).
+load20 at tt on a scratch copy with stage 2 as a schematic gave
+top_plate_forward_mv 782 mV against 939 mV for the unchanged schematic,
+READY 0.5 us sooner, but drain_forward_ua 998 uA against 711 uA and
+wake_stress 1.273 against 1.115: the stronger stage drew V1 down 0.4 V
+under a boosted NMOS gate (2.03 V across it). The boosted PMOS conducts
+only while the pull-up command is high, and EQ's lift comes before that; a
+gate boosted through EQ as well would conduct from VOUT back into the plate
+once VOUT has passed V1. Not kept. The row needs VOUT to stay at or over
+V1 through the start, a bypass of lower drop than the low-threshold diode,
+which was not attempted. The unchanged schematic's wake_stress of 1.115
+against the extraction's 1.018 was not traced.

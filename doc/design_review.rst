@@ -420,9 +420,10 @@ tt, slow_cold and fast_hot in that order.
        It does not cure the drains: a cross-coupled PMOS has VIN on its
        gate (design notes 45). Own rows drain_forward_ua and
        top_plate_forward_mv. Start-up NMOS switches from the boost nodes
-       were tried and not kept (design notes 53).
+       (design notes 53) and a stage 2 PMOS with a gate boosted below VOUT
+       until READY (design notes 55) were tried and not kept.
      - drain_forward_ua, top_plate_forward_mv (load20)
-     - Missed: drain_forward_ua 641, 689 and 639 uA, top_plate_forward_mv 924, 987 and 785 mV; low-threshold switches (design notes 48) and start-up NMOS switches (design notes 53) were not kept; listed
+     - Missed: drain_forward_ua 641, 689 and 639 uA, top_plate_forward_mv 924, 987 and 785 mV; low-threshold switches (design notes 48), start-up NMOS switches (design notes 53) and a boosted start-up PMOS in stage 2 (design notes 55) were not kept; listed after three attempts each
    * - B16, B20
      - A bottom plate is kicked 13 to 31 mV past VPUMP = VDD as its driver
        lets go before EQ.
