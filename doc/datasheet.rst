@@ -132,49 +132,7 @@ limit, are plate_edge_ns (14.86 of 15 ns, 0.9%), vout_mean_0u and
 vout_mean_20u (4.026 and 4.023 V, 2.3% and 2.4%) and efficiency (52.98%,
 6.0%), all at fast_hot, then pwell_forward_ua and wake_pwell_forward_ua at
 fast_hot (80.0 and 80.3 uA, 20%) and wake_up at slow_cold (8.22 us, 18%).
-The controller's hold slack at the fast corner is 0.156 ns. With the EQ
-lines of design notes 56, a scratch load20 run at fast_hot of the netlists
-committed as 01f3068 gave plate_edge_ns 14.94 ns, a margin of 0.4%.
-
-Supply branches
-~~~~~~~~~~~~~~~
-
-eqsave runs the pump open loop near 3 VDD with the divider as its only load
-and prints the mean current of every supply branch over 4 us, with
-equalisation and with it held off (EQ_OFF). It simulates
-benches/glodub_branches.spice, the top level with a 0 V source on each
-block pin that meets VDD or VPUMP, generated from cells/glodub.spice by
-scripts/branch_top.py. The figures are from ``signoff sim signoff/glodub.toml eqsave --corner tt``
-on a scratch copy of the netlists and drawing committed as 01f3068 (schematic
-with stage 2 extracted), which gave eq_saving 16.18%. The sign-off table
-above is from an earlier revision, before the EQ lines were shortened.
-
-=============================== ============ ============ ===========
-Branch                          EQ on (uA)   EQ off (uA)  Difference
-=============================== ============ ============ ===========
-Header (VPUMP), of which:       25.13        39.74        -14.61
-...stage 1 plate drivers        14.85        23.76        -8.91
-...stage 2 plate drivers        9.69         15.55        -5.86
-...stage 1 input (top plates)   0.58         0.43         0.15
-Phase generator                 19.46        16.52        2.94
-Stage 2 VDD                     6.62         6.77         -0.15
-Comparator                      5.05         5.05         0.00
-Stage 1 VDD                     3.59         3.78         -0.19
-Controller                      1.67         1.74         -0.07
-Bias (IBIAS, from the bench)    1.00         1.00         0.00
-Total                           62.52        74.58        -12.06
-=============================== ============ ============ ===========
-
-A stage's VDD feeds its boost clocks and plate pre-drivers.
-
-With the divider as the only load nearly all of it is overhead. The three
-largest are (1) the header's current into the plate drivers, which charges
-the bottom plates' parasitic capacitance every transition, the loss that
-equalisation halves; (2) the phase generator, which charges its two RC
-delay capacitors (76 fF each) and the plate command lines every transition,
-and the EQ and EQB lines (2.9 uA, the difference); (3) stage 2's VDD, its
-boost clocks and pre-drivers with 2.2 pF of extracted wiring. The powerdown
-block's VDD pin carries the header alone in this state.
+The controller's hold slack at the fast corner is 0.156 ns.
 
 6 Model
 -------

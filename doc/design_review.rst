@@ -435,14 +435,9 @@ tt, slow_cold and fast_hot in that order.
    * - B17, B21
      - EQ and EQB cost 6.9 uA of the 16.6 uA that equalisation saves.
      - Serious
-     - eqsave meters every supply branch. The phase generator stands
-       between the stages and stage 2's equalising gates end their driver
-       groups, so the lines carry 21 and 14 fF from half-size drivers
-       (design notes 56); the EQ drive fell from 6.5 to 2.9 uA. Local
-       buffers and half-width gates were tried and not kept (design notes
-       57).
-     - eq_saving, eqsave's branch table
-     - Met in a scratch eqsave run at tt of 01f3068's netlists: eq_saving 16.18% (62.52 against 74.58 uA); the EQ drive, 2.9 uA, is over the 2 uA aimed at
+     - Not in this revision: the EQ drive is the next piece of work.
+     - eq_saving
+     - Open: eq_saving 11.41%; listed
    * - B18
      - divider_current at fast_hot is simulated without res_xhigh_po's
        temperature coefficient, and the datasheet described a replaced fit.

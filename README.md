@@ -39,13 +39,6 @@ runs its 30 mismatch samples at tt, and the goal vout_error_with_mismatch_v,
 the worst mean error plus 3 sigma, is 0.066 V against 0.12 V. pdclk takes
 the worse of CLK stopped low and high.
 
-Since that run the EQ lines were shortened (design notes 56). Scratch runs
-of the netlists committed as 01f3068, stage 2 extracted, gave eq_saving
-16.18% at tt (eqsave), and in load20 efficiency 59.07% at tt and 53.20% at
-fast_hot, plate_edge_ns 14.94 ns at fast_hot, wake_stress 1.0184 and
-1.0222; the table is not yet updated from a whole sign-off of that
-revision.
-
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
 | function_tt, function | regulating = 1 | 1 | 1 | 1 | load20 |
@@ -111,8 +104,6 @@ Other targets are listed below.
 | `make ctrl-flow` | Controller through the stock OpenROAD flow |
 | `make ctrl` | Controller netlist from its RTL |
 | `make layout`, `make layout-png` | Stage 2 GDS in build/layout, and its picture |
-| `make floorplan-png` | The floorplan sketch with the EQ lines (doc/glodub_floorplan.png) |
-| `make branches` | eqsave's metered top level, benches/glodub_branches.spice, from cells/glodub.spice |
 | `make trip-corners` | The trip bench's 30 mismatch samples at slow_cold and fast_hot |
 | `make crossings` | Each block's shortest bench at the six crossing corners (doc/crossings.rst) |
 | `make pnp-study` | Start-up junction study with the PMOS drain junctions as vertical PNPs |
