@@ -6,7 +6,7 @@ CONFIG ?= signoff/glodub.toml
 CORNER ?= tt
 BENCHES = load20 load0 eqsave powerdown trip tapstep reenable pdhold pdclk pdshort
 
-.PHONY: all ctrl branches layout layout-png floorplan-png test signoff signoff-stage2 pytest sim trip-corners pnp-study \
+.PHONY: all ctrl branches layout layout-png test signoff signoff-stage2 pytest sim trip-corners pnp-study \
         model-records ctrl-flow $(BENCHES)
 
 all: test
@@ -43,9 +43,6 @@ layout:
 
 layout-png: layout
 	$(PYTHON_EXE) scripts/plot_layout.py $(STAGE2).gds doc/glodub_stage2_layout.png
-
-floorplan-png: layout
-	$(PYTHON_EXE) scripts/plot_floorplan.py $(STAGE2).gds doc/glodub_floorplan.png
 
 # ----------------------------------------------------------------------------
 # One bench at one corner

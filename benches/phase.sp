@@ -33,8 +33,8 @@ Cdna     dna_n     0         70f
 Cdnb     dnb_n     0         70f
 Cupa     upa       0         40f
 Cupb     upb       0         40f
-Ceq      eq        0         40f
-Ceqb     eqb       0         50f
+Ceq      eq        0         100f
+Ceqb     eqb       0         130f
 Cstopd   stopd     0         110f
 
 * ----------------------------------------------------------------------------

@@ -53,13 +53,8 @@ XDSUB2 VSS   VOUT sky130_fd_pr__model__parasitic__diode_ps2dn area=1386.2 perim=
 
 CWV1   V1    VSS  100f   $ stage 1 to stage 2
 CWOUT  VOUT  VSS  150f   $ output rail across the macro
-* EQ and EQB run on metal 4 from the phase generator, placed between the
-* stages at the height of their rows, to each stage's equalising gates
-* (floorplan sketch, datasheet Section 8, scripts/plot_floorplan.py), at
-* 0.13 fF/um over the rows' channels: between Magic's 0.073 fF/um for a
-* 0.3 um line over field and 0.19 fF/um over solid metal 3.
-CWPH   EQ    VSS  21f    $ 148 um to both XNEQ, 19 fF, and 10% for vias and the way into stage 1
-CWPHB  EQB   VSS  14f    $ 91 um to both XPEQ, 12 fF, and 15% for vias and the way into stage 1
+CWPH   EQ    VSS  60f    $ EQ to both stages
+CWPHB  EQB   VSS  60f    $ EQB to both stages
 CWUA   UPA   VSS  30f    $ plate commands to both stages
 CWUB   UPB   VSS  30f
 CWDA   DNA_N VSS  30f

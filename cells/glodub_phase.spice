@@ -53,10 +53,6 @@ XD2   PH2D  PH2   VDD VSS phase_delay
 * EQ starts one lag and two slow gate delays after the gap opens, and ends as
 * the gap closes. With two plain gate delays the low plate's driver was still
 * on as EQ started, and the pair lost its common mode to VSS through it.
-* EQ and EQB each drive one line to both stages' equalising gates, with the
-* phase generator placed between the stages (datasheet, Section 8): about
-* 35 fF of wire and gates a line, against 80 to 100 fF across the macro
-* before, so each line driver is half of phase_drive (design notes 56).
 
 XGAP  GAP   PH1   PH2  VDD VSS phase_nor2
 XGD   GAPD  GAP   VDD VSS phase_lag
@@ -65,8 +61,8 @@ XGD3  GAPE  GAPX  VDD VSS phase_slow_inv
 XKEEP ALLOW EQ_OFF STOP VDD VSS phase_nor2
 XEQB  EQB0  GAP   GAPE ALLOW VDD VSS phase_nand3
 XEQX  EQX   EQB0  VDD VSS phase_inv
-XEQ   EQ    EQB0  VDD VSS phase_line_drive
-XEQBD EQB   EQX   VDD VSS phase_line_drive
+XEQ   EQ    EQB0  VDD VSS phase_drive
+XEQBD EQB   EQX   VDD VSS phase_drive
 
 * ----------------------------------------------------------------------------
 * Plate commands
@@ -180,11 +176,6 @@ XNB2  NB  B2  VSS VSS sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 
 XP    Y   A   VDD VDD sky130_fd_pr__pfet_01v8_hvt w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ drives 0.1 pF of gates and wire in about 0.3 ns
 XN    Y   A   VSS VSS sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ about equal edges
 .ends phase_drive
-
-.subckt phase_line_drive Y A VDD VSS
-XP    Y   A   VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ half of phase_drive for half its load: an EQ line's edge stays about 0.3 ns
-XN    Y   A   VSS VSS sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ about equal edges
-.ends phase_line_drive
 
 .subckt phase_nand3_drive Y A B C VDD VSS
 XPA   Y   A   VDD VDD sky130_fd_pr__pfet_01v8_hvt w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ drives 0.1 pF of gates and wire in about 0.3 ns

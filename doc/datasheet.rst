@@ -257,18 +257,6 @@ Controller             350              estimated, cell area
 Total                  131111           estimated
 ====================== ================ ===========================
 
-The floorplan below is a sketch, drawn by scripts/plot_floorplan.py
-(``make floorplan-png``) around the drawn stage 2's outline; every other
-outline is planned from the estimates above. The phase generator stands
-between the stages at the height of their rows, and stage 1, not drawn, is
-mirrored about it, so that each stage's equalising gates face it. EQ runs
-148 um and EQB 91 um on metal 4 to both stages' gates, 19 and 12 fF at
-0.13 fF/um (design notes 56); the top-level netlist carries 21 and 14 fF
-for them. Drawing stage 1 with its gates within 57 and 28 um of its edge
-is a requirement of this plan.
-
-.. image:: glodub_floorplan.png
-
 The estimate is a lower bound for the undrawn blocks. MIM arrays such as
 Cres pack close to their device area, while stage 2 takes 4.3 times its
 own, most of it in the row of small devices and its wiring channels.

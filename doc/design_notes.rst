@@ -858,45 +858,3 @@ once VOUT has passed V1. Not kept. The row needs VOUT to stay at or over
 V1 through the start, a bypass of lower drop than the low-threshold diode,
 which was not attempted. The unchanged schematic's wake_stress of 1.115
 against the extraction's 1.018 was not traced.
-
-56 The EQ lines cost more than equalisation saved in the phase generator
-------------------------------------------------------------------------
-
-eqsave now meters every supply branch through a generated copy of the top
-level with a 0 V source on each block's supply pin
-(benches/glodub_branches.spice). A scratch run at tt with stage 2 extracted
-(windows shortened, so only the VDD-side branches are comparable) put the
-phase generator at 23.0 uA with equalisation and 16.5 uA with it held off:
-the 6.5 uA difference is the EQ and EQB drive, each line about 96 fF of
-wire and gates switched at 20 MHz. The block's own 16.5 uA is mostly the
-charge of its loads, not crowbar: in a run of the phase generator alone,
-each RC delay cell draws 1.7 uA to charge its 76 fF capacitor, and each
-lag or NAND3 driver 1.2 to 1.7 uA to drive a command line.
-
-The phase generator is now placed between the stages, at the height of
-their rows, and stage 2's equalising gates end their driver groups on the
-side facing it, 57 um (XNEQ) and 28 um (XPEQ) inside the stage
-(scripts/plot_floorplan.py, datasheet Section 8). The lines then run 148
-and 91 um on metal 4, 19 and 12 fF at 0.13 fF/um, taken between Magic's
-extraction of a 0.3 um metal 4 line over field (0.073 fF/um) and over solid
-metal 3 (0.19 fF/um); the top level carries 21 and 14 fF for them against
-60 fF each before. Each line driver is half of phase_drive for the halved
-load, and a run of the phase generator alone with the new loads gave an EQ
-width of 3.41 ns against 3.40 ns and EQB 0.1 ns sooner. Stage 1 is not
-drawn: the sketch requires its gates within the same distance of its edge.
-
-57 Local EQ buffers in stage 2 added more wire than the lines they saved
------------------------------------------------------------------------
-
-Two ways to cut the EQ drive further were tried on scratch copies and not
-kept. (1) One EQ line, with a two-inverter buffer beside the gates in each
-stage. In the redrawn stage 2 the buffer's NMOS and PMOS stand in different
-driver groups, and the local nets EQL and EQBL took 49 and 58 fF of wiring
-in the extraction, 107 fF together against 35 fF for the two lines of
-note 56. (2) Both stages'
-transmission gates at half width (3/6 and 2/4 um). With the lines of note
-56 it cut the EQ drive to 2.6 uA in the shortened eqsave at tt, but load20
-raised stress_ratio at fast_hot from 1.012 to 1.028, and a scratch meter of
-the plates' level as the EQ line fell put them 7.5% (tt) and 18.9%
-(fast_hot) of VPUMP away from VPUMP/2. Whether that meter samples before
-the drivers take over was not established, so no row was built on it.

@@ -77,9 +77,6 @@ set capacitor {31.5 31.5}
 # A B B A, mirrored about their centre. The booster, bleeder and reset pairs
 # and the boost clock gates are placed outside those units, A before B and
 # mirrored as well. The reset gate's diode stack ends the p-well group.
-# The equalising gates XNEQ and XPEQ end their driver groups, on the side
-# that faces the phase generator, so that the EQ and EQB lines stop 57 and
-# 28 um inside the stage (floorplan sketch, datasheet Section 8).
 
 #   group        body   gap   units
 set groups {
@@ -96,12 +93,12 @@ set groups {
     boost_n      VSS    3.5   {{XN1A VSS KA} {XN2A KA VSS} {XN2B VSS KB} {XN1B KB VSS}}
     boost_p      VDD    2.5   {{XP1A VDD PKA} {XP2A PKA KA} {XP2B KB PKB} {XP1B PKB VDD}}
     driver_n     VSS    2.5   {{XNPA2 VSS MPA} {XNPA MPA GPA} {XNNA2 VSS MNA} {XNNA MNA GNA} {XWKA VSS BA}
-                               {XNDA BA VSS} {XNDB VSS BB} {XWKB BB VSS} {XNNB GNB MNB}
+                               {XNDA BA VSS} {XNEQ BA BB} {XNDB VSS BB} {XWKB BB VSS} {XNNB GNB MNB}
                                {XNNB2 MNB VSS} {XNPB GPB MPB} {XNPB2 MPB VSS} {XSTN STOPB VSS}
-                               {XSLN STOPL VSS} {XSLC VSS VSS} {XNEQ BA BB}}
+                               {XSLN STOPL VSS} {XSLC VSS VSS}}
     driver_p     VDD    2.5   {{XPPA GPA VDD} {XPPA2 VDD GPA} {XPNA GNA VDD} {XPNA2 VDD GNA}
-                               {XPNB2 GNB VDD} {XPNB VDD GNB} {XPPB2 GPB VDD}
-                               {XPPB VDD GPB} {XSTP STOPB VDD} {XSLP STOPL VDD} {XPEQ BA BB}}
+                               {XPEQ BA BB} {XPNB2 GNB VDD} {XPNB VDD GNB} {XPPB2 GPB VDD}
+                               {XPPB VDD GPB} {XSTP STOPB VDD} {XSLP STOPL VDD}}
     driver_pump  VPUMP  2.0   {{XPDA BA VPUMP} {XPDB BB VPUMP} {XPDB VPUMP BB} {XPDA VPUMP BA}}
 }
 set unit_gap 0.7
