@@ -858,3 +858,31 @@ once VOUT has passed V1. Not kept. The row needs VOUT to stay at or over
 V1 through the start, a bypass of lower drop than the low-threshold diode,
 which was not attempted. The unchanged schematic's wake_stress of 1.115
 against the extraction's 1.018 was not traced.
+
+56 Shorter EQ lines raised the p-well current at power-down
+------------------------------------------------------------
+
+eqsave meters every supply branch (benches/glodub_branches.spice). A
+scratch run at tt with the first half shortened put the phase generator at
+23.0 uA with equalisation and 16.5 uA without: the EQ and EQB drive costs
+6.5 uA, each line about 96 fF of wire and gates switched at 20 MHz.
+
+Tried on a scratch copy and committed as 01f3068, then reverted: the phase
+generator between the stages, stage 2's equalising gates at the ends of
+their driver groups facing it, the top-level lines at 21 and 14 fF (148 and
+91 um of metal 4 at 0.13 fF/um, between Magic's extraction of a 0.3 um line
+over field, 0.073 fF/um, and over solid metal 3, 0.19 fF/um), and line
+drivers of half phase_drive. A scratch eqsave at tt gave eq_saving 16.18%
+(62.52 against 74.58 uA, EQ drive 2.9 uA), and scratch load20 runs left the
+stress and junction rows within 0.001 of the sign-off's. The .ci/run of
+01f3068, read before it ended, gave pwell_forward_ua 103.2 uA at fast_hot
+in the powerdown bench, over its 100 uA limit (80.0 uA before), and
+device_stress 1.0215 at tt (1.0133 before); the scratch load20 at tt, which
+carried an extra meter, had given 1.0128. The instant of the p-well current
+was not found, so the change was reverted.
+
+Also tried and not kept: (1) one EQ line with a two-inverter buffer beside
+the gates in each stage; in the drawn stage 2 the buffer's local nets took
+107 fF of wiring, because its NMOS and PMOS stand in different groups.
+(2) Both stages' gates at half width: EQ drive 2.6 uA, but stress_ratio at
+fast_hot 1.028 against 1.012.
