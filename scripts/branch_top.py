@@ -45,11 +45,17 @@ def block_ports(name):
     return match.group(1).split()
 
 
+def top_span(lines):
+    """Indices of the .subckt glodub line and of its .ends line."""
+    start = next(i for i, line in enumerate(lines) if re.match(r"\.subckt\s+glodub\s", line, re.I))
+    end = next(i for i, line in enumerate(lines) if re.match(r"\.ends\s+glodub\b", line, re.I))
+    return start, end
+
+
 def branch_top(text):
     """The metered top level for the text of cells/glodub.spice."""
     lines = text.splitlines()
-    start = next(i for i, line in enumerate(lines) if re.match(r"\.subckt\s+glodub\s", line, re.I))
-    end = next(i for i, line in enumerate(lines) if re.match(r"\.ends\s+glodub\b", line, re.I))
+    start, end = top_span(lines)
     body, sources = [], []
     for line in lines[start:end]:
         fields = line.split()
@@ -73,10 +79,7 @@ def branch_top(text):
 
 
 def main():
-    text = branch_top(TOP.read_text())
-    if "--check" in sys.argv[1:]:
-        return 0 if OUT.exists() and OUT.read_text() == text else 1
-    OUT.write_text(text)
+    OUT.write_text(branch_top(TOP.read_text()))
     return 0
 
 

@@ -2,7 +2,6 @@
 # test_branch_top.py  The metered top level that eqsave simulates
 # ============================================================================
 
-import re
 import sys
 from pathlib import Path
 
@@ -15,8 +14,7 @@ import branch_top  # noqa: E402
 def top_body(text):
     """Lines of the glodub subcircuit, comments and blank lines dropped."""
     lines = text.splitlines()
-    start = next(i for i, line in enumerate(lines) if re.match(r"\.subckt\s+glodub\s", line, re.I))
-    end = next(i for i, line in enumerate(lines) if re.match(r"\.ends\s+glodub\b", line, re.I))
+    start, end = branch_top.top_span(lines)
     return [line.split("$")[0].split() for line in lines[start:end + 1]
             if line.strip() and not line.startswith("*")]
 
