@@ -6,7 +6,7 @@ CONFIG ?= signoff/glodub.toml
 CORNER ?= tt
 BENCHES = load20 load0 eqsave powerdown trip tapstep reenable pdhold pdclk pdshort
 
-.PHONY: all ctrl branches layout layout-png test signoff signoff-stage2 pytest sim trip-corners pnp-study \
+.PHONY: all ctrl branches meters layout layout-png test signoff signoff-stage2 pytest sim trip-corners pnp-study \
         model-records ctrl-flow $(BENCHES)
 
 all: test
@@ -26,6 +26,14 @@ branches: benches/glodub_branches.spice
 
 benches/glodub_branches.spice: cells/glodub.spice scripts/branch_top.py
 	python3 scripts/branch_top.py
+
+# Device meters of the power-down block and the comparator for the stress
+# benches
+
+meters: benches/control_stress.spice
+
+benches/control_stress.spice: cells/glodub.spice cells/glodub_powerdown.spice cells/glodub_comparator.spice scripts/control_meter.py
+	python3 scripts/control_meter.py
 
 # ----------------------------------------------------------------------------
 # Drawn second stage

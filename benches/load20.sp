@@ -7,6 +7,7 @@
 .include "../cells/glodub.spice"
 .include "harness.spice"
 .include "stress.spice"
+.include "control_stress.spice"
 
 .param t_en    = 1u
 .param t_off   = 1
@@ -33,7 +34,7 @@
 * The short runs keep the default solver, whose operating point converges
 * where KLU meets a singular matrix in the divider.
 option klu
-save vout ready en qsup eload xdut.cmp xdut.xphase.q switch_v plate_high plate_low
+save vout ready en qsup eload xdut.cmp xdut.xphase.q switch_v plate_high plate_low control_pd control_cmp
 + xdut.xs1.ba xdut.xs1.bb xdut.xs2.ba xdut.xs2.bb xdut.xs2.ta xdut.xs2.tb
 + @d.xdut.xs1.dpw[id] @d.xdut.dpw2[id] @d.xdut.xs1.dpw[capcur] @d.xdut.dpw2[capcur]
 + @m.xdut.xs1.xmpa.msky130_fd_pr__pfet_01v8[ibd] @m.xdut.xs1.xmpb.msky130_fd_pr__pfet_01v8[ibd]
@@ -78,6 +79,11 @@ let forward2 = 0.5*(v(xdut.xs2.ta)+v(xdut.xs2.tb)+abs(v(xdut.xs2.ta)-v(xdut.xs2.
 meas tran top_plate_forward_v max forward2 from=$&en_time to=$&ready_time
 let top_plate_forward_mv = 1e3*top_plate_forward_v
 print drain_forward_ua top_plate_forward_mv
+
+* power-down block and comparator devices, for glodub.measure
+set wr_singlescale
+set wr_vecnames
+wrdata control.dat en control_pd control_cmp
 
 * waveforms for the whole-cycle figures
 linearize vout ready en qsup eload xdut.cmp xdut.xphase.q xdut.xs1.ba xdut.xs1.bb xdut.xs2.ba xdut.xs2.bb

@@ -7,6 +7,7 @@
 .include "../cells/glodub.spice"
 .include "harness.spice"
 .include "stress.spice"
+.include "control_stress.spice"
 
 .param t_en    = 10n
 .param t_off   = 4u
@@ -23,7 +24,7 @@
 .ic v(vout)={2.85*vdd} v(xdut.v1)={1.95*vdd} v(xdut.vpump)={vdd}
 
 .control
-save vout en switch_v plate_high plate_low @d.xdut.xs1.dpw[id] @d.xdut.dpw2[id] @d.xdut.xs1.dpw[capcur] @d.xdut.dpw2[capcur]
+save vout en switch_v plate_high plate_low @d.xdut.xs1.dpw[id] @d.xdut.dpw2[id] @d.xdut.xs1.dpw[capcur] @d.xdut.dpw2[capcur] control_pd control_cmp
 tran 1n 11u
 
 meas tran off_time when v(en)=$&half_vdd fall=1
@@ -50,4 +51,9 @@ meas tran lowest min v(plate_low) from=$&off_time
 let plate_v = 0.5*(highest+vdd_level-lowest+abs(highest-vdd_level+lowest))
 let stress_ratio = 0.5*(switch_max+plate_v+abs(switch_max-plate_v))/vdd_level
 print stress_ratio
+
+* power-down block and comparator devices, for glodub.measure
+set wr_singlescale
+set wr_vecnames
+wrdata control.dat en control_pd control_cmp
 .endc

@@ -7,6 +7,7 @@
 .include "../cells/glodub.spice"
 .include "harness.spice"
 .include "stress.spice"
+.include "control_stress.spice"
 
 .param t_en    = 10n
 .param t_off   = 2u
@@ -26,7 +27,7 @@
 .ic v(vout)=3.75 v(xdut.v1)={1.7*vdd} v(xdut.vpump)={vdd}
 
 .control
-save vout en ready switch_v plate_high plate_low
+save vout en ready switch_v plate_high plate_low control_pd control_cmp
 + @d.xdut.xs1.dpw[id] @d.xdut.dpw2[id] @d.xdut.xs1.dpw[capcur] @d.xdut.dpw2[capcur]
 + @m.xdut.xs1.xmpa.msky130_fd_pr__pfet_01v8[ibd] @m.xdut.xs1.xmpb.msky130_fd_pr__pfet_01v8[ibd]
 tran 2n 7u
@@ -60,4 +61,9 @@ meas tran lowest min v(plate_low) from=$&off_time to=$&ready_time
 let plate_v = 0.5*(highest+vdd_level-lowest+abs(highest-vdd_level+lowest))
 let stress_ratio = 0.5*(switch_max+plate_v+abs(switch_max-plate_v))/vdd_level
 print stress_ratio
+
+* power-down block and comparator devices, for glodub.measure
+set wr_singlescale
+set wr_vecnames
+wrdata control.dat en control_pd control_cmp
 .endc

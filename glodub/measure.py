@@ -4,6 +4,7 @@
 
 import argparse
 import bisect
+import collections
 import math
 import os
 import sys
@@ -12,10 +13,12 @@ NAN = math.nan
 
 PLATES       = ("plate1a", "plate1b", "plate2a", "plate2b")
 SETTLE_LIMIT = 5e-3
+HOLD         = 1e-9      # s, how long a voltage must last to count as stress
 
 COLUMNS = {
-    "load20": ("time", "vout", "cmp", "ready", "en", "phase", "qsup", "eload") + PLATES,
-    "load0":  ("time", "vout", "cmp", "qsup"),
+    "load20":  ("time", "vout", "cmp", "ready", "en", "phase", "qsup", "eload") + PLATES,
+    "load0":   ("time", "vout", "cmp", "qsup"),
+    "control": ("time", "en", "control_pd", "control_cmp"),
 }
 
 
@@ -280,7 +283,153 @@ def measure_load0(data, vdd, cycles_needed=2):
     }
 
 
-MEASURES = {"load20": measure_load20, "load0": measure_load0}
+# ----------------------------------------------------------------------------
+# control
+# ----------------------------------------------------------------------------
+
+def interpolate(time, values, moment):
+    # value_at, found by bisection
+    index = bisect.bisect_left(time, moment)
+    if index == 0:
+        return values[0]
+    if index == len(time):
+        return values[-1]
+    fraction = (moment - time[index - 1]) / (time[index] - time[index - 1])
+    return values[index - 1] + fraction * (values[index] - values[index - 1])
+
+
+def clip(time, values, start, end):
+    # The samples strictly between start and end, with the interpolated ends
+    first = bisect.bisect_right(time, start)
+    last = bisect.bisect_left(time, end)
+    times = [start] + time[first:last] + [end]
+    levels = ([interpolate(time, values, start)] + values[first:last]
+              + [interpolate(time, values, end)])
+    return times, levels
+
+
+def held_maximum(time, values, hold):
+    # The largest level that the piecewise-linear signal holds for `hold`
+    # seconds, max over t of min over [t, t + hold], and the first t that
+    # gives it; NaN for both if the record is shorter than `hold`.
+    #
+    # t sweeps the record in steps that end where t or t + hold meets a
+    # sample. Within a step, t lies on the piece p to p + 1 and t + hold on
+    # the piece q to q + 1, so the minimum is the least of the samples p + 1
+    # to q, kept in a monotonic deque, and of the two ends, each linear in t.
+    # The least of two lines peaks at a step's end or where they cross, so
+    # the figure is exact.
+    if time[-1] - time[0] < hold:
+        return NAN, NAN
+    first = time[0]
+    last = max(time[-1] - hold, first)
+
+    # Where t + hold meets each sample; the padding ends the sweep there.
+    ends = [moment - hold for moment in time]
+    ends.append(math.inf)
+    time = time + [math.inf]
+    values = values + [values[-1]]
+
+    p, q = 0, 0
+    while ends[q + 1] <= first:
+        q += 1
+    inside = collections.deque()
+    for index in range(1, q + 1):
+        while inside and values[inside[-1]] >= values[index]:
+            inside.pop()
+        inside.append(index)
+
+    best, best_at = -math.inf, first
+    low = first
+    while True:
+        start_next, end_next = time[p + 1], ends[q + 1]
+        high = start_next if start_next <= end_next else end_next
+        if high > last:
+            high = last
+
+        # A step that cannot beat the best so far is skipped, so ties keep
+        # the first t.
+        floor = values[inside[0]] if inside else math.inf
+        if (floor > best
+                and (values[p] > best or values[p + 1] > best)
+                and (values[q] > best or values[q + 1] > best)):
+            slope_start = (values[p + 1] - values[p]) / (time[p + 1] - time[p])
+            start_low = values[p] + slope_start * (low - time[p])
+            slope_end = (values[q + 1] - values[q]) / (time[q + 1] - time[q])
+            end_low = values[q] + slope_end * (low + hold - time[q])
+            width = high - low
+            offsets = [0.0]
+            if slope_start != slope_end:
+                cross = (end_low - start_low) / (slope_start - slope_end)
+                if 0.0 < cross < width:
+                    offsets.append(cross)
+            offsets.append(width)
+            for offset in offsets:
+                level = min(floor, start_low + slope_start * offset,
+                            end_low + slope_end * offset)
+                if level > best:
+                    best, best_at = level, low + offset
+
+        if high >= last:
+            return best, best_at
+        if start_next <= end_next:
+            p += 1
+            if inside and inside[0] <= p:
+                inside.popleft()
+        else:
+            q += 1
+            level = values[q]
+            while inside and values[inside[-1]] >= level:
+                inside.pop()
+            inside.append(q)
+        low = high
+
+
+def measure_control(data, vdd, start):
+    # From the first EN edge in the direction of `start` to the end of the
+    # record, the largest terminal voltage of the 1.8 V devices of the
+    # power-down block and the comparator, held for HOLD and at its peak, over
+    # VDD. The two blocks are combined sample by sample, as each block's
+    # meter combines its devices. The window is also split at each later EN
+    # edge.
+    time = data["time"]
+    logic = vdd / 2
+    direction = +1 if start == "rise" else -1
+
+    edges = crossings(time, data["en"], logic, direction)
+    if not edges:
+        raise BenchError(f"en never {start}s, the bench is garbled")
+    t_start, t_end = edges[0], time[-1]
+    if t_end - t_start < HOLD:
+        raise BenchError(f"the window from the first en {start} at {t_start * 1e6:.6f} us "
+                         f"to the end lasts {(t_end - t_start) * 1e9:.3f} ns, "
+                         f"less than {HOLD * 1e9:g} ns")
+
+    times, pd = clip(time, data["control_pd"], t_start, t_end)
+    cmp = clip(time, data["control_cmp"], t_start, t_end)[1]
+    both = [max(a, b) for a, b in zip(pd, cmp)]
+
+    stress, stress_at = held_maximum(times, both, HOLD)
+    figures = {
+        "control_stress":     stress / vdd,
+        "control_peak":       max(both) / vdd,
+        "control_pd_stress":  held_maximum(times, pd, HOLD)[0] / vdd,
+        "control_cmp_stress": held_maximum(times, cmp, HOLD)[0] / vdd,
+        "control_at_us":      (stress_at - t_start) * 1e6,
+    }
+
+    bounds = [t_start] + [t for t in crossings(time, data["en"], logic, 0) if t > t_start]
+    bounds.append(t_end)
+    for number, (begin, end) in enumerate(zip(bounds, bounds[1:]), start=1):
+        if (begin, end) == (t_start, t_end):
+            level = stress
+        else:
+            level = held_maximum(*clip(times, both, begin, end), HOLD)[0]
+        figures[f"control_stress_{number}"] = level / vdd
+    return figures
+
+
+MEASURES = {"load20": measure_load20, "load0": measure_load0, "control": measure_control}
 
 
 # ----------------------------------------------------------------------------
@@ -305,23 +454,46 @@ def parse_vdd(text):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m glodub.measure")
-    parser.add_argument("bench", choices=sorted(MEASURES))
+    parser.add_argument("bench", nargs="+", choices=sorted(MEASURES),
+                        help="benches to measure, in turn")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--vdd", default=os.environ.get("SIGNOFF_VDD"))
+    parser.add_argument("--start", choices=("rise", "fall"),
+                        help="the EN edge that opens the control window")
     args = parser.parse_args(argv)
 
+    if len(set(args.bench)) != len(args.bench):
+        parser.error("a bench is named more than once")
+    if "control" in args.bench and args.start is None:
+        parser.error("control needs --start rise or --start fall")
+    if "control" not in args.bench and args.start is not None:
+        parser.error("--start is for the control bench only")
+
+    label = " ".join(args.bench)
     try:
         if not args.dir:
             raise BenchError("no bench directory, give --dir or set SIGNOFF_DIR")
         if not args.vdd:
             raise BenchError("no supply voltage, give --vdd or set SIGNOFF_VDD")
         vdd = parse_vdd(args.vdd)
-
-        path = os.path.join(args.dir, f"{args.bench}.dat")
-        data = read_waveforms(path, COLUMNS[args.bench])
-        figures = MEASURES[args.bench](data, vdd)
     except BenchError as err:
-        sys.exit(f"glodub.measure {args.bench}: {err}")
+        sys.exit(f"glodub.measure {label}: {err}")
+
+    # Every bench is measured before any figure is printed, so a failure
+    # prints none.
+    figures = {}
+    for bench in args.bench:
+        options = {"start": args.start} if bench == "control" else {}
+        try:
+            path = os.path.join(args.dir, f"{bench}.dat")
+            data = read_waveforms(path, COLUMNS[bench])
+            found = MEASURES[bench](data, vdd, **options)
+        except BenchError as err:
+            sys.exit(f"glodub.measure {bench}: {err}")
+        repeated = [name for name in found if name in figures]
+        if repeated:
+            sys.exit(f"glodub.measure {label}: {bench} gives {', '.join(repeated)} again")
+        figures.update(found)
 
     for name, value in figures.items():
         print(f"{name} = {format_figure(value)}")

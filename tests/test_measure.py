@@ -4,6 +4,7 @@
 
 import math
 import os
+import random
 import subprocess
 import sys
 from pathlib import Path
@@ -438,3 +439,317 @@ def test_missing_setting_fails(missing, monkeypatch):
     with pytest.raises(SystemExit) as stop:
         measure.main(["load0"])
     assert stop.value.code not in (0, None)
+
+
+# ----------------------------------------------------------------------------
+# control
+# ----------------------------------------------------------------------------
+# Times in ns and levels over VDD. EN edges are 0.2 ns ramps centred on their
+# nominal time. A record is sampled every 0.1 ns and at every corner of its
+# waves, so the samples hold the piecewise-linear waves exactly.
+
+def plateaus(items, base, ramp=0.1):
+    # Each (start, stop, level) is a flat top from start to stop, reached
+    # from the base in `ramp` ns on either side
+    points = [(0.0, base)]
+    for start, stop, level in items:
+        points += [(start - ramp, base), (start, level), (stop, level), (stop + ramp, base)]
+    return points
+
+
+def enable(edges):
+    points, level = [(0.0, 0.0)], 0.0
+    for edge in edges:
+        points += [(edge - 0.1, level), (edge + 0.1, 1.0 - level)]
+        level = 1.0 - level
+    return points
+
+
+def control_columns(en, pd, cmp, end=100.0, times=None):
+    waves = {"en": en, "control_pd": pd, "control_cmp": cmp}
+    if times is None:
+        corners = {round(t, 9) for points in waves.values() for t, _ in points if 0 <= t <= end}
+        times = sorted({round(n * 0.1, 9) for n in range(int(end * 10) + 1)} | corners)
+    columns = {"time": [t * 1e-9 for t in times]}
+    for name, points in waves.items():
+        value = piecewise(points + [(end, points[-1][1])])
+        columns[name] = [VDD * value(t) for t in times]
+    return columns
+
+
+def run_command(argv, directory, capsys):
+    assert measure.main(argv + ["--dir", str(directory), "--vdd", str(VDD)]) == 0
+    figures = {}
+    for line in capsys.readouterr().out.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return figures
+
+
+def run_control(columns, directory, capsys, start="rise"):
+    write_dat(directory / "control.dat", columns)
+    return run_command(["control", "--start", start], directory, capsys)
+
+
+def test_control_spike_on_plateau(tmp_path, capsys):
+    # A 3 ns plateau at 1.1 VDD from 20 ns, with a 0.3 ns spike to 1.5 VDD
+    pd = [(0, 0.5), (19.9, 0.5), (20, 1.1), (21.0, 1.1), (21.1, 1.5), (21.2, 1.5),
+          (21.3, 1.1), (23, 1.1), (23.1, 0.5)]
+    figures = run_control(control_columns(enable([10]), pd, [(0, 0.4)]), tmp_path, capsys)
+    assert figures["control_stress"] == pytest.approx(1.1, rel=1e-9)
+    assert figures["control_peak"] == pytest.approx(1.5, rel=1e-9)
+    assert 0.010 <= figures["control_at_us"] + 1e-12 and figures["control_at_us"] <= 0.012
+    assert_figures(figures, {
+        "control_pd_stress":  1.1,
+        "control_cmp_stress": 0.4,
+        "control_at_us":      0.010,
+        "control_stress_1":   1.1,
+    })
+    assert len(figures) == 6
+
+
+@pytest.mark.parametrize("items, at_us", [
+    (((20, 21, 1.2), (30, 30.9, 1.3)), 0.010),
+    (((20, 20.9, 1.3), (30, 31, 1.2)), 0.020),
+])
+def test_control_holds_for_one_ns(items, at_us, tmp_path, capsys):
+    # The 1 ns top is held and the 0.9 ns one is not: at best it holds
+    # 0.9 VDD, halfway up its 0.1 ns ramps.
+    columns = control_columns(enable([10]), plateaus(items, 0.5), [(0, 0.4)])
+    assert_figures(run_control(columns, tmp_path, capsys), {
+        "control_stress":     1.2,
+        "control_peak":       1.3,
+        "control_pd_stress":  1.2,
+        "control_cmp_stress": 0.4,
+        "control_at_us":      at_us,
+    })
+
+
+@pytest.mark.parametrize("pd, cmp, expected", [
+    ([(20, 23, 1.3)], [(30, 33, 1.1)], {
+        "control_stress": 1.3, "control_pd_stress": 1.3, "control_cmp_stress": 1.1,
+        "control_peak": 1.3, "control_at_us": 0.010}),
+    ([(20, 23, 1.1)], [(30, 33, 1.3)], {
+        "control_stress": 1.3, "control_pd_stress": 1.1, "control_cmp_stress": 1.3,
+        "control_peak": 1.3, "control_at_us": 0.020}),
+    # The comparator takes over from the power-down block: neither holds its
+    # top for 1 ns, the two together hold it for 1.4 ns.
+    ([(20, 20.6, 1.2)], [(20.6, 21.4, 1.2)], {
+        "control_stress": 1.2, "control_pd_stress": 0.5, "control_cmp_stress": 0.4,
+        "control_peak": 1.2, "control_at_us": 0.010}),
+])
+def test_control_blocks(pd, cmp, expected, tmp_path, capsys):
+    columns = control_columns(enable([10]), plateaus(pd, 0.5), plateaus(cmp, 0.4))
+    assert_figures(run_control(columns, tmp_path, capsys), expected)
+
+
+@pytest.mark.parametrize("start, expected", [
+    ("rise", {"control_stress": 1.4, "control_peak": 1.4, "control_at_us": 0.020,
+              "control_stress_1": 1.4, "control_stress_2": 1.05}),
+    ("fall", {"control_stress": 1.05, "control_peak": 1.05, "control_at_us": 0.025,
+              "control_stress_1": 1.05}),
+])
+def test_control_start(start, expected, tmp_path, capsys):
+    # EN rises at 10 ns and falls at 50 ns. The excursion before the rise is
+    # outside both windows, the one before the fall outside the fall's.
+    pd = plateaus([(2, 5, 1.6), (30, 35, 1.4), (75, 80, 1.05)], 0.5)
+    figures = run_control(control_columns(enable([10, 50]), pd, [(0, 0.4)]),
+                          tmp_path, capsys, start)
+    assert_figures(figures, expected)
+    assert sorted(name for name in figures if name.startswith("control_stress_")) == \
+        sorted(name for name in expected if name.startswith("control_stress_"))
+
+
+@pytest.mark.parametrize("start, expected", [
+    ("rise", {"control_stress": 1.3, "control_at_us": 0.040, "control_stress_1": 1.1,
+              "control_stress_2": 1.3, "control_stress_3": 1.2}),
+    ("fall", {"control_stress": 1.3, "control_at_us": 0.010, "control_stress_1": 1.3,
+              "control_stress_2": 1.2}),
+])
+def test_control_segments(start, expected, tmp_path, capsys):
+    pd = plateaus([(20, 22, 1.1), (50, 52, 1.3), (80, 82, 1.2)], 0.5)
+    figures = run_control(control_columns(enable([10, 40, 70]), pd, [(0, 0.4)]),
+                          tmp_path, capsys, start)
+    assert_figures(figures, expected)
+    assert set(figures) == set(expected) | {
+        "control_peak", "control_pd_stress", "control_cmp_stress"}
+
+
+def test_control_short_segment_is_nan(tmp_path, capsys):
+    # EN drops for 0.6 ns at 40 ns: that segment cannot hold for 1 ns.
+    pd = plateaus([(20, 22, 1.1), (50, 52, 1.3), (80, 82, 1.2)], 0.5)
+    columns = control_columns(enable([10, 40, 40.6, 70]), pd, [(0, 0.4)])
+    assert_figures(run_control(columns, tmp_path, capsys), {
+        "control_stress":   1.3,
+        "control_stress_1": 1.1,
+        "control_stress_2": math.nan,
+        "control_stress_3": 1.3,
+        "control_stress_4": 1.2,
+    })
+
+
+def test_control_uneven_time_steps(tmp_path, capsys):
+    # Two triangles whose held levels fall between samples: the power-down
+    # block's holds 1.25 VDD from 21.5 ns; the comparator's rises in 0.5 ns and
+    # falls in 3 ns, so it holds 0.4 + 5/7 VDD from 30 + 5/14 ns.
+    pd = [(0, 0.5), (20, 0.5), (22, 1.5), (24, 0.5)]
+    cmp = [(0, 0.4), (30, 0.4), (30.5, 1.4), (33.5, 0.4)]
+    en = enable([10])
+    corners = [0, 9.9, 10.1, 20, 22, 24, 30, 30.5, 33.5, 100]
+    dense = [9.9 + n * 0.001 for n in range(201)] + [30 + n * 0.001 for n in range(501)]
+    sparse = [7.0 * n for n in range(15)]
+    uneven = sorted({round(t, 9) for t in corners + dense + sparse})
+    even = [n * 0.01 for n in range(10001)]
+
+    expected = {
+        "control_stress":     1.25,
+        "control_peak":       1.5,
+        "control_pd_stress":  1.25,
+        "control_cmp_stress": 0.4 + 5 / 7,
+        "control_at_us":      0.0115,
+    }
+    figures = []
+    for times in (uneven, even):
+        figures.append(run_control(control_columns(en, pd, cmp, times=times), tmp_path, capsys))
+        assert_figures(figures[-1], expected)
+    for name in expected:
+        assert figures[0][name] == pytest.approx(figures[1][name], rel=1e-9, abs=1e-12), name
+
+
+def direct_held(time, values, hold):
+    # Every t where t or t + hold meets a sample, or where the pieces under
+    # the two ends cross, checked one by one
+    def level(t):
+        inner = [v for moment, v in zip(time, values) if t < moment < t + hold]
+        return min(inner + [measure.interpolate(time, values, t),
+                            measure.interpolate(time, values, t + hold)])
+
+    pieces = [(t0, t1, v0, (v1 - v0) / (t1 - t0))
+              for t0, t1, v0, v1 in zip(time, time[1:], values, values[1:])]
+    candidates = {t for moment in time for t in (moment, moment - hold)}
+    for a0, a1, u, r in pieces:
+        for b0, b1, w, s in pieces:
+            if r != s:
+                t = (w + s * (hold - b0) - u + r * a0) / (r - s)
+                if a0 <= t <= a1 and b0 <= t + hold <= b1:
+                    candidates.add(t)
+    return max(level(t) for t in candidates if time[0] <= t <= time[-1] - hold)
+
+
+def test_control_held_against_direct_search():
+    rng = random.Random(130)
+    for _ in range(100):
+        time = sorted(rng.sample(range(1, 4000), rng.randint(2, 30)))
+        time = [t * 1e-3 for t in time]
+        values = [rng.choice((rng.random(), round(rng.random(), 1))) for _ in time]
+        hold = rng.choice((0.05, 0.3, 1.0, 2.5))
+        if time[-1] - time[0] < hold:
+            assert math.isnan(measure.held_maximum(time, values, hold)[0])
+            continue
+        level, at = measure.held_maximum(time, values, hold)
+        assert level == pytest.approx(direct_held(time, values, hold), abs=1e-12)
+        inner = [v for moment, v in zip(time, values) if at < moment < at + hold]
+        assert min(inner + [measure.interpolate(time, values, at),
+                            measure.interpolate(time, values, at + hold)]) \
+            == pytest.approx(level, abs=1e-12)
+
+
+def control_fails(tmp_path, columns, start="rise"):
+    write_dat(tmp_path / "control.dat", columns)
+    with pytest.raises(measure.BenchError):
+        data = measure.read_waveforms(tmp_path / "control.dat", measure.COLUMNS["control"])
+        measure.measure_control(data, VDD, start)
+    with pytest.raises(SystemExit) as stop:
+        measure.main(["control", "--start", start, "--dir", str(tmp_path), "--vdd", str(VDD)])
+    assert isinstance(stop.value.code, str) and "control" in stop.value.code
+    return stop.value.code
+
+
+def plain_control():
+    return control_columns(enable([10]), plateaus([(20, 23, 1.1)], 0.5), [(0, 0.4)])
+
+
+def test_control_missing_column_fails(tmp_path):
+    columns = plain_control()
+    del columns["control_cmp"]
+    assert "no column control_cmp" in control_fails(tmp_path, columns)
+
+
+def test_control_garbled_line_fails(tmp_path):
+    columns = plain_control()
+    columns["control_pd"][199] = math.nan
+    assert "line 201 is not a row" in control_fails(tmp_path, columns)
+
+
+@pytest.mark.parametrize("start, level", [("rise", 0.0), ("fall", VDD)])
+def test_control_without_enable_edge_fails(start, level, tmp_path):
+    columns = plain_control()
+    columns["en"] = [level] * len(columns["en"])
+    assert f"en never {start}s" in control_fails(tmp_path, columns, start)
+
+
+def test_control_short_window_fails(tmp_path):
+    columns = control_columns(enable([99.5]), plateaus([(20, 23, 1.1)], 0.5), [(0, 0.4)])
+    assert "less than 1 ns" in control_fails(tmp_path, columns)
+
+
+# ----------------------------------------------------------------------------
+# Several benches in one call
+# ----------------------------------------------------------------------------
+
+def test_load20_and_control_in_one_call(tmp_path, capsys):
+    write_dat(tmp_path / "load20.dat", load20_columns())
+    write_dat(tmp_path / "control.dat", plain_control())
+    alone = run("load20", tmp_path, capsys)
+    alone.update(run_command(["control", "--start", "rise"], tmp_path, capsys))
+    both = run_command(["load20", "control", "--start", "rise"], tmp_path, capsys)
+    assert list(both) == list(alone)
+    assert_figures(both, alone)
+    assert both["control_stress"] == pytest.approx(1.1, rel=1e-9)
+
+
+def test_several_benches_from_the_module(tmp_path):
+    write_dat(tmp_path / "load0.dat", load0_columns())
+    write_dat(tmp_path / "control.dat", plain_control())
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.8")
+    result = subprocess.run(
+        [sys.executable, "-m", "glodub.measure", "load0", "control", "--start", "fall"],
+        cwd=ROOT, env=environment, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "en never falls" in result.stderr and result.stdout == ""
+    result = subprocess.run(
+        [sys.executable, "-m", "glodub.measure", "load0", "control", "--start", "rise"],
+        cwd=ROOT, env=environment, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    assert lines[0] == "cycles = 3" and "control_stress = 1.1" in lines
+
+
+def test_failing_bench_stops_the_call(tmp_path):
+    write_dat(tmp_path / "load20.dat", load20_columns())
+    with pytest.raises(SystemExit) as stop:
+        measure.main(["load20", "control", "--start", "rise",
+                      "--dir", str(tmp_path), "--vdd", str(VDD)])
+    assert "glodub.measure control: cannot read" in stop.value.code
+
+
+@pytest.mark.parametrize("argv, message", [
+    (["load20", "--start", "rise"], "--start is for the control bench only"),
+    (["control"], "control needs --start"),
+    (["load20", "control"], "control needs --start"),
+    (["control", "--start", "up"], "invalid choice"),
+    (["load0", "load0"], "named more than once"),
+])
+def test_bad_command_line_fails(argv, message, capsys):
+    with pytest.raises(SystemExit) as stop:
+        measure.main(argv + ["--dir", str(CASES), "--vdd", "1.8"])
+    assert stop.value.code not in (0, None)
+    assert message in capsys.readouterr().err
+
+
+def test_same_figure_twice_fails(tmp_path):
+    write_dat(tmp_path / "load0.dat", load0_columns())
+    write_dat(tmp_path / "load20.dat", load20_columns())
+    with pytest.raises(SystemExit) as stop:
+        measure.main(["load0", "load20", "--dir", str(tmp_path), "--vdd", str(VDD)])
+    assert "load20 gives vout_mean, cycles, settle_mv again" in stop.value.code
