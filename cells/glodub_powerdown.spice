@@ -7,7 +7,8 @@
 * A clamp that lets go leaves half its channel charge on the node it held,
 * and the nodes here are a few femtofarads. Each dummy, a device with drain
 * and source on the node, turns on a gate later on the opposite phase and
-* takes that charge back (XHUD, XDCD, XHCD, XLCD, XDPD).
+* takes that charge back (XHUD, XDCD, XLN7, XLCD, XDPD). HON has none, so
+* nothing lifts it towards XLN5's threshold before the header conducts.
 
 XPDI  PDB   PD    VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ local enable
 XPDN  PDB   PD    VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ local enable
@@ -40,18 +41,9 @@ XHDR  VPUMP HGATE VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=120  l=0.15 ad=34.8 
 * conducts, and XHKV ties HGK to VPUMP from then on, so HGK tracks VPUMP and
 * the rise of VPUMP cannot lift it over VDD. Held at VDD by XHKP alone, it
 * stood 0.25 V over VDD for 4 us of every wake-up (design notes 57).
-*
-* Once the header is fully on, each pump transition draws VPUMP down and
-* XHMC takes HGATE with it. XHFC holds HGATE at about 0.15 V, a diode's
-* source level from XHFR, so those dips stay above VSS; held at VSS by the
-* mirror alone, HGATE went 70 to 90 mV below it at every transition.
 
 XHUP  HGATE PDB   VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ opens the header within a few ns
 XHDN  HGATE BIASN VSS   VSS   sky130_fd_pr__nfet_01v8     w=2    l=4    ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1 uA unit of the bias mirror
-XHRT  PDB   HVG   VSS   sky130_fd_pr__res_xhigh_po w=0.35 l=160                                          $ 1 Mohm, about 1 uA into XHFR, none in power-down
-XHFR  HVG   HVG   HVF   VSS   sky130_fd_pr__nfet_01v8     w=2    l=1    ad=0.58 as=0.58 pd=4.58 ps=4.58  $ matches XHFC, so HGATE's floor is HVF
-XHRF  HVF   VSS   VSS   sky130_fd_pr__res_xhigh_po w=0.35 l=32                                           $ 200 kohm, HVF about 0.15 V at tt
-XHFC  VDD   HVG   HGATE VSS   sky130_fd_pr__nfet_01v8     w=2    l=1    ad=0.58 as=0.58 pd=4.58 ps=4.58  $ sources XHDN's 1 uA once HGATE reaches HVF
 XHUD  HGATE PDBB  HGATE VDD   sky130_fd_pr__pfet_01v8_hvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ dummy of XHUP on PDBB, takes back its channel charge at EN
 XHMC  HGATE VPUMP sky130_fd_pr__cap_mim_m3_1 w=24 l=24                                           $ 1.2 pF Miller, sets the VPUMP slope with XHDN
 XHMK  VPUMP HGK   sky130_fd_pr__cap_mim_m3_1 w=24 l=24                                           $ matches XHMC, so HGK's fall cancels HGATE's rise on VPUMP
@@ -60,7 +52,7 @@ XPBN  PDBB  PDB   VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145
 XHKQ  HKM   HON   VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, on the VDD side, so HKM is never left floating
 XHKP  HGK   PDBB  HKM   VDD   sky130_fd_pr__pfet_01v8_hvt w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ a few uA, so HGK rises about as fast as HGATE falls
 XHKV  HGK   PDBB  VPUMP VDD   sky130_fd_pr__pfet_01v8     w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ standard threshold, takes HGK over from about 0.9 V of VPUMP
-XHKN  HGK   PDBB  VSS   VSS   sky130_fd_pr__nfet_01v8     w=1.6  l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78  $ holds HGK at VSS while VPUMP falls in power-down
+XHKN  HGK   PDBB  VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.8  l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18  $ about XHUP's current, so HGK falls as HGATE rises
 XDEC1 VPUMP VSS   sky130_fd_pr__cap_mim_m3_1 w=50 l=50                                           $ 5 pF, carries the plate edges
 XDEC2 VPUMP VSS   sky130_fd_pr__cap_mim_m3_1 w=50 l=50                                           $ 5 pF, carries the plate edges
 XDEC3 VPUMP VSS   sky130_fd_pr__cap_mim_m3_1 w=50 l=50                                           $ 5 pF, holds the VPUMP sag under the 15 ns edges
@@ -106,7 +98,6 @@ XHRP  HON   HGATE VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=2.4  l=0.15 ad=0.696
 XHK1  HON   BIASN HSINK VSS   sky130_fd_pr__nfet_01v8     w=2    l=4    ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1 uA unit of the bias mirror, as XHDN
 XHK2  HSINK STOP  VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ off once started, so the replica draws nothing while pumping
 XHCL  HON   PD    VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds HON low in power-down, when the mirror is off
-XHCD  HON   PDB   HON   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ dummy of XHCL on PDB, takes back its charge at EN
 
 * STARTED = NOR(PD, STOPX), STOPX = NOR(DET and HON, STARTED), STOP = not STARTED
 XLP1  LM1   PD    VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ hvt against power-down leakage
@@ -119,7 +110,8 @@ XLP4  STOPX STARTED LM2 VDD   sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29 
 XLP6  LM2   STOP  VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, holds LM2 once started, when STARTED's edge lifted it over VDD
 XLN3  STOPX DET   LN3   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
 XLN5  LN3   HON   VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ in series: DET and HON set the latch
-XLN6  LN3   STOP  VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, holds LN3 while both are off, released with XLN5 on
+XLN6  LN3   PD    VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, holds LN3 in power-down, when DET is held low
+XLN7  LN3   PDB   LN3   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ dummy of XLN6 on PDB, takes back its charge at EN
 XLN4  STOPX STARTED VSS VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
 XSTP  STOP  STARTED VDD VDD   sky130_fd_pr__pfet_01v8_hvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ drives the phase generator's stop order and its wire
 XSTN  STOP  STARTED VSS VSS   sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ about equal edges
