@@ -309,14 +309,28 @@ the rail's range, with a 5% derate. The kit's hd views stop at 1.60 V slow,
 The rows still missed are listed in signoff/pending with their best figure,
 their cause and the attempts recorded in the design notes. They are
 device_stress, wake_stress, powerdown_stress, pdhold_stress, pdclk_stress,
-pdshort_stress, drain_forward_ua, top_plate_forward_mv and eq_saving, the
-stretch rows efficiency_stretch and eq_saving_stretch, and the CI time
-against the 30 minutes aimed at. In every bench the switches, boost nodes
-and resets stay within VDD, and what the stress rows count is bottom plates
-driven past their rails by driver edges: 6 to 18 mV at power-down entry
-(pdclk, pdhold and the powerdown bench's discharge), and 27 to 77 mV at the
-driver edges of a wake-up or restart (wake_stress, pdshort and the
+pdshort_stress, the five control_stress rows, drain_forward_ua,
+top_plate_forward_mv and eq_saving, the stretch rows efficiency_stretch and
+eq_saving_stretch, and the CI time against the 30 minutes aimed at. Stage 1
+and the comparator are not drawn yet, so their locked rows have no
+configuration.
+
+device_stress, wake_stress, powerdown_stress and the pdhold, pdclk and
+pdshort stress rows cover the stage switches, gate boosters, boost node
+resets, start-up bypasses and bottom plates. In every bench those switches,
+boost nodes and resets stay within VDD, and the figures are set by bottom
+plates driven past their rails by driver edges: 6 to 18 mV at power-down
+entry (pdclk, pdhold and the powerdown bench's discharge), and 27 to 77 mV
+at the driver edges of a wake-up or restart (wake_stress, pdshort and the
 powerdown bench's first wake-up and re-enable). The stage 1 drains conduct
 while V1 leads VPUMP by less than a PMOS threshold, and stage 2's top plates
 stand over VOUT in the EQ before a plate's rise while the start-up bypass
 holds VOUT under V1 (design notes 55).
+
+control_stress (powerdown bench), wake_control_stress (load20) and the
+pdshort, pdclk and pdhold control_stress rows cover every 1.8 V device of
+the power-down block and the comparator, pair by pair of terminals, held
+for 1 ns. They are missed at every corner: a scratch run of a wake-up and
+power-down entry, on the schematic with stage 2 extracted, gave 1.157 at tt, 1.214 at slow_cold and 1.169 at
+fast_hot, from five nodes that go past a rail at every wake-up and
+power-down entry (design notes 57).

@@ -886,3 +886,97 @@ the gates in each stage; in the drawn stage 2 the buffer's local nets took
 107 fF of wiring, because its NMOS and PMOS stand in different groups.
 (2) Both stages' gates at half width: EQ drive 2.6 uA, but stress_ratio at
 fast_hot 1.028 against 1.012.
+
+57 The power-down block and the comparator went past VDD at every mode change
+-----------------------------------------------------------------------------
+
+The stress rows meter the stage devices only. benches/control_stress.spice,
+which scripts/control_meter.py writes from the cells, now meters every
+1.8 V MOSFET of glodub_powerdown and glodub_comparator, pair by pair of
+terminals, and glodub.measure takes the largest voltage held for 1 ns and
+the instantaneous peak. The hold keeps out spikes of under a nanosecond on
+floating nodes under fast edges, such as SINK's 4.7 V as STOP rose in the
+unchanged circuit.
+
+Scratch runs of a 6 us deck (wake-up from 0 V, EN rising at 0.3 us and
+falling at 5 us, stage 2 extracted, on top of 761b301) gave 1.157 at tt,
+1.214 at slow_cold and 1.169 at fast_hot before any change, from five
+nodes, each found with the node and its devices saved:
+
+- HGK. XHKP took it to VDD early in the soft start, and VPUMP's rise lifted
+  it 0.25 V over VDD through XHMK for about 4 us (XHKN, XHKP, 1.138 at tt).
+- GAIN. Once PD fell, nothing drove it while PBIAS fell through XMS5's gate,
+  so it went to -0.30 V (XMS5, XMGP, XMGN, XMC1, XMC3, 1.157 at tt).
+- SINK. STOP's fall left the channel charge of the two 4 um sink devices on
+  the node between them, -0.78 V at tt (XSK1, 1.214 at slow_cold).
+- DET. At power-down, STOP's rise lifted the floating DET to 2.5 V through
+  the sink before it conducted (XLN3, XSK1).
+- NAND. PDB's fall took it below VSS while XMC2 held CMP at VDD (XMC3).
+
+The fixes, committed as b15ca20 and 6944389 and not in the sources today:
+HGK rose through XHKQ and XHKP until HON and was then tied to VPUMP by
+XHKV, so it tracked VPUMP; the sink became one long device that is always
+on, switched at its foot by a minimum device, and XDCL cleared DET from PD
+ahead of STOP; GAIN was tied to PBIAS in power-down, so it moved with XMS5's
+gate at both edges. Tied to VDD instead, GAIN stood 45 mV over VDD as PBIAS
+rose at power-down, through XMS5's channel.
+
+Each fix exposed smaller excursions of the same kind, found the same way
+and fixed in those commits where the scratch runs showed a cure:
+
+- HGATE went 70 to 90 mV below VSS at every pump transition once the
+  header was fully on, because XHMC carries VPUMP's dips onto it (XHDR,
+  XHUP, XHRP, 1.037 at tt, 1.052 at slow_cold). Three schemes were run,
+  and none is kept. XHDN's source on a 0.15 V divider cut the mirror's
+  current to about 20 nA, and the header never turned on. A low-threshold
+  diode in series with XHDN left a floor of 0.25 to 0.46 V that weakened
+  the header, and its foot stood 2.3 V from BIASN at EN. A follower from a
+  diode reference held HGATE at about 0.15 V, and the lowest HGATE in the
+  scratch deck was 0.10, 0.04 and 0.40 V at tt, slow_cold and fast_hot; in
+  the sign-off run of b15ca20 the weaker header took plate_edge_ns at
+  fast_hot to 15.02 ns (limit 15), efficiency to 57.64, 60.74 and 51.73%
+  (from 58.82, 62.04 and 52.98%) and stage 1's p-well current in load20 at
+  fast_hot to 123.6 uA at 3.48 us (limit 100). A scratch run of that
+  wake-up without the follower gave 82.0 uA. HGATE's dips need a header
+  gate held above VSS without the follower's standing current, or a
+  header whose gate does not couple to VPUMP.
+- LN3 and LM2, the inner nodes of the start latch's stacks, floated past
+  the rails once both devices were off. XLN6 held LN3 from PD, with a
+  dummy for the charge it leaves at EN (without one, LN3 went to -0.1 V),
+  and XLP6 held LM2 once started. XLN6 first took STOP, which tied LN3
+  to VSS until the start and so bypassed HON: after a short power-down DET
+  is high at once, the pump restarted before the header conducted, and the
+  sign-off run of b15ca20 gave pdshort_stress 1.111, 1.078 and 1.107 with
+  READY 2.02 us after EN.
+- LN1 floated over VDD when a short power-down ended before PDL, and LRCB
+  went 74 mV below VSS as XLCL emptied LRC in 2 ns. XDP1 and XDP2 were
+  swapped, XLCL made 4 um long, and dummies took back the clamps' charge.
+- With the tail off, the comparator's sources took FOLD2 to 2.08 V at a
+  short power-down, and XM7 then drew current from PBIAS through XMCG.
+  FOLD2 and FOLD1 were held from PD; FOLD1 had drifted 40 mV below VSS in
+  power-down.
+- As PBIAS falls at EN, the sources' channels draw FOLD1 below VSS before
+  they conduct: 1.037, 1.044 and 1.030 with PBIAS falling in about 0.15 us.
+  XCPB slows that fall to about 1 us, which gave 1.012, 1.019 and 1.009.
+
+The sign-off run of b15ca20 showed three faults of that revision. XLN6,
+then gated by STOP, tied LN3 to VSS until the start and so bypassed HON in
+the set stack: after a short power-down DET is high at once, the pump
+restarted before the header conducted, and pdshort_stress rose to 1.111,
+1.078 and 1.107 at tt, slow_cold and fast_hot (1.0176, 1.0192 and 1.0149
+before). The follower under HGATE cost plate_edge_ns, the efficiency and
+stage 1's p-well current at wake-up, as given above. 6944389 holds LN3
+from PD instead, with a dummy, and drops the follower and HON's dummy. Its
+sign-off run, stopped after its first benches, gave control_stress 1.0525
+at fast_hot and wake_control_stress 1.0422 at tt and 1.0541 at fast_hot,
+each set by the power-down block during regulation, where the scratch
+runs put HGATE's dips (the comparator's share was 1.0122 and 1.0091).
+load20 gave efficiency 58.80% at tt and 53.24% at fast_hot, plate_edge_ns
+14.86 ns and wake_up 5.22 us at fast_hot (58.82%, 52.98%, 14.86 ns and
+5.12 us in the run of 77f1776). The run's instantaneous peak at EN's fall
+was 8.7 VDD for under 0.2 ns, on a node that was not identified. In the powerdown bench at fast_hot, however, pwell_forward_ua
+rose to 103.97 uA, over its 100 uA limit (80.0 uA in the run of 77f1776).
+The instant was not found before the run had to stop, so the circuit is
+back at 761b301's and the five rows stand in signoff/pending with the
+scratch figures of the unchanged circuit. The fixes are in 6944389 for the
+next attempt, which starts from that instant.

@@ -466,3 +466,27 @@ tt, slow_cold and fast_hot in that order.
        stage pumps (XRLA, XRLB).
      - device_stress and wake_stress (load20), load0
      - No boost node leak; device_stress not raised; noload_current 9.85 uA and vout_mean_0u 4.018, 4.012 and 4.026 V (load0)
+
+6 Findings on the power-down block and the comparator
+-----------------------------------------------------
+
+The stress rows above meter the stage devices only. The finding below
+came from metering every 1.8 V device of the two other analog blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 17 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - P1
+     - HGK, GAIN, SINK, DET and NAND went 9 to 21% past VDD at every
+       wake-up and power-down entry.
+     - Serious
+     - Planned: each node driven or clamped (design notes 57).
+     - The five control_stress rows
+     - Open: fixes raised pwell_forward_ua to 104 uA, not in the sources

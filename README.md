@@ -37,7 +37,12 @@ come from Icarus and from the stock OpenROAD flow. Missed rows are marked
 and listed, with their cause and attempts, in signoff/pending. trip_sigma
 runs its 30 mismatch samples at tt, and the goal vout_error_with_mismatch_v,
 the worst mean error plus 3 sigma, is 0.066 V against 0.12 V. pdclk takes
-the worse of CLK stopped low and high.
+the worse of CLK stopped low and high. The stress rows cover
+the stage switches, boosters, resets, bypasses and bottom plates. The
+control_stress rows meter every 1.8 V device of the power-down block and
+the comparator and are new since that run; a scratch run gave 1.157, 1.214
+and 1.169 at tt, slow_cold and fast_hot (schematic, stage 2 extracted,
+design notes 57).
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
@@ -74,6 +79,10 @@ the worse of CLK stopped low and high.
 | pdshort_junction_ua (own) | at most 100 uA | 0.0001 | 0.0000002 | 2.91 | pdshort |
 | pdshort_ready (own) | at most 10 us | 2.52 | 3.32 | 1.92 | pdshort |
 | trip_center (own) | 3.88 to 4.12 V | 4.001 | 4.001 | 4.002 | trip |
+| control_stress (own) | at most 1.0 | missed | missed | missed | powerdown |
+| wake_control_stress (own) | at most 1.0 | missed | missed | missed | load20 |
+| pdshort_control_stress, pdclk_control_stress (own) | at most 1.0 | missed | missed | missed | pdshort, pdclk |
+| pdhold_control_stress (own) | at most 1.0 |  |  | missed | pdhold |
 | logic_bench | 0 failed checks | 0 of 247 |  |  | ctrl_bench |
 | logic_reset | 0 unknown outputs | 0 |  |  | ctrl_reset |
 | flow_setup_slow, flow_hold_slow | at least 0 ns | 8.925, 0.642 |  |  | ctrl_flow |
@@ -131,10 +140,10 @@ The sources are arranged as follows.
 | rtl/ | Controller SystemVerilog |
 | model/ | Real-number model of the rail and its testbench |
 | flow/ | Controller setup for the stock OpenROAD flow |
-| scripts/ | Controller mapping, flow and logic bench scripts, area estimate, datasheet table, layout picture |
+| scripts/ | Controller mapping, flow and logic bench scripts, device meter generator, area estimate, datasheet table, layout picture |
 | benches/ | ngspice decks, one per bench, with shared bench sources and stress meters |
 | glodub/ | Measurement of bench waveforms, model fit and model records |
 | signoff/ | Sign-off configurations, locked limits and open items |
 | crossings/ | Configuration of the crossing-corner runs, outside the sign-off |
-| doc/ | Datasheet, design review, design notes, crossing record, model records, pictures |
+| doc/ | Datasheet, design review, design notes, records of the attempts on out-of-reach rows, crossing record, model records, pictures |
 | tests/ | pytest suite, controller testbenches, cases and the planted faults |
