@@ -976,7 +976,20 @@ load20 gave efficiency 58.80% at tt and 53.24% at fast_hot, plate_edge_ns
 5.12 us in the run of 77f1776). The run's instantaneous peak at EN's fall
 was 8.7 VDD for under 0.2 ns, on a node that was not identified. In the powerdown bench at fast_hot, however, pwell_forward_ua
 rose to 103.97 uA, over its 100 uA limit (80.0 uA in the run of 77f1776).
-The instant was not found before the run had to stop, so the circuit is
-back at 761b301's and the five rows stand in signoff/pending with the
-scratch figures of the unchanged circuit. The fixes are in 6944389 for the
-next attempt, which starts from that instant.
+A row once met must not be missed, so the circuit is back at 761b301's and
+the five rows stand in signoff/pending with the scratch figures of the
+unchanged circuit. The fixes are in 6944389 for the next attempt.
+
+The instant was then read on scratch copies of the powerdown bench at
+fast_hot, 761b301 against 6944389, with the junction currents, VPUMP, V1,
+VOUT and STOP saved. Both peaks are stage 1's p-well at the first pump
+transition after the re-enable's start: STOP fell at 27.090 and 27.085 us,
+and the first transition drew V1 down 50 ns later in 761b301 (VPUMP 0.89 V,
+V1 0.46 V, 57.6 uA at 27.135 us) but 100 ns later in 6944389, after VPUMP
+had risen further (VPUMP 0.83 V, V1 0.35 V, 0.48 V forward, 104.0 uA at
+27.184 us). The start came 4.4 ns earlier and the first transition a half
+period later. The junction's margin at the start therefore rests on which
+clock edge follows STOP, the start-up junction of the architecture's
+Section 10.4, and a start that cannot land just before a clock edge, or a
+start level that keeps V1 within a diode of VPUMP at the first
+transition, is where the next attempt begins.

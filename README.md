@@ -112,6 +112,7 @@ Other targets are listed below.
 | `make model-records` | Model bench at three corners, then efficiency against load and a duty-cycled record from the fitted model (doc/model_records.rst and the datasheet's curves, needs matplotlib) |
 | `make ctrl-flow` | Controller through the stock OpenROAD flow |
 | `make ctrl` | Controller netlist from its RTL |
+| `make meters` | Device meters of the power-down block and the comparator from their cells (benches/control_stress.spice) |
 | `make layout`, `make layout-png` | Stage 2 GDS in build/layout, and its picture |
 | `make trip-corners` | The trip bench's 30 mismatch samples at slow_cold and fast_hot |
 | `make crossings` | Each block's shortest bench at the six crossing corners (doc/crossings.rst) |
