@@ -106,7 +106,8 @@ Load                100 pF and 0 to 20 uA (50 uA in the model)
 
 The table gives every row of the specification at the three corners.
 Transistor figures are from ``signoff run signoff/glodub.toml`` in the
-.ci/run of commit 77f1776 in a clean clone, with every block but stage 2
+.ci/run of commit 0e77a97 in a clean clone, whose circuit is that of
+77f1776 with the device meters added, with every block but stage 2
 simulated as its schematic and stage 2 as its drawn layout, extracted with
 capacitance only. The model row compares the fitted model with the same
 extracted macro. Rows marked missed are listed, with their cause and
@@ -311,7 +312,7 @@ their cause and the attempts recorded in the design notes. They are
 device_stress, wake_stress, powerdown_stress, pdhold_stress, pdclk_stress,
 pdshort_stress, the five control_stress rows, drain_forward_ua,
 top_plate_forward_mv and eq_saving, the stretch rows efficiency_stretch and
-eq_saving_stretch, and the CI time against the 30 minutes aimed at. Stage 1
+eq_saving_stretch. Stage 1
 and the comparator are not drawn yet, so their locked rows have no
 configuration.
 
@@ -330,7 +331,6 @@ holds VOUT under V1 (design notes 55).
 control_stress (powerdown bench), wake_control_stress (load20) and the
 pdshort, pdclk and pdhold control_stress rows cover every 1.8 V device of
 the power-down block and the comparator, pair by pair of terminals, held
-for 1 ns. They are missed at every corner: a scratch run of a wake-up and
-power-down entry, on the schematic with stage 2 extracted, gave 1.157 at tt, 1.214 at slow_cold and 1.169 at
-fast_hot, from five nodes that go past a rail at every wake-up and
+for 1 ns. They are missed at every corner, 1.13 to 1.27 in the run of
+Section 5, from five nodes that go past a rail at every wake-up and
 power-down entry (design notes 57).

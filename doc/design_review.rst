@@ -288,7 +288,7 @@ status quotes an earlier figure, section 5 gives this revision's.
        started below its lower threshold and averaged over two cycles
        (design notes 29).
      - CI time
-     - .ci/run took 3663 s (61.0 minutes) on 8 cores in a clean clone of f00c544, with the longest own benches started first (66.4 minutes for 77f1776, 60.1 for e37e90a, 29.9 to 33.3 before the pdclk and pdshort benches); the 30 minutes aimed at are not met, listed as ci_time
+     - .ci/run took 1539 s (25.7 minutes) on 8 cores in a clean clone of 0e77a97, within the 30 minutes aimed at (61.0 minutes for f00c544 and 66.4 for 77f1776 in earlier sessions)
 
 4 Findings on the model and the controller
 ------------------------------------------

@@ -28,8 +28,9 @@ READY ◄─┤          │◄─────CMP───────┌──�
 ## Results
 
 The figures below are from `signoff run signoff/glodub.toml` in the .ci/run
-of commit 77f1776 in a clean clone (the .ci/run of f00c544, which starts
-the longest own benches first, gave the same figures), on the schematic of every block but
+of commit 0e77a97 in a clean clone, whose circuit is that of 77f1776 with
+the device meters added (the .ci/run of 77f1776 gave the same figures but
+eq_saving 11.41% and powerdown_stress 1.0428 at tt), on the schematic of every block but
 stage 2, which is simulated as its drawn layout, extracted with capacitance
 only. model_wake compares the
 model fitted at each corner with that extracted macro. The controller rows
@@ -40,9 +41,7 @@ the worst mean error plus 3 sigma, is 0.066 V against 0.12 V. pdclk takes
 the worse of CLK stopped low and high. The stress rows cover
 the stage switches, boosters, resets, bypasses and bottom plates. The
 control_stress rows meter every 1.8 V device of the power-down block and
-the comparator and are new since that run; a scratch run gave 1.157, 1.214
-and 1.169 at tt, slow_cold and fast_hot (schematic, stage 2 extracted,
-design notes 57).
+the comparator (design notes 57).
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
@@ -53,13 +52,13 @@ design notes 57).
 | ripple | at most 150 mV | 67.0 | 63.8 | 110.2 | load20 |
 | efficiency | at least 50% | 58.82 | 62.04 | 52.98 | load20 |
 | efficiency_stretch | at least 60% | 58.82, missed | 62.04 | 52.98, missed | load20 |
-| eq_saving | at least 15% | 11.41, missed |  |  | eqsave |
-| eq_saving_stretch | at least 25% | 11.41, missed |  |  | eqsave |
+| eq_saving | at least 15% | 11.38, missed |  |  | eqsave |
+| eq_saving_stretch | at least 25% | 11.38, missed |  |  | eqsave |
 | powerdown_current | at most 2 uA |  |  | 0.46 | powerdown |
 | powerdown_discharge | at most 10 us | 0.90 | 1.11 | 0.84 | powerdown |
 | noload_current | at most 30 uA | 9.85 |  |  | load0 |
 | device_stress | at most 1.0 | 1.0133, missed | 1.0108, missed | 1.0123, missed | load20 |
-| powerdown_stress | at most 1.0 | 1.0428, missed | 1.0217, missed | 1.0161, missed | powerdown |
+| powerdown_stress | at most 1.0 | 1.0195, missed | 1.0217, missed | 1.0161, missed | powerdown |
 | trip_sigma (goal, stretch) | 3 sigma within 0.12 V with the mean error | 13.11 mV, 30 samples |  |  | trip |
 | divider_current | at most 0.5 uA | 0.308 | 0.268 | 0.364 | trip |
 | model_wake | at most 10% | 0.56 | 2.05 | 2.63 | model |
@@ -70,7 +69,7 @@ design notes 57).
 | wake_pwell_forward_ua (own) | at most 100 uA | 14.4 | 0.15 | 80.3 | load20 |
 | drain_forward_ua (own) | at most 100 uA | 641, missed | 689, missed | 639, missed | load20 |
 | top_plate_forward_mv (own) | at most 400 mV | 924, missed | 987, missed | 785, missed | load20 |
-| pwell_forward_ua (own) | at most 100 uA | 4.84 | 0.051 | 80.0 | powerdown |
+| pwell_forward_ua (own) | at most 100 uA | 4.83 | 0.051 | 79.8 | powerdown |
 | pdhold_stress (own) | at most 1.0 |  |  | 1.0090, missed | pdhold |
 | pdhold_pwell_forward_ua (own) | at most 100 uA |  |  | 16.1 | pdhold |
 | pdclk_stress (own) | at most 1.0 | 1.0048, missed | 1.0036, missed | 1.0070, missed | pdclk |
@@ -79,10 +78,11 @@ design notes 57).
 | pdshort_junction_ua (own) | at most 100 uA | 0.0001 | 0.0000002 | 2.91 | pdshort |
 | pdshort_ready (own) | at most 10 us | 2.52 | 3.32 | 1.92 | pdshort |
 | trip_center (own) | 3.88 to 4.12 V | 4.001 | 4.001 | 4.002 | trip |
-| control_stress (own) | at most 1.0 | missed | missed | missed | powerdown |
-| wake_control_stress (own) | at most 1.0 | missed | missed | missed | load20 |
-| pdshort_control_stress, pdclk_control_stress (own) | at most 1.0 | missed | missed | missed | pdshort, pdclk |
-| pdhold_control_stress (own) | at most 1.0 |  |  | missed | pdhold |
+| control_stress (own) | at most 1.0 | 1.156, missed | 1.214, missed | 1.135, missed | powerdown |
+| wake_control_stress (own) | at most 1.0 | 1.156, missed | 1.214, missed | 1.135, missed | load20 |
+| pdshort_control_stress (own) | at most 1.0 | 1.247, missed | 1.273, missed | 1.168, missed | pdshort |
+| pdclk_control_stress (own) | at most 1.0 | 1.246, missed | 1.198, missed | 1.170, missed | pdclk |
+| pdhold_control_stress (own) | at most 1.0 |  |  | 1.134, missed | pdhold |
 | logic_bench | 0 failed checks | 0 of 247 |  |  | ctrl_bench |
 | logic_reset | 0 unknown outputs | 0 |  |  | ctrl_reset |
 | flow_setup_slow, flow_hold_slow | at least 0 ns | 8.925, 0.642 |  |  | ctrl_flow |
@@ -101,8 +101,9 @@ make test
 
 `make test` draws stage 2, runs `signoff run signoff/glodub_stage2.toml`,
 then `signoff run signoff/glodub.toml` and the pytest suite. .ci/run as a
-whole took 3663 s (61.0 minutes) on 8 cores in a clean clone of f00c544,
-over the 30 minutes that the specification aims at.
+whole took 1539 s (25.7 minutes) on 8 cores in a clean clone of 0e77a97,
+within the 30 minutes that the specification aims at; in an earlier
+session it took 61.0 minutes for f00c544.
 
 Other targets are listed below.
 
