@@ -998,7 +998,7 @@ The comparator's fixes alone, on 0e77a97, were run through the sign-off as
 far as load20, powerdown and pdshort before it was stopped. At fast_hot they
 gave pwell_forward_ua 103.3 uA in the powerdown bench and 105.3 uA in
 load20 (79.8 and 80.3 uA before) and device_stress 1.0318 (1.0123), with
-the other load20 figures within 0.3% of before and control_stress still
+the other load20 figures within 0.4% of before and control_stress still
 1.135 to 1.214, set by the power-down block. A comparator whose output
 settles at a different moment of the start moves the first transitions as
 much as the latch did, so the start-up junction margin at fast_hot must be
