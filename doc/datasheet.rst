@@ -312,7 +312,8 @@ their cause and the attempts recorded in the design notes. They are
 device_stress, wake_stress, powerdown_stress, pdhold_stress, pdclk_stress,
 pdshort_stress, the five control_stress rows, drain_forward_ua,
 top_plate_forward_mv and eq_saving, and the stretch rows efficiency_stretch
-and eq_saving_stretch. Stage 1 and the comparator are not drawn yet, so
+and eq_saving_stretch, and the CI time against the 30 minutes aimed at.
+Stage 1 and the comparator are not drawn yet, so
 their locked rows have no configuration.
 
 device_stress, wake_stress, powerdown_stress and the pdhold, pdclk and
