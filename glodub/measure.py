@@ -87,20 +87,27 @@ def crossings(time, values, level, direction):
 
 
 def value_at(time, values, moment):
-    if moment <= time[0]:
+    index = bisect.bisect_left(time, moment)
+    if index == 0:
         return values[0]
-    for index in range(1, len(time)):
-        if moment <= time[index]:
-            fraction = (moment - time[index - 1]) / (time[index] - time[index - 1])
-            return values[index - 1] + fraction * (values[index] - values[index - 1])
-    return values[-1]
+    if index == len(time):
+        return values[-1]
+    fraction = (moment - time[index - 1]) / (time[index] - time[index - 1])
+    return values[index - 1] + fraction * (values[index] - values[index - 1])
+
+
+def clip(time, values, start, end):
+    # The samples strictly between start and end, with the interpolated ends
+    first = bisect.bisect_right(time, start)
+    last = bisect.bisect_left(time, end)
+    times = [start] + time[first:last] + [end]
+    levels = ([value_at(time, values, start)] + values[first:last]
+              + [value_at(time, values, end)])
+    return times, levels
 
 
 def segment(time, values, start, end):
-    points = [(start, value_at(time, values, start))]
-    points += [(t, v) for t, v in zip(time, values) if start < t < end]
-    points.append((end, value_at(time, values, end)))
-    return points
+    return list(zip(*clip(time, values, start, end)))
 
 
 def mean(time, values, start, end):
@@ -286,27 +293,6 @@ def measure_load0(data, vdd, cycles_needed=2):
 # ----------------------------------------------------------------------------
 # control
 # ----------------------------------------------------------------------------
-
-def interpolate(time, values, moment):
-    # value_at, found by bisection
-    index = bisect.bisect_left(time, moment)
-    if index == 0:
-        return values[0]
-    if index == len(time):
-        return values[-1]
-    fraction = (moment - time[index - 1]) / (time[index] - time[index - 1])
-    return values[index - 1] + fraction * (values[index] - values[index - 1])
-
-
-def clip(time, values, start, end):
-    # The samples strictly between start and end, with the interpolated ends
-    first = bisect.bisect_right(time, start)
-    last = bisect.bisect_left(time, end)
-    times = [start] + time[first:last] + [end]
-    levels = ([interpolate(time, values, start)] + values[first:last]
-              + [interpolate(time, values, end)])
-    return times, levels
-
 
 def held_maximum(time, values, hold):
     # The largest level that the piecewise-linear signal holds for `hold`

@@ -621,8 +621,8 @@ def direct_held(time, values, hold):
     # the two ends cross, checked one by one
     def level(t):
         inner = [v for moment, v in zip(time, values) if t < moment < t + hold]
-        return min(inner + [measure.interpolate(time, values, t),
-                            measure.interpolate(time, values, t + hold)])
+        return min(inner + [measure.value_at(time, values, t),
+                            measure.value_at(time, values, t + hold)])
 
     pieces = [(t0, t1, v0, (v1 - v0) / (t1 - t0))
               for t0, t1, v0, v1 in zip(time, time[1:], values, values[1:])]
@@ -649,8 +649,8 @@ def test_control_held_against_direct_search():
         level, at = measure.held_maximum(time, values, hold)
         assert level == pytest.approx(direct_held(time, values, hold), abs=1e-12)
         inner = [v for moment, v in zip(time, values) if at < moment < at + hold]
-        assert min(inner + [measure.interpolate(time, values, at),
-                            measure.interpolate(time, values, at + hold)]) \
+        assert min(inner + [measure.value_at(time, values, at),
+                            measure.value_at(time, values, at + hold)]) \
             == pytest.approx(level, abs=1e-12)
 
 
