@@ -85,39 +85,19 @@ XMGN GAINB  GAIN   VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218 as
 
 XMC1 CMP    GAIN   VDD  VDD  sky130_fd_pr__pfet_01v8  w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ sub-ns edge into 20 fF
 XMC2 CMP    PDB    VDD  VDD  sky130_fd_pr__pfet_01v8  w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ holds CMP high in power-down
-XMC4 CMP    PDB    NAND VSS  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ double width for the two-high stack; PDB on top, so XMC5 draws nothing
-XMC3 NAND   GAIN   VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ double width for the two-high stack
-XMC5 NAND   PD     VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ minimum, holds NAND in power-down
+XMC3 CMP    GAIN   NAND VSS  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ double width for the two-high stack
+XMC4 NAND   PDB    VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ double width for the two-high stack
 
 * ----------------------------------------------------------------------------
 * Power-down
 * ----------------------------------------------------------------------------
-* With BIASN at VSS every source is off. PBIAS is pulled to VDD, GAIN is
-* tied to PBIAS, and both folds and NAND are held at VSS, so no node is left
-* floating. GAIN moves with XMS5's gate at both edges. Held at VSS, GAIN went
-* 0.3 V below VSS at EN as PBIAS fell and nothing drove it; held at VDD,
-* PBIAS's rise at power-down pushed it 45 mV over VDD through XMS5's
-* channel. With the tail off, the sources took FOLD2 to 2.08 V at a short
-* power-down and XM7 then drew current through XMCG, so FOLD2 is held from
-* PD. The clamps' dummies turn on a gate later and take back the charge that
-* each clamp leaves as it lets go. XMGD switches on PD, an edge ahead of
-* XMCG, so the two charges on GAIN cancel within the edge; a gate after PDB,
-* GAIN stood below VSS for that gate. XMCG ties GAIN to the 1 pF PBIAS
-* within about 0.3 ns: at 0.42/0.5 um, power-down from the clock-held level
-* left GAIN 0.16 V below VSS for over 1 ns at fast_hot, with XM7's gate
-* falling under it. A 0.15 um PMOS that is off leaks tens of nA at ff and
-* 125 C, so the logic PMOS devices are drawn at 0.35 um.
+* With BIASN at VSS every source is off. PBIAS is pulled to VDD and GAIN to
+* VSS, so no gate is left floating. A 0.15 um PMOS that is off leaks tens of
+* nA at ff and 125 C, so the logic PMOS devices are drawn at 0.35 um.
 
-XMDP PDB    PD     VDD  VDD  sky130_fd_pr__pfet_01v8  w=1    l=0.35 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ off in power-down, 0.35 um against leakage; 1 um holds PDB against CMP's edges
-XMDN PDB    PD     VSS  VSS  sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ as XMDP
+XMDP PDB    PD     VDD  VDD  sky130_fd_pr__pfet_01v8  w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ off in power-down, 0.35 um against leakage
+XMDN PDB    PD     VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ minimum
 XMCP PBIAS  PDB    VDD  VDD  sky130_fd_pr__pfet_01v8  w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ long channel keeps its leakage off PBIAS
-XMCD PBIAS  PD     PBIAS VDD sky130_fd_pr__pfet_01v8  w=0.56 l=1    ad=0.1624 as=0.1624 pd=1.7   ps=1.7    $ dummy of XMCP and XMCG's gate area, takes back their charge on PBIAS at EN
-XCPB PBIAS  VDD         sky130_fd_pr__cap_mim_m3_1  w=22   l=22   $ 1 pF, slows PBIAS at EN so the sources draw FOLD1 less far below VSS
-XMCG GAIN   PDB    PBIAS VDD sky130_fd_pr__pfet_01v8  w=1    l=0.35 ad=0.29   as=0.29   pd=2.58  ps=2.58    $ 0.35 um against leakage, 1 um so GAIN follows PBIAS within 0.3 ns
-XMGD GAIN   PD     GAIN VDD  sky130_fd_pr__pfet_01v8  w=1    l=0.35 ad=0.29   as=0.29   pd=2.58  ps=2.58    $ dummy of XMCG on PD, an edge ahead of it
-XMCF FOLD2  PD     VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ minimum, holds FOLD2 and so XM7 off in power-down
-XMFD FOLD2  PDB    FOLD2 VSS sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ dummy of XMCF
-XMCE FOLD1  PD     VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ minimum, holds FOLD1, which drifted 40 mV below VSS in power-down
-XMED FOLD1  PDB    FOLD1 VSS sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ dummy of XMCE
+XMCG GAIN   PD     VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ long channel keeps its leakage off GAIN
 
 .ends glodub_comparator

@@ -333,4 +333,7 @@ pdshort, pdclk and pdhold control_stress rows cover every 1.8 V device of
 the power-down block and the comparator, pair by pair of terminals, held
 for 1 ns. They are missed at every corner, 1.13 to 1.27 in the run of
 Section 5, from five nodes that go past a rail at every wake-up and
-power-down entry (design notes 57).
+power-down entry (design notes 57). Two attempts at them are recorded in
+design notes 57 and 58; neither is in the sources, the first because it
+raised pwell_forward_ua over its limit and the second because it raised
+device_stress and pdshort_stress.

@@ -1003,3 +1003,91 @@ the other load20 figures within 0.4% of before and control_stress still
 settles at a different moment of the start moves the first transitions as
 much as the latch did, so the start-up junction margin at fast_hot must be
 mended before either block's fixes can land.
+
+58 The control fixes with a wider bypass and a header-gate clamp
+----------------------------------------------------------------
+
+The fixes of note 57 were run again with three changes meant to let them
+land; the circuit is in a3219a0 and not in the sources. Every figure in
+this note before the sign-off paragraph comes from scratch runs of single
+benches on the schematic with stage 2 extracted, most of them with one
+meter a device and the blocks' nodes saved; those decks carried more
+sources than the benches, which moves some figures by their spread
+(plate_edge_ns by up to 0.3 ns).
+
+Stage 1's p-well at the start. With the fixes, the powerdown bench at
+fast_hot gave 104.0 uA on stage 1's p-well at the re-enable's first
+transition, with V1 0.48 V under VPUMP. The bypass XBYP, an lvt diode of
+40 um, carried V1's and stage 2's start-up charge at too large a drop; at
+80 um the same run gave 41.9 uA there. The bench's figure, 78 to 79 uA, is
+then stage 2's p-well 0.8 us later, as it was before the fixes.
+
+HGATE below VSS in regulation. Four clamps were run:
+
+- An inverter on PDB reading HGATE, driving a 3 um NMOS clamp. HGATE still
+  went 37 mV below VSS under the 150 mV droops of the wake-up, and the
+  clamp closed during the soft start, at VPUMP 1.52 V at tt, when a droop
+  took HGATE to the inverter's trip. At slow_cold drain_forward_ua rose
+  from 689 to 1094 uA.
+- The same with a 12 um clamp and a lower trip: HGATE stayed within 10 mV
+  of VSS, but at slow_cold, where the header's gate stands at 0.5 to
+  0.67 V through the soft start, the clamp closed with VPUMP at 1.16 V
+  (1156 uA), and at tt its half-switched gate was kicked 0.11 V below
+  VSS.
+- The inverter's PMOS on VPUMP: a droop moves VPUMP and HGATE together,
+  and drain_forward_ua at slow_cold read 682 uA.
+- A long PMOS on VPUMP against a 0.4 uA unit of the bias mirror, with two
+  inverters to a 20 um clamp. In a DC run of the detector alone, with
+  VPUMP at VDD, it trips at VPUMP - HGATE of 1.30, 1.37 and 1.39 V at
+  fast_hot, tt and slow_cold. Without a dummy, the clear device's charge
+  took the detector's node 52 mV below VSS at every EN (pdshort at tt
+  1.0286); a dummy took it back (1.0211).
+
+GAIN at power-down. When GAIN is low as EN falls (pdhold, and pdshort at
+tt), XMCF took XM7's gate from 1.7 to 1.9 V to VSS in under 1 ns and drew
+GAIN 0.13 to 0.16 V below VSS, where the 0.42/0.5 um XMCG, with 0.57 to
+0.88 V on its source, held it for over 1 ns. XMGD on PD rather than on a
+gate after PDB changed nothing by itself (pdhold 1.0244); XMCG at
+1/0.35 um gave 1.0096. XMCF at 4 um length took pdshort from 1.0211 to
+1.0149, but a sign-off run of that circuit, stopped after load20, gave
+wake_control_stress 1.0205, 1.0202 and 1.0174 at tt, slow_cold and
+fast_hot, 45 to 90 ns after EN rose, where the scratch runs with a minimum
+XMCF had nothing over 1.005. A long clamp and its dummy each have about
+14 fF of gate over the channel, whose charge they move onto FOLD2 a gate
+apart; the instant was not read with the nodes saved, and a3219a0 has a
+minimum XMCF.
+
+FOLD1 at EN. A 2 pF XCPB, in place of 1 pF, cut FOLD1's dip as PBIAS falls
+from 22 mV to 13 mV (load20 at tt, 1.0122 to 1.0071). The runs with it gave
+pdshort_ready 3.32 us and pdshort_stress 1.037 to 1.039 at tt, against
+2.22 us and 1.019 to 1.021 in the runs with 1 pF; those runs also differed
+in the clamp, so the cause was not isolated, and 2 pF was not kept.
+
+The sign-off run of a3219a0 (signoff run signoff/glodub.toml in the
+developers' checkout) was stopped after 64 minutes, with load0 at tt and
+fast_hot, pdhold, reenable and part of pdclk not finished. Its control
+figures were 1.0121, 1.0218 and 1.0129 (powerdown bench, tt, slow_cold,
+fast_hot), 1.0121, 1.0229 and 1.0090 (load20), 1.0198, 1.0114 and 1.0058
+(pdshort), 1.0197 at tt and 1.0105 at slow_cold (pdclk), against 1.13 to
+1.27 before; the comparator set most of them (FOLD1 at EN, and at
+slow_cold in regulation, where a scratch run put GAINB 46 mV below VSS at
+a slow fall of GAIN), and HGK 26 mV below VSS just after power-down set
+fast_hot's. pwell_forward_ua read 4.52, 0.049 and 78.3 uA, and every row
+of the specification that was met before and that the run finished was
+met. But the stage stress rose:
+device_stress 1.0351 at tt (1.0133 before), set by a bottom plate at
+-63 mV at 26.12 us in regulation, where the scratch runs of the same
+circuit with more meters had given 1.0136; pdshort_stress 1.0206, 1.0239
+and 1.0301 (1.0176, 1.0192 and 1.0149). load20's ripple at tt read 88.3 mV
+(67.0), efficiency 58.24, 61.75 and 52.74% (58.82, 62.04 and 52.98%),
+plate_edge_ns 14.90 ns at fast_hot (14.86) and eq_saving 11.25% (11.38%).
+load0 at tt and fast_hot had run 64 minutes without finishing, where all
+three corners fitted in the 25.7-minute .ci/run of 0e77a97; the cause was
+not found.
+
+The stage stress figures may not rise, so the circuit stays at 4f0259c's
+and the control rows stay in signoff/pending with their earlier figures.
+The next attempt starts from a3219a0: the plate at -63 mV and the slow
+load0 steps are to be read with the stage nodes saved. One cause that was
+not tested: held by XHDN alone, HGATE followed VPUMP's droops, so the
+header's drive rose in each droop, and the clamp removes that.
