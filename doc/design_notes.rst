@@ -1081,9 +1081,10 @@ circuit with more meters had given 1.0136; pdshort_stress 1.0206, 1.0239
 and 1.0301 (1.0176, 1.0192 and 1.0149). load20's ripple at tt read 88.3 mV
 (67.0), efficiency 58.24, 61.75 and 52.74% (58.82, 62.04 and 52.98%),
 plate_edge_ns 14.90 ns at fast_hot (14.86) and eq_saving 11.25% (11.38%).
-load0 at tt and fast_hot had run 64 minutes without finishing, where all
-three corners fitted in the 25.7-minute .ci/run of 0e77a97; the cause was
-not found.
+load0 at tt and fast_hot had run 64 minutes without finishing; with
+4f0259c's circuit they took 39 and 34 minutes in the .ci/run of 6f846e0,
+and load0 at slow_cold took 22 and 25 minutes in the two runs. The cause
+was not found.
 
 The stage stress figures may not rise, so the circuit stays at 4f0259c's
 and the control rows stay in signoff/pending with their earlier figures.

@@ -288,7 +288,7 @@ status quotes an earlier figure, section 5 gives this revision's.
        started below its lower threshold and averaged over two cycles
        (design notes 29).
      - CI time
-     - .ci/run took 2427 s (40.5 minutes) on 8 cores in a clean clone of 73e7a94 and 1539 s for 0e77a97 with the same benches (61.0 minutes for f00c544 and 66.4 for 77f1776 in earlier sessions); the 30 minutes aimed at are not met reliably, listed as ci_time
+     - .ci/run took 2427 s (40.5 minutes) on 8 cores in a clean clone of 73e7a94, 1539 s for 0e77a97 and 3447 s for 6f846e0 with the same benches (61.0 minutes for f00c544 and 66.4 for 77f1776 in earlier sessions); the 30 minutes aimed at are not met reliably, listed as ci_time
 
 4 Findings on the model and the controller
 ------------------------------------------

@@ -101,10 +101,10 @@ make test
 
 `make test` draws stage 2, runs `signoff run signoff/glodub_stage2.toml`,
 then `signoff run signoff/glodub.toml` and the pytest suite. .ci/run as a
-whole took 2427 s (40.5 minutes) on 8 cores in a clean clone of 73e7a94
-and 1539 s (25.7 minutes) for 0e77a97, with the same benches, so the 30
-minutes that the specification aims at are not met reliably; in an earlier
-session it took 61.0 minutes for f00c544.
+whole took 2427 s (40.5 minutes) on 8 cores in a clean clone of 73e7a94,
+1539 s (25.7 minutes) for 0e77a97 and 3447 s (57.5 minutes) for 6f846e0,
+with the same benches, so the 30 minutes that the specification aims at are
+not met reliably; in an earlier session it took 61.0 minutes for f00c544.
 
 Other targets are listed below.
 
