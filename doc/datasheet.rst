@@ -336,4 +336,4 @@ Section 5, from five nodes that go past a rail at every wake-up and
 power-down entry (design notes 57). Two attempts at them are recorded in
 design notes 57 and 58; neither is in the sources, the first because it
 raised pwell_forward_ua over its limit and the second because it raised
-device_stress and pdshort_stress.
+device_stress and pdshort_stress in its one sign-off run.

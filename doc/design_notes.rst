@@ -1088,6 +1088,13 @@ was not found.
 
 The stage stress figures may not rise, so the circuit stays at 4f0259c's
 and the control rows stay in signoff/pending with their earlier figures.
+The decision rests on one sign-off run of the change against the .ci/runs
+of the baseline, in the same benches with the same meters; neither was
+run a second time, so the figures' own spread for this change is not
+known. The scratch deck's 1.0136 against the sign-off deck's 1.0351 for
+device_stress at tt, on the same circuit, is a spread of that size, so
+that rise alone would not carry the decision; pdshort_stress at fast_hot
+(1.0149 to 1.0301) has no second run of either circuit beside it.
 The next attempt starts from a3219a0: the plate at -63 mV and the slow
 load0 steps are to be read with the stage nodes saved. One cause that was
 not tested: held by XHDN alone, HGATE followed VPUMP's droops, so the

@@ -487,6 +487,6 @@ came from metering every 1.8 V device of the two other analog blocks.
      - HGK, GAIN, SINK, DET and NAND went 9 to 21% past VDD at every
        wake-up and power-down entry.
      - Serious
-     - Each node driven or clamped (design notes 58).
+     - Tried: nodes driven or clamped, 1.006 to 1.023 (design notes 58).
      - Five control_stress rows
-     - Open: fixes gave 1.006 to 1.023, raised device_stress
+     - Open, not in sources: stage stress rose
