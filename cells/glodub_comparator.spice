@@ -69,10 +69,14 @@ XM4  FOLD2  FOLD1  VSS  VSS  sky130_fd_pr__nfet_01v8  w=1.5  l=4    ad=0.435  as
 * Hysteresis
 * ----------------------------------------------------------------------------
 * HYST is drawn from FOLD2 while CMP is low, which lifts the upper trip, and
-* from FOLD1 while CMP is high, which lowers the lower trip.
+* from FOLD1 while CMP is high, which lowers the lower trip. XMSB takes CMP
+* itself: a minimum inverter of GAIN, with one gate of load, was pulled
+* 34 mV below VSS through its gate-drain capacitance as GAIN fell slowly
+* through the trip at slow_cold, where CMP's own load keeps it within a few
+* mV.
 
 XMSA FOLD2  GAIN   HYST VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ minimum switch, least load on FOLD2
-XMSB FOLD1  GAINB  HYST VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ minimum switch
+XMSB FOLD1  CMP    HYST VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ minimum switch; CMP is GAIN inverted while PDB is high
 
 * ----------------------------------------------------------------------------
 * Gain stage and output
@@ -80,24 +84,57 @@ XMSB FOLD1  GAINB  HYST VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218 as
 
 XM7  GAIN   FOLD2  VSS  VSS  sky130_fd_pr__nfet_01v8  w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58   $ small gate on FOLD2 for speed, its offset is divided by the first stage gain
 
-XMGP GAINB  GAIN   VDD  VDD  sky130_fd_pr__pfet_01v8  w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ minimum, drives one switch gate
-XMGN GAINB  GAIN   VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ minimum, drives one switch gate
-
 XMC1 CMP    GAIN   VDD  VDD  sky130_fd_pr__pfet_01v8  w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ sub-ns edge into 20 fF
 XMC2 CMP    PDB    VDD  VDD  sky130_fd_pr__pfet_01v8  w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ holds CMP high in power-down
-XMC3 CMP    GAIN   NAND VSS  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ double width for the two-high stack
-XMC4 NAND   PDB    VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ double width for the two-high stack
+XMC4 CMP    PDB    NAND VSS  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ double width for the two-high stack; PDB on top, so XMC5 draws nothing
+XMC3 NAND   GAIN   VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ double width for the two-high stack
+XMC5 NAND   PD     VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ minimum, holds NAND in power-down
 
 * ----------------------------------------------------------------------------
 * Power-down
 * ----------------------------------------------------------------------------
-* With BIASN at VSS every source is off. PBIAS is pulled to VDD and GAIN to
-* VSS, so no gate is left floating. A 0.15 um PMOS that is off leaks tens of
-* nA at ff and 125 C, so the logic PMOS devices are drawn at 0.35 um.
+* With BIASN at VSS every source is off. PBIAS is pulled to VDD, and GAIN,
+* both folds and NAND are held at VSS, so no node is left floating and CMP
+* orders no pumping until the comparator has decided.
+*
+* The clamps on GAIN and the folds let go only once the bias has settled.
+* XBRP, two fifths of a PMOS source unit, outdraws XBRN's fifth of a mirror
+* unit once PBIAS is within tens of mV of its level, and BR then rises.
+* Released at EN, the folds and GAIN were drawn up to 22 mV and 0.3 V below
+* VSS through the sources' gates while PBIAS fell and nothing drove them;
+* held until BR, the sources conduct about half their current as the clamps
+* let go. Released as PBIAS fell through a 1 pF capacitor, GAIN stood at VDD
+* for 1.7 us after EN, and the pump took VOUT from 3.85 to 4.58 V at no
+* load. BR's rise is slow, so two inverters more give the clamps a sharp
+* edge, BRC, and their dummies switch on BRD, a gate after it, to take back
+* the charge that each clamp leaves as it lets go; driven from BRB, the
+* clamp left GAIN 8 mV below VSS for over 1 ns at slow_cold. A 0.15 um PMOS
+* that is off leaks tens of nA at ff and 125 C, so the logic PMOS devices
+* are drawn at 0.35 um.
 
-XMDP PDB    PD     VDD  VDD  sky130_fd_pr__pfet_01v8  w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ off in power-down, 0.35 um against leakage
-XMDN PDB    PD     VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ minimum
+XMDP PDB    PD     VDD  VDD  sky130_fd_pr__pfet_01v8  w=1    l=0.35 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ off in power-down, 0.35 um against leakage; 1 um holds PDB against CMP's edges
+XMDN PDB    PD     VSS  VSS  sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ as XMDP
 XMCP PBIAS  PDB    VDD  VDD  sky130_fd_pr__pfet_01v8  w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ long channel keeps its leakage off PBIAS
-XMCG GAIN   PD     VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ long channel keeps its leakage off GAIN
+XMCD PBIAS  PD     PBIAS VDD sky130_fd_pr__pfet_01v8  w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ dummy of XMCP, takes back its charge on PBIAS at EN
+
+XBRP BR     PBIAS  VDD  VDD  sky130_fd_pr__pfet_01v8  w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ two fifths of a source unit, 0.4 uA once PBIAS has settled
+XBRN BR     BIASN  VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ a fifth of a mirror unit, so BR rises at half XBRP's final current
+XBRC BR     PD     VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ minimum, holds BR in power-down
+XBRD BR     PDB    BR   VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ dummy of XBRC
+XBIP BRB    BR     VDD  VDD  sky130_fd_pr__pfet_01v8  w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ minimum at 0.35 um against leakage
+XBIN BRB    BR     VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ minimum
+XBOP BRBB   BRB    VDD  VDD  sky130_fd_pr__pfet_01v8  w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ minimum at 0.35 um against leakage
+XBON BRBB   BRB    VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ minimum
+XBCP BRC    BRBB   VDD  VDD  sky130_fd_pr__pfet_01v8  w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ minimum
+XBCN BRC    BRBB   VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ minimum
+XBDP BRD    BRC    VDD  VDD  sky130_fd_pr__pfet_01v8  w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ minimum
+XBDN BRD    BRC    VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ minimum
+
+XMCG GAIN   BRC    VSS  VSS  sky130_fd_pr__nfet_01v8  w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58   $ long channel keeps its leakage off GAIN; 1 um holds GAIN as XMCF pulls XM7's gate down
+XMGD GAIN   BRD    GAIN VSS  sky130_fd_pr__nfet_01v8  w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58   $ dummy of XMCG
+XMCF FOLD2  BRC    VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ minimum, holds FOLD2 and so XM7 off in power-down
+XMFD FOLD2  BRD    FOLD2 VSS sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ dummy of XMCF
+XMCE FOLD1  BRC    VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ minimum, holds FOLD1, which drifted 40 mV below VSS in power-down
+XMED FOLD1  BRD    FOLD1 VSS sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ dummy of XMCE
 
 .ends glodub_comparator

@@ -4,6 +4,13 @@
 
 .subckt glodub_powerdown PD VPUMP VOUT IBIAS BIASN STOP PDL VDD VSS
 
+* A clamp that lets go leaves half its channel charge on the node it held,
+* and the nodes here are a few femtofarads. Each dummy, a device with drain
+* and source on the node, turns on a gate later on the opposite phase and
+* takes that charge back (XHUD, XHZD, XHKD, XDCD, XLN7, XLCD, XDPD). HON has
+* none, so nothing lifts it towards XLN5's threshold before the header
+* conducts.
+
 XPDI  PDB   PD    VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ local enable
 XPDN  PDB   PD    VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ local enable
 
@@ -29,15 +36,47 @@ XHDR  VPUMP HGATE VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=120  l=0.15 ad=34.8 
 * XHKN matches XHUP, and both start as PDB falls. Driven from PDB itself,
 * XHMK moved a whole edge ahead of HGATE, while the header was still on and
 * returned its charge to VDD, so it cancelled nothing (design notes 52).
-* HGK rises over about a microsecond as the soft start lowers HGATE.
+*
+* At EN, HGK rises through XHKQ and XHKP while the soft start lowers HGATE,
+* so VPUMP is not drawn below VSS. HON ends that rise once the header
+* conducts, and XHKV ties HGK to VPUMP from then on, so HGK tracks VPUMP and
+* the rise of VPUMP cannot lift it over VDD. Held at VDD by XHKP alone, it
+* stood 0.25 V over VDD for 4 us of every wake-up (design notes 57).
+* XHKP's channel charge, pushed onto HKM as PDBB rises, took HKM 0.7 V over
+* VDD for about a nanosecond at every power-down entry, forward-biasing
+* XHKQ's drain. XHKD takes it back; the gate between PDB and PDBB leaves
+* HKM 0.22 V over VDD for 0.2 ns at EN (pdshort at tt).
 
 XHUP  HGATE PDB   VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ opens the header within a few ns
 XHDN  HGATE BIASN VSS   VSS   sky130_fd_pr__nfet_01v8     w=2    l=4    ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1 uA unit of the bias mirror
+XHUD  HGATE PDBB  HGATE VDD   sky130_fd_pr__pfet_01v8_hvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ dummy of XHUP on PDBB, takes back its channel charge at EN
+* Once the soft start is over, XHCC ties HGATE to VSS. Held by XHDN's
+* microamp alone, HGATE followed VPUMP's droop through XHMC to 70 to 90 mV
+* below VSS at every transition. XHCI, a long PMOS on VPUMP, outdraws XHCS
+* only once VPUMP - HGATE passes 1.30, 1.37 and 1.39 V at fast_hot, tt and
+* slow_cold (a DC run of the detector with VPUMP at VDD); while the header
+* limits the inrush its gate stands nearer VPUMP than that, and once the
+* header is fully on XHDN takes HGATE past it. A droop moves VPUMP and HGATE
+* together, so it does not reach HD. Read from HGATE alone, the clamp closed
+* with VPUMP at 1.16 V at slow_cold and cut the soft start short. XHCZ
+* clears HD as PD rises, and the mirror is off in power-down.
+XHCI  HD    HGATE VPUMP VPUMP sky130_fd_pr__pfet_01v8     w=0.42 l=8    ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long, so XHCS's current needs about 0.8 V over threshold
+XHCS  HD    BIASN VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ 0.4 uA from the bias mirror
+XHCZ  HD    PD    VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, clears HD at power-down
+XHZD  HD    PDB   HD    VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ dummy of XHCZ on PDB, takes back its charge at EN
+XHIP  HDB   HD    VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
+XHIN  HDB   HD    VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
+XHOP  HCL   HDB   VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ drives XHCC's gate in about 1 ns
+XHON  HCL   HDB   VSS   VSS   sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ releases XHCC within a gate of XHUP's turn-on
+XHCC  HGATE HCL   VSS   VSS   sky130_fd_pr__nfet_01v8     w=20   l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ about 20 ohm, so a droop's current through XHMC leaves a few mV
 XHMC  HGATE VPUMP sky130_fd_pr__cap_mim_m3_1 w=24 l=24                                           $ 1.2 pF Miller, sets the VPUMP slope with XHDN
 XHMK  VPUMP HGK   sky130_fd_pr__cap_mim_m3_1 w=24 l=24                                           $ matches XHMC, so HGK's fall cancels HGATE's rise on VPUMP
 XPBP  PDBB  PDB   VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ PDB inverted, within a gate delay of XHUP's turn-on
 XPBN  PDBB  PDB   VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ minimum
-XHKP  HGK   PDBB  VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ a few uA, so HGK's rise on re-enable spreads over the soft start
+XHKQ  HKM   HON   VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, on the VDD side, so HKM is never left floating
+XHKP  HGK   PDBB  HKM   VDD   sky130_fd_pr__pfet_01v8_hvt w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ a few uA, so HGK rises about as fast as HGATE falls
+XHKD  HKM   PDB   HKM   VDD   sky130_fd_pr__pfet_01v8_hvt w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ dummy of XHKP on PDB, half its gate, takes back the charge it leaves on HKM
+XHKV  HGK   PDBB  VPUMP VDD   sky130_fd_pr__pfet_01v8     w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ standard threshold, takes HGK over from about 0.9 V of VPUMP
 XHKN  HGK   PDBB  VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.8  l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18  $ about XHUP's current, so HGK falls as HGATE rises
 XDEC1 VPUMP VSS   sky130_fd_pr__cap_mim_m3_1 w=50 l=50                                           $ 5 pF, carries the plate edges
 XDEC2 VPUMP VSS   sky130_fd_pr__cap_mim_m3_1 w=50 l=50                                           $ 5 pF, carries the plate edges
@@ -56,10 +95,18 @@ XDEC4 VPUMP VSS   sky130_fd_pr__cap_mim_m3_1 w=50 l=50                          
 * the sag of VPUMP under the first edges cannot stop the pump again. The
 * level does not keep the switch drains from conducting, because a switch's
 * gate is the opposite top plate at VIN (design notes 45).
+*
+* The sink is a long device that is always on, switched at its foot by a
+* minimum device. Switched by STOP at its gate, the long channel left its
+* charge on DET and on the node between two such devices, which went to
+* -0.78 V at the start. At power-down, PD clears DET before STOP rises,
+* because STOP's edge through the sink lifted the floating DET to 2.5 V.
 
 XREP  DET   PD    VPUMP VPUMP sky130_fd_pr__pfet_01v8     w=0.42 l=0.2  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ switch length; sets about 1.27, 1.14 and 1.03 V at ss -40 C, tt and ff 125 C
-XSK1  DET   STOP  SINK  VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ two long devices, a few uA, off once started
-XSK2  SINK  STOP  VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ second of the pair
+XSK1  DET   VDD   SINK  VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=8    ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ a few uA, the length of the former pair
+XSK2  SINK  STOP  VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, so STOP's edge leaves little charge
+XDCL  DET   PD    VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, clears DET ahead of STOP
+XDCD  DET   PDB   DET   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ dummy of XDCL on PDB, takes back its charge at EN
 
 * The start also waits for the header. After a short power-down VPUMP still
 * clears the level while the soft start has HGATE near VDD for about 1 us, and
@@ -85,8 +132,11 @@ XLN2  STARTED STOPX VSS VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.121
 XLP3  LM2   DET   VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ hvt against power-down leakage
 XLP5  LM2   HON   VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ either input low holds STOPX up
 XLP4  STOPX STARTED LM2 VDD   sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ two in series
+XLP6  LM2   STOP  VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, holds LM2 once started, when STARTED's edge lifted it over VDD
 XLN3  STOPX DET   LN3   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
 XLN5  LN3   HON   VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ in series: DET and HON set the latch
+XLN6  LN3   PD    VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, holds LN3 in power-down, when DET is held low
+XLN7  LN3   PDB   LN3   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ dummy of XLN6 on PDB, takes back its charge at EN
 XLN4  STOPX STARTED VSS VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
 XSTP  STOP  STARTED VDD VDD   sky130_fd_pr__pfet_01v8_hvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ drives the phase generator's stop order and its wire
 XSTN  STOP  STARTED VSS VSS   sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ about equal edges
@@ -101,11 +151,13 @@ XSTN  STOP  STARTED VSS VSS   sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 
 
 XLR   PD    LRC   VSS   sky130_fd_pr__res_xhigh_po w=0.35 l=320                                          $ 2 Mohm
 XLC   LRC   VSS   sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                                 $ 1 pF, 0.69 RC is 1.4 us
-XLCL  LRC   PDB   VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ empties LRC as EN rises
+XLCL  LRC   PDB   VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ empties LRC in about 100 ns; emptied in 2 ns it kicked LRCB 74 mV below VSS
+XLCD  LRC   PDBB  LRC   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ dummy of XLCL on PDBB, takes back its charge at power-down
 XLIP  LRCB  LRC   VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long, so the slow edge draws little
 XLIN  LRCB  LRC   VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long, so the slow edge draws little
-XDP1  LN1   LRCB  VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ PDL = PD and LRC high
-XDP2  PDL   PDB   LN1   VDD   sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ two in series
+XDP1  LN1   PDB   VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ PDL = PD and LRC high; PDB at VDD, so LN1 follows PDL down at EN
+XDP2  PDL   LRCB  LN1   VDD   sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ two in series
+XDPD  LN1   PDBB  LN1   VDD   sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ dummy of XDP1 on PDBB, so LN1 stays under VDD when a short power-down ends before PDL
 XDN1  PDL   LRCB  VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
 XDN2  PDL   PDB   VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ falls with PD
 
@@ -123,6 +175,6 @@ XPULL VOUT  PD    VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=
 * current collapses to leakage. The mirror gate is then held at VSS.
 
 XSW   IBIAS PDB   BIASN VSS   sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 1 uA with a few mV drop
-XCLR  BIASN PD    VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds the mirror off
+XCLR  BIASN PD    VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds the mirror off; long, so BIASN falls while the comparator's sources still hold its folds
 
 .ends glodub_powerdown

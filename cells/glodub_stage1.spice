@@ -77,7 +77,7 @@ XRLB  RG   NGB  VIN   VIN   sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.1218 
 * the start-up and power-down charge while VOUT is below VIN, at a lower drop
 * than the p-well junction, and sees Vgs = 0 in regulation.
 
-XBYP  VIN VIN VOUT VIN sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ carries stage 2's bypass current as well as V1's own
+XBYP  VIN VIN VOUT VIN sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58  $ carries stage 2's bypass current as well as V1's own; at 40 um the p-well carried 104 uA at fast_hot when the first transition came a half period after the start, 42 uA at 80 um
 
 * ----------------------------------------------------------------------------
 * Pump capacitors
