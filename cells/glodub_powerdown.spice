@@ -7,9 +7,9 @@
 * A clamp that lets go leaves half its channel charge on the node it held,
 * and the nodes here are a few femtofarads. Each dummy, a device with drain
 * and source on the node, turns on a gate later on the opposite phase and
-* takes that charge back (XHUD, XHZD, XHKD, XDCD, XLN7, XLCD, XDPD). HON has
-* none, so nothing lifts it towards XLN5's threshold before the header
-* conducts.
+* takes that charge back (XHUD, XHZD, XHKD, XDCD, XHCD, XLN7, XLCD, XDPD).
+* XHCD lifts HON 80 to 120 mV at EN, far under XLN5's threshold; without
+* it, XHCL's charge held HON 20 mV below VSS for over 1 ns at slow_cold.
 
 XPDI  PDB   PD    VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ local enable
 XPDN  PDB   PD    VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ local enable
@@ -123,6 +123,7 @@ XHRP  HON   HGATE VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=2.4  l=0.15 ad=0.696
 XHK1  HON   BIASN HSINK VSS   sky130_fd_pr__nfet_01v8     w=2    l=4    ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1 uA unit of the bias mirror, as XHDN
 XHK2  HSINK STOP  VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ off once started, so the replica draws nothing while pumping
 XHCL  HON   PD    VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds HON low in power-down, when the mirror is off
+XHCD  HON   PDB   HON   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ dummy of XHCL on PDB, takes back its charge at EN
 
 * STARTED = NOR(PD, STOPX), STOPX = NOR(DET and HON, STARTED), STOP = not STARTED
 XLP1  LM1   PD    VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ hvt against power-down leakage
