@@ -31,6 +31,12 @@
 * The short runs keep the default solver, whose operating point converges
 * where KLU meets a singular matrix in the divider.
 option klu
+* The operating point starts from gmin stepping. With KLU, the plain Newton
+* iteration at t = 0 can overflow a poly resistor's body expression in the
+* phase generator ("out of range for ^"), as it did at tt in the .ci/run of
+* 2f024e2, and the run then fails; gmin and source stepping reach the same
+* operating point.
+option noopiter
 save vout qsup xdut.cmp
 * CMP is held high in power-down, so the first stop is its fall after EN
 stop when v(xdut.cmp) < $&half_vdd
