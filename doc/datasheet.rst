@@ -40,8 +40,12 @@ low at once. In both stages the pull-ups let go at once, a weak device
 lowers the high plate, whose top plate is free once the switches are reset,
 and the final pull-downs follow after a delay, so that no freed plate is
 pulled down at the driver's full speed. The header's gate is cancelled on
-VPUMP by a capacitor driven in step with it. After STOP falls the resets
-release first, and the boost clocks wait for the first transition.
+VPUMP by a capacitor driven in step with it, and once the soft start is
+over a clamp holds it at VSS. After STOP falls the resets release first,
+and the boost clocks wait for the first transition. The comparator holds
+its gain node and folds at VSS through power-down, so CMP orders no
+pumping after EN until the comparator has decided, and lets them go once
+its bias has settled.
 
 2 Block diagram
 ---------------
@@ -106,8 +110,7 @@ Load                100 pF and 0 to 20 uA (50 uA in the model)
 
 The table gives every row of the specification at the three corners.
 Transistor figures are from ``signoff run signoff/glodub.toml`` in the
-.ci/run of commit 0e77a97 in a clean clone, whose circuit is that of
-77f1776 with the device meters added, with every block but stage 2
+.ci/run of commit 4a9d201 in a clean clone, with every block but stage 2
 simulated as its schematic and stage 2 as its drawn layout, extracted with
 capacitance only. The model row compares the fitted model with the same
 extracted macro. Rows marked missed are listed, with their cause and
@@ -117,7 +120,7 @@ attempts, in signoff/pending and the design notes.
 
 The goal of the specification's mean output with mismatch,
 vout_error_with_mismatch_v, is the worst corner's mean error plus three
-times trip_sigma: 0.066 V against 0.12 V in the same run.
+times trip_sigma: 0.067 V against 0.12 V in the same run.
 
 ngspice drops the temperature coefficient of res_xhigh_po, so
 divider_current is simulated at the string's 27 C resistance at every
@@ -129,10 +132,10 @@ under the 0.5 uA limit. The correction is computed from the kit's model
 card, not simulated.
 
 The smallest margins among the met rows, each as a share of the nearer
-limit, are plate_edge_ns (14.86 of 15 ns, 0.9%), vout_mean_0u and
-vout_mean_20u (4.026 and 4.023 V, 2.3% and 2.4%) and efficiency (52.98%,
-6.0%), all at fast_hot, then pwell_forward_ua and wake_pwell_forward_ua at
-fast_hot (80.0 and 80.3 uA, 20%) and wake_up at slow_cold (8.22 us, 18%).
+limit, are plate_edge_ns (14.90 of 15 ns, 0.7%), vout_mean_0u and
+vout_mean_20u (4.033 and 4.022 V, 2.1% and 2.4%) and efficiency (52.63%,
+5.3%), all at fast_hot, then pwell_forward_ua and wake_pwell_forward_ua at
+fast_hot (78.2 and 79.0 uA, 21%) and wake_up at slow_cold (8.32 us, 17%).
 The controller's hold slack at the fast corner is 0.156 ns.
 
 6 Model
@@ -164,20 +167,19 @@ response at 20 uA takes from 3.0 to 3.92 V, and from these Ron, Ct, Iq,
 V_START and the idle current), the comparator's trip bench (levels, delay
 and divider current) and the header bench (VPUMP ramp and bias start). It
 then runs the model and a wake-up of the macro (wake.sp), and prints
-wake_error_pct. In the model bench of the .ci/run of commit 77f1776 the
-model woke in 6.155, 7.955 and 5.255 us at tt, slow_cold and fast_hot,
-against 6.121, 8.121 and 5.121 us for the extracted macro, errors of 0.56,
-2.05 and 2.63% (limit 10%).
+wake_error_pct. In the model bench of the .ci/run of commit 4a9d201 the
+model woke in 6.155, 8.055 and 5.255 us at tt, slow_cold and fast_hot,
+against 6.221, 8.121 and 5.221 us for the extracted macro, errors of 1.06,
+0.82 and 0.66% (limit 10%).
 
-The fitted Ct is 6.5 to 8.1% of C in that run, over the 3% that the plan
+The fitted Ct is 6.6 to 8.1% of C in that run, over the 3% that the plan
 budgeted for the top plates alone. The model's Ct stands for every loss
 that lowers the open-circuit level, reversion and the header's drop
-included. Iq with the clock held on near the open-circuit level is 77.2 uA
-at tt, and 86.9 uA with equalisation held off (58.1 and 66.1 uA at
-slow_cold, 75.3 and 81.6 uA at fast_hot). The model bench of commit
-46e6b1a gave 62.2 and 71.8 uA at tt; the rise has not been traced yet.
-eqsave rose less, from 63.2 to 66.1 uA with equalisation, and efficiency at
-20 uA did not fall.
+included. Iq with the clock held on near the open-circuit level is 63.5 uA
+at tt, and 73.2 uA with equalisation held off (58.7 and 66.7 uA at
+slow_cold, 88.4 and 94.8 uA at fast_hot). The model bench of commit
+77f1776 gave 77.2 and 86.9 uA at tt, and that of 46e6b1a 62.2 and 71.8 uA;
+neither change has been traced.
 
 The fitted parameters of each corner, the efficiency against load and a
 duty-cycled record follow. They come from ``make model-records`` on the
@@ -249,13 +251,13 @@ stage 2 takes 4.3 times its own device area (8341 um2).
 Part                   Area (um2)       Source
 ====================== ================ ===========================
 Stage 2                35487            drawn
-Stage 1                24199            estimated, device area
+Stage 1                24228            estimated, device area
 Cres and V1 decoupling 52268            estimated, device area
-Comparator and divider 6799             estimated, device area
-Power-down and header  11883            estimated, device area
+Comparator and divider 6810             estimated, device area
+Power-down and header  11916            estimated, device area
 Phase generator        125              estimated, device area
 Controller             350              estimated, cell area
-Total                  131111           estimated
+Total                  131184           estimated
 ====================== ================ ===========================
 
 The estimate is a lower bound for the undrawn blocks. MIM arrays such as
@@ -268,10 +270,10 @@ own, most of it in the row of small devices and its wiring channels.
 The supply current counts the VDD pin and the bench's 1 uA bias mirror. With
 EN low and the clock running, the macro draws 0.46 uA at fast_hot
 (powerdown bench, stage 2 extracted, limit 2 uA) and the output falls below
-2.0 V within 0.90, 1.11 and 0.84 us at tt, slow_cold and fast_hot. Regulating
-with no load it draws 9.85 uA at tt (load0 bench, stage 2 extracted, limit
+2.0 V within 0.90, 1.12 and 0.84 us at tt, slow_cold and fast_hot. Regulating
+with no load it draws 10.79 uA at tt (load0 bench, stage 2 extracted, limit
 30 uA), with the divider as the only load on VOUT. These figures are from
-the .ci/run of commit 77f1776.
+the .ci/run of commit 4a9d201.
 
 10 Noise
 --------
@@ -331,9 +333,6 @@ holds VOUT under V1 (design notes 55).
 control_stress (powerdown bench), wake_control_stress (load20) and the
 pdshort, pdclk and pdhold control_stress rows cover every 1.8 V device of
 the power-down block and the comparator, pair by pair of terminals, held
-for 1 ns. They are missed at every corner, 1.13 to 1.27 in the run of
-Section 5, from five nodes that go past a rail at every wake-up and
-power-down entry (design notes 57). Two attempts at them are recorded in
-design notes 57 and 58; neither is in the sources, the first because it
-raised pwell_forward_ua over its limit and the second because it raised
-device_stress and pdshort_stress in its one sign-off run.
+for 1 ns. They are missed at every corner, 1.005 to 1.021 in the run of
+Section 5 (1.13 to 1.27 before the repair of design notes 57 to 59), after
+three recorded attempts; the devices left are named in signoff/pending.

@@ -1099,3 +1099,84 @@ The next attempt starts from a3219a0: the plate at -63 mV and the slow
 load0 steps are to be read with the stage nodes saved. One cause that was
 not tested: held by XHDN alone, HGATE followed VPUMP's droops, so the
 header's drive rose in each droop, and the clamp removes that.
+
+59 The comparator's clamps let go before its bias had settled
+-------------------------------------------------------------
+
+A stage stress row may rise by less than a tenth of its figure where the
+worst device of the macro falls, so the circuit of a3219a0 (note 58) was
+taken up again. Its slow load0 runs were read first, on scratch
+copies of load0 at tt run for 25 us with VOUT, CMP, GAIN, PBIAS, VPUMP and
+HGATE saved, beside 4f0259c's circuit in the same deck. In a3219a0 GAIN was
+tied to PBIAS in power-down, and XCPB, 1 pF, slowed PBIAS's fall to about
+1 V/us. GAIN therefore stood at VDD, and CMP ordered pumping, until the
+comparator's bias had settled 1.7 us after EN; from 3.85 V at no load the
+pump took VOUT to 4.58 V, where only the 0.3 uA divider drains it. VOUT
+fell 1.7 mV/us from there, so the first burst would have ended about
+300 us later. 4f0259c's comparator
+decided 0.3 us after EN with VOUT at 3.87 V and ended the first burst at
+4.05 V. pdshort starts in the same way, from 3.75 V: at tt a3219a0 took
+VOUT to 4.26 V before EN fell, where the first version of the change below
+peaked at 4.04 V, and so entered the short power-down with more charge on
+the stages.
+
+The comparator now holds GAIN and both folds at VSS through power-down,
+so CMP orders no pumping until the comparator has decided, and lets them
+go only once its bias has settled. XBRP, a PMOS on PBIAS of two fifths of
+a source unit, outdraws XBRN, an NMOS on BIASN of a fifth of a mirror
+unit, once PBIAS is within tens of mV of its level. BR then rises, and
+three inverters after it give the clamps a sharp edge, BRC, and their
+dummies an edge a gate later, BRD. XCPB is gone. The steps, each from a
+3 us scratch run of load0 with the comparator's nodes saved, held minima
+over 1 ns:
+
+- Clamps driven from BRB, the first inverter after BR, whose edge follows
+  BR's slow rise: GAIN -7.7 mV at slow_cold at the release; driven from
+  BRC, -0.1 mV. A narrower clamp on BRB left BRB itself 5.2 mV below VSS,
+  and no dummy left GAIN at -29.7 mV.
+- XBRP and XBRN at 0.2 and 0.1 uA: BR -6.7 mV at slow_cold as PBIAS fell
+  through XBRP's gate; at 0.4 and 0.2 uA, -1.6 mV.
+- GAINB, a minimum inverter of GAIN for XMSB's gate, went 34 mV below VSS
+  at its lowest at slow_cold as GAIN fell slowly through the trip (46 mV
+  in load20 of a3219a0); XMSB now takes CMP, which is GAIN inverted while
+  PDB is high and carries the wire to the controller, and CMP's held
+  minimum was -2.3 mV.
+
+With the change the comparator decided 0.29 to 0.34 us after EN at the
+three corners, GAIN, FOLD1 and FOLD2 stayed within 0.2 mV of VSS, and the
+first burst of load0 ended at 4.02, 4.03 and 4.12 V at tt, slow_cold and
+fast_hot.
+
+XHKP's channel charge, pushed onto HKM as PDBB rose, took HKM 0.72 V over
+VDD, forward-biasing XHKQ's drain for about a nanosecond at every
+power-down entry (pdshort at tt). XHKD, a dummy of XHKP on PDB, takes it
+back; HKM now peaks 0.22 V over VDD for 0.2 ns at EN.
+
+XHCL, the clamp that holds HON low in power-down, had no dummy, and its
+channel charge held HON 20 mV below VSS for over 1 ns at EN at slow_cold,
+across XHRP and XLP5. In the .ci/run of 2f024e2, load20 and the powerdown
+bench gave 1.0120 and 1.0130 at slow_cold 0.5 ns after EN, the instant of
+HON's dip in the scratch runs. XHCD, a minimum dummy on PDB, took HON's held
+minimum to -0.2 mV in the 3 us scratch runs; HON rises 80 to 120 mV at EN,
+far under XLN5's threshold.
+
+load0 at tt in the .ci/run of 2f024e2 ran to its end in 54 minutes but gave
+no value: with KLU the plain Newton iteration of its operating point
+overflowed a res_xhigh_po's body expression in the phase generator and
+printed an error, before gmin and source stepping converged. The same deck
+on 5d36a34 converged at once, so whether it overflows follows the circuit.
+load0 now starts its operating point from gmin stepping (option noopiter),
+which reached the same operating point at tt in a 20 ns scratch run.
+
+The .ci/run of 4a9d201 in a clean clone was green in 4697 s (78.3 minutes),
+with load0 at tt taking about 54 minutes. The five control_stress rows read
+1.005 to 1.021 against 1.13 to 1.27 with 4f0259c's circuit, and still miss:
+HGK below VSS 20 ns after EN falls at tt and fast_hot, VPUMP over VDD in
+pdhold, and at slow_cold the comparator as BR lets its clamps go in pdshort
+(1.0210). Every row of the specification that was met is still met,
+pwell_forward_ua included (78.2 uA at fast_hot). The stage stress rows
+moved by less than a tenth of their figures: wake_stress 1.0210, 1.0264 and
+1.0159 (1.0177, 1.0199, 1.0229), powerdown_stress 1.0282 at slow_cold
+(1.0217), pdshort_stress 1.0224 at slow_cold (1.0192); the instants of
+those rises were not read. This is the third recorded attempt at these
+rows, so they stand in signoff/pending with these figures.

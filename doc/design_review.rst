@@ -288,7 +288,7 @@ status quotes an earlier figure, section 5 gives this revision's.
        started below its lower threshold and averaged over two cycles
        (design notes 29).
      - CI time
-     - .ci/run took 2427 s (40.5 minutes) on 8 cores in a clean clone of 73e7a94, 1539 s for 0e77a97 and 3447 s for 6f846e0 with the same benches (61.0 minutes for f00c544 and 66.4 for 77f1776 in earlier sessions); the 30 minutes aimed at are not met reliably, listed as ci_time
+     - .ci/run took 2427 s (40.5 minutes) on 8 cores in a clean clone of 73e7a94, 1539 s for 0e77a97 and 3447 s for 6f846e0 with the same benches, 4697 s for 4a9d201 (61.0 minutes for f00c544 and 66.4 for 77f1776 in earlier sessions); the 30 minutes aimed at are not met, listed as ci_time
 
 4 Findings on the model and the controller
 ------------------------------------------
@@ -484,9 +484,9 @@ came from metering every 1.8 V device of the two other analog blocks.
      - Covered by
      - Status
    * - P1
-     - HGK, GAIN, SINK, DET and NAND went 9 to 21% past VDD at every
-       wake-up and power-down entry.
+     - Five nodes went 9 to 21% past VDD at every mode change.
      - Serious
-     - Tried: nodes driven or clamped, 1.006 to 1.023 (design notes 58).
+     - Nodes driven or clamped, comparator clamps held until its bias
+       settles (design notes 57 to 59); 1.005 to 1.021 left.
      - Five control_stress rows
-     - Open, not in sources: stage stress rose
+     - Open after three attempts, listed

@@ -28,61 +28,58 @@ READY ◄─┤          │◄─────CMP───────┌──�
 ## Results
 
 The figures below are from `signoff run signoff/glodub.toml` in the .ci/run
-of commit 0e77a97 in a clean clone, whose circuit is that of 77f1776 with
-the device meters added (the .ci/run of 77f1776 gave the same figures but
-eq_saving 11.41% and powerdown_stress 1.0428 at tt), on the schematic of every block but
+of commit 4a9d201 in a clean clone, on the schematic of every block but
 stage 2, which is simulated as its drawn layout, extracted with capacitance
-only. model_wake compares the
-model fitted at each corner with that extracted macro. The controller rows
-come from Icarus and from the stock OpenROAD flow. Missed rows are marked
-and listed, with their cause and attempts, in signoff/pending. trip_sigma
-runs its 30 mismatch samples at tt, and the goal vout_error_with_mismatch_v,
-the worst mean error plus 3 sigma, is 0.066 V against 0.12 V. pdclk takes
-the worse of CLK stopped low and high. The stress rows cover
-the stage switches, boosters, resets, bypasses and bottom plates. The
-control_stress rows meter every 1.8 V device of the power-down block and
-the comparator (design notes 57).
+only. model_wake compares the model fitted at each corner with that
+extracted macro. The controller rows come from Icarus and from the stock
+OpenROAD flow. Missed rows are marked and listed, with their cause and
+attempts, in signoff/pending. trip_sigma runs its 30 mismatch samples at
+tt, and the goal vout_error_with_mismatch_v, the worst mean error plus
+3 sigma, is 0.067 V against 0.12 V. pdclk takes the worse of CLK stopped
+low and high. The stress rows cover the stage switches, boosters, resets,
+bypasses and bottom plates. The control_stress rows meter every 1.8 V
+device of the power-down block and the comparator (design notes 57 to 59).
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
 | function_tt, function | regulating = 1 | 1 | 1 | 1 | load20 |
-| vout_mean_20u | 3.88 to 4.12 V | 4.011 | 4.004 | 4.023 | load20 |
-| vout_mean_0u | 3.88 to 4.12 V | 4.018 | 4.012 | 4.026 | load0 |
-| wake_up | at most 10 us | 6.12 | 8.22 | 5.12 | load20 |
-| ripple | at most 150 mV | 67.0 | 63.8 | 110.2 | load20 |
-| efficiency | at least 50% | 58.82 | 62.04 | 52.98 | load20 |
-| efficiency_stretch | at least 60% | 58.82, missed | 62.04 | 52.98, missed | load20 |
-| eq_saving | at least 15% | 11.38, missed |  |  | eqsave |
-| eq_saving_stretch | at least 25% | 11.38, missed |  |  | eqsave |
+| vout_mean_20u | 3.88 to 4.12 V | 4.008 | 4.004 | 4.022 | load20 |
+| vout_mean_0u | 3.88 to 4.12 V | 4.018 | 4.012 | 4.033 | load0 |
+| wake_up | at most 10 us | 6.22 | 8.32 | 5.12 | load20 |
+| ripple | at most 150 mV | 64.5 | 65.3 | 109.7 | load20 |
+| efficiency | at least 50% | 58.22 | 61.69 | 52.62 | load20 |
+| efficiency_stretch | at least 60% | 58.22, missed | 61.69 | 52.62, missed | load20 |
+| eq_saving | at least 15% | 11.18, missed |  |  | eqsave |
+| eq_saving_stretch | at least 25% | 11.18, missed |  |  | eqsave |
 | powerdown_current | at most 2 uA |  |  | 0.46 | powerdown |
-| powerdown_discharge | at most 10 us | 0.90 | 1.11 | 0.84 | powerdown |
-| noload_current | at most 30 uA | 9.85 |  |  | load0 |
-| device_stress | at most 1.0 | 1.0133, missed | 1.0108, missed | 1.0123, missed | load20 |
-| powerdown_stress | at most 1.0 | 1.0195, missed | 1.0217, missed | 1.0161, missed | powerdown |
-| trip_sigma (goal, stretch) | 3 sigma within 0.12 V with the mean error | 13.11 mV, 30 samples |  |  | trip |
+| powerdown_discharge | at most 10 us | 0.90 | 1.12 | 0.84 | powerdown |
+| noload_current | at most 30 uA | 10.79 |  |  | load0 |
+| device_stress | at most 1.0 | 1.0137, missed | 1.0108, missed | 1.0122, missed | load20 |
+| powerdown_stress | at most 1.0 | 1.0190, missed | 1.0282, missed | 1.0179, missed | powerdown |
+| trip_sigma (goal, stretch) | 3 sigma within 0.12 V with the mean error | 11.20 mV, 30 samples |  |  | trip |
 | divider_current | at most 0.5 uA | 0.308 | 0.268 | 0.364 | trip |
-| model_wake | at most 10% | 0.56 | 2.05 | 2.63 | model |
+| model_wake | at most 10% | 1.06 | 0.82 | 0.66 | model |
 | ready_reenable (own) | at most 10 us | 1.81 | 3.01 | 1.81 | reenable |
-| tap_error_mv (own) | at most 2 mV | 0.163 | 0.392 | 0.048 | tapstep |
-| plate_edge_ns (own) | at most 15 ns | 12.79 | 13.23 | 14.86 | load20 |
-| wake_stress (own) | at most 1.0 | 1.0177, missed | 1.0199, missed | 1.0229, missed | load20 |
-| wake_pwell_forward_ua (own) | at most 100 uA | 14.4 | 0.15 | 80.3 | load20 |
-| drain_forward_ua (own) | at most 100 uA | 641, missed | 689, missed | 639, missed | load20 |
+| tap_error_mv (own) | at most 2 mV | 0.162 | 0.391 | 0.048 | tapstep |
+| plate_edge_ns (own) | at most 15 ns | 12.90 | 13.31 | 14.91 | load20 |
+| wake_stress (own) | at most 1.0 | 1.0210, missed | 1.0264, missed | 1.0159, missed | load20 |
+| wake_pwell_forward_ua (own) | at most 100 uA | 4.66 | 0.0496 | 79.0 | load20 |
+| drain_forward_ua (own) | at most 100 uA | 541, missed | 689, missed | 631, missed | load20 |
 | top_plate_forward_mv (own) | at most 400 mV | 924, missed | 987, missed | 785, missed | load20 |
-| pwell_forward_ua (own) | at most 100 uA | 4.83 | 0.051 | 79.8 | powerdown |
-| pdhold_stress (own) | at most 1.0 |  |  | 1.0090, missed | pdhold |
+| pwell_forward_ua (own) | at most 100 uA | 4.52 | 0.0489 | 78.3 | powerdown |
+| pdhold_stress (own) | at most 1.0 |  |  | 1.0092, missed | pdhold |
 | pdhold_pwell_forward_ua (own) | at most 100 uA |  |  | 16.1 | pdhold |
-| pdclk_stress (own) | at most 1.0 | 1.0048, missed | 1.0036, missed | 1.0070, missed | pdclk |
-| pdclk_junction_ua (own) | at most 100 uA | 17.3 | 14.6 | 23.1 | pdclk |
-| pdshort_stress (own) | at most 1.0 | 1.0176, missed | 1.0192, missed | 1.0149, missed | pdshort |
-| pdshort_junction_ua (own) | at most 100 uA | 0.0001 | 0.0000002 | 2.91 | pdshort |
-| pdshort_ready (own) | at most 10 us | 2.52 | 3.32 | 1.92 | pdshort |
+| pdclk_stress (own) | at most 1.0 | 1.0045, missed | 1.0034, missed | 1.0073, missed | pdclk |
+| pdclk_junction_ua (own) | at most 100 uA | 16.7 | 14.5 | 23.1 | pdclk |
+| pdshort_stress (own) | at most 1.0 | 1.0177, missed | 1.0224, missed | 1.0164, missed | pdshort |
+| pdshort_junction_ua (own) | at most 100 uA | 0.00011 | 2.4e-07 | 2.64 | pdshort |
+| pdshort_ready (own) | at most 10 us | 2.52 | 3.42 | 2.02 | pdshort |
 | trip_center (own) | 3.88 to 4.12 V | 4.001 | 4.001 | 4.002 | trip |
-| control_stress (own) | at most 1.0 | 1.156, missed | 1.214, missed | 1.135, missed | powerdown |
-| wake_control_stress (own) | at most 1.0 | 1.156, missed | 1.214, missed | 1.135, missed | load20 |
-| pdshort_control_stress (own) | at most 1.0 | 1.247, missed | 1.273, missed | 1.168, missed | pdshort |
-| pdclk_control_stress (own) | at most 1.0 | 1.246, missed | 1.198, missed | 1.170, missed | pdclk |
-| pdhold_control_stress (own) | at most 1.0 |  |  | 1.134, missed | pdhold |
+| control_stress (own) | at most 1.0 | 1.0060, missed | 1.0087, missed | 1.0129, missed | powerdown |
+| wake_control_stress (own) | at most 1.0 | 1.0051, missed | 1.0087, missed | 1.0053, missed | load20 |
+| pdshort_control_stress (own) | at most 1.0 | 1.0057, missed | 1.0210, missed | 1.0119, missed | pdshort |
+| pdclk_control_stress (own) | at most 1.0 | 1.0057, missed | 1.0079, missed | 1.0121, missed | pdclk |
+| pdhold_control_stress (own) | at most 1.0 |  |  | 1.0095, missed | pdhold |
 | logic_bench | 0 failed checks | 0 of 247 |  |  | ctrl_bench |
 | logic_reset | 0 unknown outputs | 0 |  |  | ctrl_reset |
 | flow_setup_slow, flow_hold_slow | at least 0 ns | 8.925, 0.642 |  |  | ctrl_flow |
@@ -103,8 +100,10 @@ make test
 then `signoff run signoff/glodub.toml` and the pytest suite. .ci/run as a
 whole took 2427 s (40.5 minutes) on 8 cores in a clean clone of 73e7a94,
 1539 s (25.7 minutes) for 0e77a97 and 3447 s (57.5 minutes) for 6f846e0,
-with the same benches, so the 30 minutes that the specification aims at are
-not met reliably; in an earlier session it took 61.0 minutes for f00c544.
+with the same benches, and 4697 s (78.3 minutes) for 4a9d201, with the
+circuit of design notes 59, where load0 at tt took about 54 minutes; so
+the 30 minutes that the specification aims at are not met; in an earlier
+session it took 61.0 minutes for f00c544.
 
 Other targets are listed below.
 
