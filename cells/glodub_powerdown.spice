@@ -8,8 +8,9 @@
 * and the nodes here are a few femtofarads. Each dummy, a device with drain
 * and source on the node, turns on a gate later on the opposite phase and
 * takes that charge back (XHUD, XHZD, XHKD, XDCD, XHCD, XLN7, XLCD, XDPD).
-* XHCD lifts HON 80 to 120 mV at EN, far under XLN5's threshold; without
-* it, XHCL's charge held HON 20 mV below VSS for over 1 ns at slow_cold.
+* XHCD lifts HON 80 to 120 mV at EN at tt and slow_cold (scratch load0
+* runs), far under XLN5's threshold; without it, XHCL's charge held HON
+* 20 mV below VSS for over 1 ns at slow_cold.
 
 XPDI  PDB   PD    VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ local enable
 XPDN  PDB   PD    VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ local enable
