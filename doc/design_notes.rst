@@ -1180,3 +1180,30 @@ moved by less than a tenth of their figures: wake_stress 1.0210, 1.0264 and
 (1.0217), pdshort_stress 1.0224 at slow_cold (1.0192); the instants of
 those rises were not read. This is the third recorded attempt at these
 rows, so they stand in signoff/pending with these figures.
+
+60 Run time of the macro benches and the slow_cold wake-up kick
+-----------------------------------------------------------------
+
+The .ci/run of 4a9d201 took 78.3 minutes against the 45 minutes that the
+run-time budget allows. Scratch runs of the first 25 us of load0 at tt, two
+at a time on this machine, show that the circuit of design notes 59 is not
+what slowed it: 277 s against 268 s for 218a6f7's circuit, with 17378 and
+17306 accepted time points. Device evaluation takes three quarters of the
+time. In the .ci/run the same bench ran at about half that speed beside
+seven other runs, so the run is bound by the total simulated time of all
+benches, not by one bench.
+
+Two simulator settings were tried on the same 25 us. trtol=7 halved the time
+but moved VOUT at 25 us by 12 mV (4.007 V against 4.019 V), and it is the
+setting under which the kit flops lose their state, so it was not taken.
+Gear integration took 29% longer. Neither is in the sources. What is left is
+to shorten the benches themselves (load20 a few cycles after READY, eqsave's
+two modes as two runs), which has not been done.
+
+The rise of wake_stress at slow_cold (1.0264 against 1.0199) was read in
+scratch runs of load20 to 10 us on both circuits with the stage meters
+saved. Both peaks are a stage 2 bottom plate below VSS at the first driver
+edges, 43 mV at 2.78 us after EN with this circuit and 32 mV at 2.88 us
+with 218a6f7's, the kick of design notes 25 and 32. Pumping now starts
+0.1 us sooner. The rises at tt and in the powerdown and pdshort benches were
+not read.
