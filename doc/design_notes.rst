@@ -1169,7 +1169,7 @@ load0 now starts its operating point from gmin stepping (option noopiter),
 which reached the same operating point at tt in a 20 ns scratch run.
 
 The .ci/run of 4a9d201 in a clean clone was green in 4697 s (78.3 minutes),
-with load0 at tt taking about 54 minutes. The five control_stress rows read
+with eqsave taking about 58 minutes and load0 45 to 51 minutes. The five control_stress rows read
 1.005 to 1.021 against 1.13 to 1.27 with 4f0259c's circuit, and still miss:
 HGK below VSS 20 ns after EN falls at tt and fast_hot, VPUMP over VDD in
 pdhold, and at slow_cold the comparator as BR lets its clamps go in pdshort
@@ -1193,17 +1193,20 @@ time. In the .ci/run the same bench ran at about half that speed beside
 seven other runs, so the run is bound by the total simulated time of all
 benches, not by one bench.
 
-Two simulator settings were tried on the same 25 us. trtol=7 halved the time
-but moved VOUT at 25 us by 12 mV (4.007 V against 4.019 V), and it is the
-setting under which the kit flops lose their state, so it was not taken.
-Gear integration took 29% longer. Neither is in the sources. What is left is
+Two simulator settings were tried on the same 25 us, three runs at a time.
+trtol=7 took 148 s with 7783 accepted points but moved VOUT at 25 us by
+12 mV (4.007 V against 4.019 V), and it is the setting under which the kit
+flops lose their state at 1 ns steps, so it was not taken. Gear integration
+took 357 s with 25204 accepted points. Neither is in the sources. What is left is
 to shorten the benches themselves (load20 a few cycles after READY, eqsave's
 two modes as two runs), which has not been done.
 
 The rise of wake_stress at slow_cold (1.0264 against 1.0199) was read in
 scratch runs of load20 to 10 us on both circuits with the stage meters
-saved. Both peaks are a stage 2 bottom plate below VSS at the first driver
-edges, 43 mV at 2.78 us after EN with this circuit and 32 mV at 2.88 us
-with 218a6f7's, the kick of design notes 25 and 32. Pumping now starts
-0.1 us sooner. The rises at tt and in the powerdown and pdshort benches were
-not read.
+saved. Both peaks are a stage 2 bottom plate below VSS as pumping starts,
+the kick of design notes 25 and 32: 43 mV at 2.78 us after EN with this
+circuit, 30 ns after STOP falls, and 32 mV at 2.88 us with 218a6f7's,
+0.19 us after STOP falls. STOP falls 0.07 us later with this circuit (2.75
+against 2.68 us after EN), so the larger kick comes at different driver
+edges. The rises at tt and in the powerdown and pdshort benches were not
+read.

@@ -101,7 +101,8 @@ then `signoff run signoff/glodub.toml` and the pytest suite. .ci/run as a
 whole took 2427 s (40.5 minutes) on 8 cores in a clean clone of 73e7a94,
 1539 s (25.7 minutes) for 0e77a97 and 3447 s (57.5 minutes) for 6f846e0,
 with the same benches, and 4697 s (78.3 minutes) for 4a9d201, with the
-circuit of design notes 59, where load0 at tt took about 54 minutes; so
+circuit of design notes 59, where eqsave took about 58 minutes and load0
+45 to 51 minutes (the run folders' file times); so
 the 30 minutes that the specification aims at are not met; in an earlier
 session it took 61.0 minutes for f00c544.
 
