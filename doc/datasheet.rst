@@ -86,6 +86,10 @@ VOUT        output    4.0 V rail, 100 pF reservoir inside the macro
 READY       output    High from the first comparator trip after arming
 =========== ========= =====================================================
 
+EN must be held low until VDD is within its range and IBIAS is applied.
+With EN high through a slow supply ramp, READY can rise while VOUT is still
+at 0 V.
+
 4 Operating conditions
 ----------------------
 

@@ -470,8 +470,9 @@ tt, slow_cold and fast_hot in that order.
 6 Findings on the power-down block and the comparator
 -----------------------------------------------------
 
-The stress rows above meter the stage devices only. The finding below
-came from metering every 1.8 V device of the two other analog blocks.
+The stress rows above meter the stage devices only. P1 came from metering
+every 1.8 V device of the two other analog blocks, and P2 from a slow supply
+ramp with EN high.
 
 .. list-table::
    :header-rows: 1
@@ -490,3 +491,9 @@ came from metering every 1.8 V device of the two other analog blocks.
        settles (design notes 57 to 59); 1.005 to 1.021 left.
      - Five control_stress rows
      - Open after three attempts, listed
+   * - P2
+     - EN high through a slow supply ramp: READY rose with VOUT at 0 V.
+     - Minor
+     - Pins section: EN held low until VDD and IBIAS are up.
+     - Datasheet text
+     - Closed by the text
