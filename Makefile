@@ -27,12 +27,12 @@ branches: benches/glodub_branches.spice
 benches/glodub_branches.spice: cells/glodub.spice scripts/branch_top.py
 	python3 scripts/branch_top.py
 
-# Device meters of the power-down block and the comparator for the stress
-# benches
+# Device meters of the power-down block, the comparator and the stages'
+# plate drivers for the stress benches
 
-meters: benches/control_stress.spice
+meters: benches/control_stress.spice benches/driver_stress.spice
 
-benches/control_stress.spice: cells/glodub.spice cells/glodub_powerdown.spice cells/glodub_comparator.spice scripts/control_meter.py
+benches/control_stress.spice benches/driver_stress.spice &: cells/glodub.spice cells/glodub_powerdown.spice cells/glodub_comparator.spice cells/glodub_stage1.spice cells/glodub_stage2.spice scripts/control_meter.py
 	python3 scripts/control_meter.py
 
 # ----------------------------------------------------------------------------

@@ -8,6 +8,7 @@
 .include "harness.spice"
 .include "stress.spice"
 .include "control_stress.spice"
+.include "driver_stress.spice"
 
 .param t_en      = 10n
 .param t_off     = {2u+clk_level*45n}
@@ -26,7 +27,7 @@
 .ic v(vout)=3.75 v(xdut.v1)={1.7*vdd} v(xdut.vpump)={vdd}
 
 .control
-save vout en switch_v plate_high plate_low control_pd control_cmp
+save vout en switch_v plate_high plate_low control_pd control_cmp $driver_vectors
 + @d.xdut.xs1.dpw[id] @d.xdut.dpw2[id] @d.xdut.xs1.dpw[capcur] @d.xdut.dpw2[capcur]
 + @m.xdut.xs1.xmpa.msky130_fd_pr__pfet_01v8[ibd] @m.xdut.xs1.xmpb.msky130_fd_pr__pfet_01v8[ibd]
 tran 2n 6u
@@ -58,8 +59,9 @@ let plate_v = 0.5*(highest+vdd_level-lowest+abs(highest-vdd_level+lowest))
 let stress_ratio = 0.5*(switch_max+plate_v+abs(switch_max-plate_v))/vdd_level
 print stress_ratio
 
-* power-down block and comparator devices, for glodub.measure
+* power-down block, comparator and plate driver devices, for glodub.measure
 set wr_singlescale
 set wr_vecnames
 wrdata control.dat en control_pd control_cmp
+wrdata driver.dat en $driver_vectors
 .endc

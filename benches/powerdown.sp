@@ -8,6 +8,7 @@
 .include "harness.spice"
 .include "stress.spice"
 .include "control_stress.spice"
+.include "driver_stress.spice"
 
 .param t_en    = 10n
 .param t_off   = 12u
@@ -33,7 +34,7 @@
 * The short runs keep the default solver, whose operating point converges
 * where KLU meets a singular matrix in the divider.
 option klu
-save vout qsup en ready xdut.cmp switch_v plate_high plate_low control_pd control_cmp
+save vout qsup en ready xdut.cmp switch_v plate_high plate_low control_pd control_cmp $driver_vectors
 + @d.xdut.xs1.dpw[id] @d.xdut.dpw2[id] @d.xdut.xs1.dpw[capcur] @d.xdut.dpw2[capcur]
 tran 2n 31u
 
@@ -88,8 +89,9 @@ print stress_ratio discharge_stress reenable_stress
 * re-enable: the comparator must not report a trip while VOUT is low
 meas tran vout_end find v(vout) at=31u
 
-* power-down block and comparator devices, for glodub.measure
+* power-down block, comparator and plate driver devices, for glodub.measure
 set wr_singlescale
 set wr_vecnames
 wrdata control.dat en control_pd control_cmp
+wrdata driver.dat en $driver_vectors
 .endc

@@ -115,15 +115,28 @@ XCB4  TB BB sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5   $ 2 pF unit
 * delayed until the freed plate has fallen, then puts both final pull-downs
 * on, because the weak device alone let the discharge pull a plate 0.19 V
 * below VSS (design notes 51).
+*
+* While STOP is high the lower device of each pull-down stack is off, and
+* where the phase was low as the clock stopped the upper one is off too. The
+* middle node (MPA, MNA, MPB, MNB) then had no path to either rail: STOPB's
+* fall coupled it about 80 mV below VSS and the discharge took it to -0.22 V,
+* so the upper NMOS held VDD plus that drop (design notes 61). A minimum
+* PMOS on the lower device's gate holds each middle node at VDD while that
+* device is off, as the stack's own pull-up holds the gate node. An NMOS to
+* VSS on STOP would not do: the phase stays frozen for the 1.4 us before
+* PDL, so with the phase high it would pull the gate node down against the
+* held pull-up and turn the final PMOS on against the final NMOS.
 
 XPPA  GPA  UPA   VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ final gate in about 2 ns
 XPPA2 GPA  STOPB VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ STOP turns the pull-up off
 XNPA  GPA  UPA   MPA   VSS   sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ two in series, as fast as one of 0.5 um
 XNPA2 MPA  STOPB VSS   VSS   sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ two in series
+XPPA3 MPA  STOPB VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds MPA at VDD while XNPA2 is off: only leakage to carry
 XPNA  GNA  DNA_N VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ final gate in about 2 ns
 XPNA2 GNA  STOPL VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ STOPL turns the pull-down on
 XNNA  GNA  DNA_N MNA   VSS   sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ two in series, as fast as one of 0.5 um
 XNNA2 MNA  STOPL VSS   VSS   sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ two in series
+XPNA3 MNA  STOPL VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds MNA at VDD while XNNA2 is off
 XWKA  BA   STOP  VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ tens of uA: the freed plate falls about 1 V/ns, not 4 V/ns
 XPDA  BA   GPA   VPUMP VPUMP sky130_fd_pr__pfet_01v8     w=12   l=0.2  ad=3.48  as=3.48  pd=24.58 ps=24.58  $ 1.5 times XMPA's Ron
 XNDA  BA   GNA   VSS   VSS   sky130_fd_pr__nfet_01v8     w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ 1.5 times XMNA's Ron
@@ -132,10 +145,12 @@ XPPB  GPB  UPB   VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29  
 XPPB2 GPB  STOPB VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ STOP turns the pull-up off
 XNPB  GPB  UPB   MPB   VSS   sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ two in series, as fast as one of 0.5 um
 XNPB2 MPB  STOPB VSS   VSS   sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ two in series
+XPPB3 MPB  STOPB VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches XPPA3
 XPNB  GNB  DNB_N VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ final gate in about 2 ns
 XPNB2 GNB  STOPL VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ STOPL turns the pull-down on
 XNNB  GNB  DNB_N MNB   VSS   sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ two in series, as fast as one of 0.5 um
 XNNB2 MNB  STOPL VSS   VSS   sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ two in series
+XPNB3 MNB  STOPL VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches XPNA3
 XWKB  BB   STOP  VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ tens of uA: the freed plate falls about 1 V/ns, not 4 V/ns
 XSTP  STOPB STOP  VDD   VDD   sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ local STOP inverter
 XSTN  STOPB STOP  VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58   $ local STOP inverter

@@ -221,8 +221,10 @@ A B B A over B A A B, above one row of transistors: the switch island in its
 deep n-well, then the boost clock gates and the drivers, inside a substrate
 ring on VSS. The boost node resets stand at the end of the island's p-well,
 and their coupling capacitor beside the boost capacitors. The drivers' row
-also holds the weak pull-downs that lower a freed plate at STOP and the
-delay that hands the plates to the final pull-downs. The stage's well
+also holds the weak pull-downs that lower a freed plate at STOP, the delay
+that hands the plates to the final pull-downs, and the four minimum PMOS
+that hold each driver stack's middle node at VDD while its lower device is
+off (design notes 61). The stage's well
 junctions stand at its ports in the top level, with areas from the drawing:
 1386 um2 of deep n-well and 1040 um2 of p-well.
 
@@ -232,7 +234,7 @@ devices, 14 ports) and its planted layout fault caught by LVS. Its bench
 feeds the extracted stage from 2 VDD through 2.08 kohm and clocks it open
 loop into 200 pF and 20 uA, with STOP low. The figures below are from
 ``signoff run signoff/glodub_stage2.toml`` in the .ci/run of commit 77f1776
-in a clean clone; the wiring
+in a clean clone, before the four stack keepers were drawn; the wiring
 capacitance is the sum of the capacitors in its extracted netlist.
 
 ========================== ================ ======== ========= ========
@@ -316,7 +318,8 @@ the rail's range, with a 5% derate. The kit's hd views stop at 1.60 V slow,
 The rows still missed are listed in signoff/pending with their best figure,
 their cause and the attempts recorded in the design notes. They are
 device_stress, wake_stress, powerdown_stress, pdhold_stress, pdclk_stress,
-pdshort_stress, the five control_stress rows, drain_forward_ua,
+pdshort_stress, the five control_stress rows, the two driver rows
+driver_stress and pdclk_driver_stress, drain_forward_ua,
 top_plate_forward_mv and eq_saving, and the stretch rows efficiency_stretch
 and eq_saving_stretch, and the CI time against the 30 minutes aimed at.
 Stage 1 and the comparator are not drawn yet, so
@@ -340,3 +343,13 @@ the power-down block and the comparator, pair by pair of terminals, held
 for 1 ns. They are missed at every corner, 1.005 to 1.021 in the run of
 Section 5 (1.13 to 1.27 before the repair of design notes 57 to 59), after
 three recorded attempts; the devices left are named in signoff/pending.
+
+driver_stress (powerdown bench) and pdclk_driver_stress cover every 1.8 V
+device of both stages' plate drivers, each pair of terminals held for 1 ns
+on its own. Before the repair of design notes 61 the middle node of a stage
+2 driver stack floated below VSS in power-down and the rows read 1.02 to
+1.11. Each middle node is now held at VDD while its stack is off, and the
+rows are missed by up to 3.3%, set by driver gates and stack nodes lifted over
+VDD through the coupling of their tracks at power-down entry, STOPB and
+STOPL lifted as STOP rises, and bottom plates past their rails; the figures
+and the attempts are in signoff/pending and design notes 61.

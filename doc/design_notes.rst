@@ -1210,3 +1210,101 @@ circuit, 30 ns after STOP falls, and 32 mV at 2.88 us with 218a6f7's,
 against 2.68 us after EN), so the larger kick comes at different driver
 edges. The rises at tt and in the powerdown and pdshort benches were not
 read.
+
+61 The stage 2 driver stacks left their middle nodes floating in power-down
+---------------------------------------------------------------------------
+
+Each plate-driver gate of stage 2 (GPA, GNA, GPB, GNB) pulls down through two
+nfet_01v8 in series, the upper one on the phase (XNPA, XNNA, XNPB, XNNB) and
+the lower one on STOPB or STOPL (XNPA2, XNNA2, XNPB2, XNNB2). While STOP is
+high the lower device is off and the pull-up on the same gate holds the
+gate node at VDD. Where the phase was low as the clock stopped, the middle
+node (MPA, MNA, MPB, MNB) then had no path to either rail, was coupled below
+VSS and came back only through leakage, and the upper NMOS held VDD plus
+that drop. No row saw it: the stage stress meter covers the switches,
+boosters, resets, bypasses and plates, and the control meter the power-down
+block and the comparator.
+
+The driver rows now meter every 1.8 V MOSFET of the "Plate drivers" section
+of both stages (benches/driver_stress.spice, one source a terminal pair)
+in the powerdown bench and in pdclk, and hold each pair for 1 ns on its own.
+A first cut held the largest pair sample by sample, as the control rows do,
+and in the powerdown bench's first wake-up at fast_hot it read 1.0267:
+sub-ns edges of GNA, GPB and DNA_N, one after another in regulation, while
+no device held more than 1.0135. Scratch runs of each bench
+(``signoff sim`` at one corner, schematic with stage 2 extracted), with
+that first cut, on the circuit before the repair, tt, slow_cold and
+fast_hot, worst of CLK stopped low and high in pdclk:
+
+================================ ====================== ======================
+Run                              powerdown              pdclk
+================================ ====================== ======================
+Before the repair                1.0765, 1.1121, 1.0411 1.0787, 1.1035, 1.0234
+================================ ====================== ======================
+
+In pdclk the figure came 3.1, 4.0 and 1.5 us after EN fell, on a middle
+node that kept sinking until the run ended at slow_cold; in the powerdown
+bench 3.2 us after EN fell at tt, and again in the re-enable.
+
+Fix: a minimum pfet_01v8_hvt (XPPA3, XPNA3, XPPB3, XPNB3, 0.42 by 0.15 um)
+from each middle node to VDD, gated like the lower device of its stack, so
+that it holds the node at VDD exactly while that device is off, as the
+stack's own pull-up holds the gate node. An NMOS to VSS on STOP, the other
+cure at hand, would fight the held pull-up: the phase stays frozen for the
+1.4 us before PDL, and with the phase high it would pull the gate node down
+and turn the final PMOS on against the final NMOS. Stage 2's layout has the
+four devices in the drivers' PMOS row, with zero DRC errors and an LVS
+match. In the same scratch runs the rows read:
+
+================================ ====================== ======================
+Run                              powerdown              pdclk
+================================ ====================== ======================
+Keepers, first cut               1.0209, 1.0327, 1.0272 1.0165, 1.0283, 1.0126
+Keepers, each pair held                                 1.0164, 1.0284, 1.0127
+================================ ====================== ======================
+
+In the powerdown bench the first cut's figures came in the wake-ups, in
+regulation, where the meter held sub-ns edges of several devices in turn.
+
+No middle node leaves its rails now. The row is still missed, and what sets
+it was read in scratch runs of pdclk to 3 us and of the powerdown bench to
+6.5 us, with a meter a device and the driver nodes saved:
+
+- At tt and fast_hot, 17 to 18 ns after EN falls, STOPL's slow fall turns
+  XPNA2, XPNB2 and the keepers XPNA3 and XPNB3 on, and GNA, GNB, MNA and MNB
+  rise from VSS to VDD over about 7 ns. Through 10 to 12 fF of coupling
+  between the GN and GP tracks and 2.4 to 4.7 fF between the MN and MP
+  tracks of the lower channel, they lift GPA, GPB, MPA and MPB, held at VDD
+  by minimum PMOS, 19 to 30 mV over VDD: 1.0164 at tt on XNPB, MPB at
+  1.830 V. Before the repair GN and MN rose in the same way where the phase
+  was high.
+- At slow_cold with CLK stopped low, GPB rises at STOPB's fall and lifts
+  GNA, held at VDD by XPNA, to 1.679 V through the same coupling (1.028 on
+  XNDA, XPNA and XNNA, 7.2 ns after EN falls). With CLK stopped high, STOP's
+  rise lifts STOPB to 1.80 V and STOPL to 1.71 V for under a ns each,
+  through 14 fF from STOP to STOPB, 23 fF from STOPB to STOPL and the
+  channel of XSLN.
+- 1.13 us after EN falls at tt, DNA_N's fall at PDLD takes STOPL, held low
+  only by XSLN, 19 mV below VSS (1.009 to 1.012 at the three corners).
+- Stage 1's bottom plates kicked past VSS at power-down entry give 1.0067
+  at fast_hot on its final drivers, the mechanism of device_stress.
+
+Two more attempts redrew the channels, in scratch copies; neither is in
+the sources. Attempt 2 reordered the lower channel as TA TB VIN GPA VOUT
+GPB VDD GNA VPUMP GNB BA BB VSS, with MPA MPB STOPB MNA MNB STOPL at its
+end, and ran VIN, VOUT, VDD, VPUMP and VSS the whole length of the driver
+tracks: GN to GP coupling fell from 10 to 12 fF to 1.4 to 1.6 fF, and pdclk
+read 1.0176, 1.0283 and 1.0091 with the first cut's meter; at slow_cold
+MPB, now beside STOPB, was pulled to -89 mV as STOPB fell. Attempt 3 ran
+VSS and VDD between STOP, STOPB and STOPL in both channels (STOP to STOPB
+2.1 fF, STOPB to STOPL 3.9 fF) and read 1.0154, 1.0283 and 1.0120: STOPB's
+lift fell to 1.65 V at slow_cold, but STOPL still reached 1.68 V through
+XSLN's channel, and the GN to GP coupling of the first bullet was left.
+Neither moved the figures by more than their spread, which the two CLK
+levels of one run put at up to 0.007 at slow_cold, so both were left out.
+This is the third recorded attempt at the row, which stands in
+signoff/pending with the figures of the keepers.
+
+The deck with the driver meters moved control_stress at slow_cold from
+1.0087 to 1.0362 with the circuit unchanged, and the keepers put it back at
+1.0087: that figure's spread between decks is at least 0.028.

@@ -466,6 +466,12 @@ tt, slow_cold and fast_hot in that order.
        stage pumps (XRLA, XRLB).
      - device_stress and wake_stress (load20), load0
      - No boost node leak; device_stress not raised; noload_current 9.85 uA and vout_mean_0u 4.018, 4.012 and 4.026 V (load0)
+   * - B24
+     - Driver stack middle nodes floated below VSS in power-down: 1.11 VDD.
+     - Serious
+     - Minimum PMOS hold them at VDD (design notes 61).
+     - driver_stress, pdclk_driver_stress
+     - Mended; rows open, listed
 
 6 Findings on the power-down block and the comparator
 -----------------------------------------------------

@@ -19,6 +19,13 @@ COLUMNS = {
     "load20":  ("time", "vout", "cmp", "ready", "en", "phase", "qsup", "eload") + PLATES,
     "load0":   ("time", "vout", "cmp", "qsup"),
     "control": ("time", "en", "control_pd", "control_cmp"),
+    "driver":  ("time", "en"),
+}
+
+# Benches whose meters are one column a terminal pair: every column whose
+# name starts with one of these is read too, and each prefix must have one.
+PREFIXES = {
+    "driver": ("driver_s1_", "driver_s2_"),
 }
 
 
@@ -30,7 +37,7 @@ class BenchError(Exception):
 # Reading
 # ----------------------------------------------------------------------------
 
-def read_waveforms(path, names):
+def read_waveforms(path, names, prefixes=()):
     try:
         with open(path) as handle:
             lines = handle.read().splitlines()
@@ -40,6 +47,11 @@ def read_waveforms(path, names):
     if not lines:
         raise BenchError(f"{path} is empty")
     header = lines[0].split()
+    for prefix in prefixes:
+        found = [name for name in header if name.startswith(prefix)]
+        if not found:
+            raise BenchError(f"{path} has no column named {prefix}...")
+        names = tuple(names) + tuple(name for name in found if name not in names)
     missing = [name for name in names if name not in header]
     if missing:
         raise BenchError(f"{path} has no column {', '.join(missing)}")
@@ -371,13 +383,9 @@ def held_maximum(time, values, hold):
         low = high
 
 
-def measure_control(data, vdd, start):
-    # From the first EN edge in the direction of `start` to the end of the
-    # record, the largest terminal voltage of the 1.8 V devices of the
-    # power-down block and the comparator, held for HOLD and at its peak, over
-    # VDD. The two blocks are combined sample by sample, as each block's
-    # meter combines its devices. The window is also split at each later EN
-    # edge.
+def window(data, vdd, start):
+    # The window from the first EN edge in the direction of `start` to the
+    # end of the record, and its bounds at each later EN edge.
     time = data["time"]
     logic = vdd / 2
     direction = +1 if start == "rise" else -1
@@ -390,6 +398,20 @@ def measure_control(data, vdd, start):
         raise BenchError(f"the window from the first en {start} at {t_start * 1e6:.6f} us "
                          f"to the end lasts {(t_end - t_start) * 1e9:.3f} ns, "
                          f"less than {HOLD * 1e9:g} ns")
+    bounds = [t_start] + [t for t in crossings(time, data["en"], logic, 0) if t > t_start]
+    bounds.append(t_end)
+    return t_start, t_end, bounds
+
+
+def measure_control(data, vdd, start):
+    # From the first EN edge in the direction of `start` to the end of the
+    # record, the largest terminal voltage of the 1.8 V devices of the
+    # power-down block and the comparator, held for HOLD and at its peak, over
+    # VDD. The two blocks are combined sample by sample, as each block's
+    # meter combines its devices. The window is also split at each later EN
+    # edge.
+    time = data["time"]
+    t_start, t_end, bounds = window(data, vdd, start)
 
     times, pd = clip(time, data["control_pd"], t_start, t_end)
     cmp = clip(time, data["control_cmp"], t_start, t_end)[1]
@@ -404,8 +426,6 @@ def measure_control(data, vdd, start):
         "control_at_us":      (stress_at - t_start) * 1e6,
     }
 
-    bounds = [t_start] + [t for t in crossings(time, data["en"], logic, 0) if t > t_start]
-    bounds.append(t_end)
     for number, (begin, end) in enumerate(zip(bounds, bounds[1:]), start=1):
         if (begin, end) == (t_start, t_end):
             level = stress
@@ -415,7 +435,55 @@ def measure_control(data, vdd, start):
     return figures
 
 
-MEASURES = {"load20": measure_load20, "load0": measure_load0, "control": measure_control}
+def measure_driver(data, vdd, start):
+    # The 1.8 V devices of the plate drivers of stage 1 and stage 2, one
+    # column a terminal pair. Each pair is held for HOLD on its own, so that
+    # sub-ns edges of different devices in turn do not add up to a held
+    # level; the figure is the largest pair's, over VDD, with the largest
+    # instantaneous level beside it, each stage's figure, the instant from
+    # the window's start, and the figure of each window between EN edges.
+    time = data["time"]
+    t_start, t_end, bounds = window(data, vdd, start)
+
+    stages = {"s1": [], "s2": []}
+    for name in data:
+        for stage in stages:
+            if name.startswith(f"driver_{stage}_"):
+                stages[stage].append(name)
+
+    best = {stage: (-math.inf, t_start) for stage in stages}
+    peak = -math.inf
+    parts = {number: -math.inf for number in range(1, len(bounds))}
+    for stage, names in stages.items():
+        for name in names:
+            times, values = clip(time, data[name], t_start, t_end)
+            level, at = held_maximum(times, values, HOLD)
+            if level > best[stage][0]:
+                best[stage] = (level, at)
+            peak = max(peak, max(values))
+            for number, (begin, end) in enumerate(zip(bounds, bounds[1:]), start=1):
+                if (begin, end) == (t_start, t_end):
+                    part = level
+                else:
+                    part = held_maximum(*clip(times, values, begin, end), HOLD)[0]
+                parts[number] = max(parts[number], part)
+
+    stress, stress_at = max(best.values())
+    figures = {
+        "driver_stress":    stress / vdd,
+        "driver_peak":      peak / vdd,
+        "driver_s1_stress": best["s1"][0] / vdd,
+        "driver_s2_stress": best["s2"][0] / vdd,
+        "driver_at_us":     (stress_at - t_start) * 1e6,
+    }
+    for number, level in parts.items():
+        figures[f"driver_stress_{number}"] = level / vdd
+    return figures
+
+
+MEASURES = {"load20": measure_load20, "load0": measure_load0, "control": measure_control,
+            "driver": measure_driver}
+WINDOWED = ("control", "driver")
 
 
 # ----------------------------------------------------------------------------
@@ -445,15 +513,16 @@ def main(argv=None):
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--vdd", default=os.environ.get("SIGNOFF_VDD"))
     parser.add_argument("--start", choices=("rise", "fall"),
-                        help="the EN edge that opens the control window")
+                        help="the EN edge that opens the control and driver windows")
     args = parser.parse_args(argv)
 
     if len(set(args.bench)) != len(args.bench):
         parser.error("a bench is named more than once")
-    if "control" in args.bench and args.start is None:
-        parser.error("control needs --start rise or --start fall")
-    if "control" not in args.bench and args.start is not None:
-        parser.error("--start is for the control bench only")
+    windowed = [bench for bench in args.bench if bench in WINDOWED]
+    if windowed and args.start is None:
+        parser.error(f"{windowed[0]} needs --start rise or --start fall")
+    if not windowed and args.start is not None:
+        parser.error("--start is for the control and driver benches only")
 
     label = " ".join(args.bench)
     try:
@@ -469,10 +538,10 @@ def main(argv=None):
     # prints none.
     figures = {}
     for bench in args.bench:
-        options = {"start": args.start} if bench == "control" else {}
+        options = {"start": args.start} if bench in WINDOWED else {}
         try:
             path = os.path.join(args.dir, f"{bench}.dat")
-            data = read_waveforms(path, COLUMNS[bench])
+            data = read_waveforms(path, COLUMNS[bench], PREFIXES.get(bench, ()))
             found = MEASURES[bench](data, vdd, **options)
         except BenchError as err:
             sys.exit(f"glodub.measure {bench}: {err}")

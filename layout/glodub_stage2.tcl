@@ -53,6 +53,10 @@ set devices {
     XPNB2  sky130_fd_pr__pfet_01v8_hvt  1     0.15  1      STOPL
     XNNB   sky130_fd_pr__nfet_01v8      1     0.15  1      DNB_N
     XNNB2  sky130_fd_pr__nfet_01v8      1     0.15  1      STOPL
+    XPPA3  sky130_fd_pr__pfet_01v8_hvt  0.42  0.15  1      STOPB
+    XPNA3  sky130_fd_pr__pfet_01v8_hvt  0.42  0.15  1      STOPL
+    XPPB3  sky130_fd_pr__pfet_01v8_hvt  0.42  0.15  1      STOPB
+    XPNB3  sky130_fd_pr__pfet_01v8_hvt  0.42  0.15  1      STOPL
     XWKB   sky130_fd_pr__nfet_01v8      0.42  1     1      STOP
     XSTP   sky130_fd_pr__pfet_01v8_hvt  1     0.15  1      STOP
     XSTN   sky130_fd_pr__nfet_01v8      0.5   0.15  1      STOP
@@ -96,9 +100,11 @@ set groups {
                                {XNDA BA VSS} {XNEQ BA BB} {XNDB VSS BB} {XWKB BB VSS} {XNNB GNB MNB}
                                {XNNB2 MNB VSS} {XNPB GPB MPB} {XNPB2 MPB VSS} {XSTN STOPB VSS}
                                {XSLN STOPL VSS} {XSLC VSS VSS}}
-    driver_p     VDD    2.5   {{XPPA GPA VDD} {XPPA2 VDD GPA} {XPNA GNA VDD} {XPNA2 VDD GNA}
+    driver_p     VDD    2.5   {{XPPA3 MPA VDD} {XPNA3 VDD MNA}
+                               {XPPA GPA VDD} {XPPA2 VDD GPA} {XPNA GNA VDD} {XPNA2 VDD GNA}
                                {XPEQ BA BB} {XPNB2 GNB VDD} {XPNB VDD GNB} {XPPB2 GPB VDD}
-                               {XPPB VDD GPB} {XSTP STOPB VDD} {XSLP STOPL VDD}}
+                               {XPPB VDD GPB} {XPNB3 MNB VDD} {XPPB3 VDD MPB}
+                               {XSTP STOPB VDD} {XSLP STOPL VDD}}
     driver_pump  VPUMP  2.0   {{XPDA BA VPUMP} {XPDB BB VPUMP} {XPDB VPUMP BB} {XPDA VPUMP BA}}
 }
 set unit_gap 0.7

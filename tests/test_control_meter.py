@@ -1,5 +1,5 @@
 # ============================================================================
-# test_control_meter.py  Device meters of the power-down block and comparator
+# test_control_meter.py  Device meters of the control blocks and the drivers
 # ============================================================================
 
 import re
@@ -25,6 +25,7 @@ def terms(text, vector):
 
 def test_committed_file_is_the_generators_output():
     assert control_meter.OUT.read_text() == control_meter.meters(TOP)
+    assert control_meter.DRIVER_OUT.read_text() == control_meter.driver_meters(TOP)
 
 
 @pytest.mark.parametrize("block, vector", sorted(control_meter.BLOCKS.items()))
@@ -40,6 +41,41 @@ def test_every_device_pair_is_metered(block, vector):
     for name, nodes in found:
         for first, second in control_meter.pairs(nodes):
             assert control_meter.difference((first, second))[4:-1] in metered, (name, first, second)
+
+
+@pytest.mark.parametrize("block, vector", sorted(control_meter.DRIVERS.items()))
+def test_every_driver_pair_is_metered(block, vector):
+    # Every 1.8 V MOSFET between the "Plate drivers" heading and the next
+    # section, and no device outside it; one source a terminal pair, and
+    # every source in the benches' list.
+    instance, mapping = control_meter.instance_nets(TOP, block)
+    found = control_meter.devices(block, instance, mapping, control_meter.DRIVER_SECTION)
+    lines = (ROOT / "cells" / f"{block}.spice").read_text().splitlines()
+    head = lines.index("* Plate drivers")
+    end = next(i for i in range(head + 2, len(lines)) if lines[i].startswith("* ---"))
+    listed = [line.split()[0] for line in lines[head:end]
+              if re.search(r"\ssky130_fd_pr__[np]fet_01v8(_hvt|_lvt)?\s", line)]
+    assert listed and [name for name, _ in found] == listed
+
+    text = control_meter.DRIVER_OUT.read_text()
+    sources = dict(re.findall(r"^B(\S+) \1 0 V = abs\((.*)\)$", text, re.M))
+    joined = re.sub(r"\n\+", "", text)
+    listing = re.search(r"^set driver_vectors = \((.*)\)$", joined, re.M).group(1).split()
+    assert sorted(listing) == sorted(sources)
+    for name, nodes in found:
+        for pair in control_meter.pairs(nodes):
+            pair_vector = control_meter.pair_name(vector, pair, instance)
+            assert sources[pair_vector] == control_meter.difference(pair)[4:-1], (name, pair)
+
+
+def test_a_missing_driver_section_fails(tmp_path, monkeypatch):
+    cells = tmp_path / "cells"
+    cells.mkdir()
+    (cells / "glodub_stage2.spice").write_text(
+        ".subckt glodub_stage2 A B\nXM1 A B A B sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends\n")
+    monkeypatch.setattr(control_meter, "ROOT", tmp_path)
+    with pytest.raises(SystemExit, match="0 sections headed 'Plate drivers'"):
+        control_meter.devices("glodub_stage2", "xs2", {}, control_meter.DRIVER_SECTION)
 
 
 def test_ports_reach_the_bench_nets():

@@ -725,6 +725,56 @@ def test_several_benches_from_the_module(tmp_path):
     assert lines[0] == "cycles = 3" and "control_stress = 1.1" in lines
 
 
+def driver_columns(pairs, end=100.0):
+    # EN rises at 10 ns and falls at 50 ns; each pair's column from its
+    # plateaus over its base level.
+    columns = control_columns(enable([10, 50]), [(0, 0.5)], [(0, 0.4)], end)
+    del columns["control_pd"], columns["control_cmp"]
+    times = [t * 1e9 for t in columns["time"]]
+    for name, (items, base) in pairs.items():
+        value = piecewise(plateaus(items, base) + [(end, base)])
+        columns[name] = [VDD * value(t) for t in times]
+    return columns
+
+
+def run_driver(columns, directory, capsys, start="rise"):
+    write_dat(directory / "driver.dat", columns)
+    return run_command(["driver", "--start", start], directory, capsys)
+
+
+def test_driver_pairs_are_held_one_by_one(tmp_path, capsys):
+    # Stage 1 holds 1.1 VDD for 3 ns in the first window. Stage 2 holds
+    # 1.2 VDD for 2 ns after EN falls, with a 0.3 ns spike to 1.4 VDD on
+    # another pair, and two more pairs reach 1.3 VDD for 0.6 ns each, one
+    # after the other: together they last 1.2 ns, but no pair holds them.
+    columns = driver_columns({
+        "driver_s1_vdd_gpa": ([(20, 23, 1.1)], 0.5),
+        "driver_s2_vss_mpa": ([(60, 62, 1.2)], 0.4),
+        "driver_s2_vss_gpa": ([(70, 70.3, 1.4)], 0.4),
+        "driver_s2_vss_stopb": ([(80, 80.6, 1.3)], 0.4),
+        "driver_s2_vss_stopl": ([(80.6, 81.2, 1.3)], 0.4),
+    })
+    figures = run_driver(columns, tmp_path, capsys)
+    assert_figures(figures, {
+        "driver_stress":    1.2,
+        "driver_peak":      1.4,
+        "driver_s1_stress": 1.1,
+        "driver_s2_stress": 1.2,
+        "driver_at_us":     0.050,
+        "driver_stress_1":  1.1,
+        "driver_stress_2":  1.2,
+    })
+    assert len(figures) == 7
+
+
+def test_driver_needs_both_stages(tmp_path):
+    columns = driver_columns({"driver_s1_vdd_gpa": ([(20, 23, 1.1)], 0.5)})
+    write_dat(tmp_path / "driver.dat", columns)
+    with pytest.raises(SystemExit) as stop:
+        measure.main(["driver", "--start", "rise", "--dir", str(tmp_path), "--vdd", str(VDD)])
+    assert "has no column named driver_s2_" in stop.value.code
+
+
 def test_failing_bench_stops_the_call(tmp_path):
     write_dat(tmp_path / "load20.dat", load20_columns())
     with pytest.raises(SystemExit) as stop:
@@ -734,8 +784,9 @@ def test_failing_bench_stops_the_call(tmp_path):
 
 
 @pytest.mark.parametrize("argv, message", [
-    (["load20", "--start", "rise"], "--start is for the control bench only"),
+    (["load20", "--start", "rise"], "--start is for the control and driver benches only"),
     (["control"], "control needs --start"),
+    (["driver"], "driver needs --start"),
     (["load20", "control"], "control needs --start"),
     (["control", "--start", "up"], "invalid choice"),
     (["load0", "load0"], "named more than once"),

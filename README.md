@@ -28,7 +28,8 @@ READY ◄─┤          │◄─────CMP───────┌──�
 ## Results
 
 The figures below are from `signoff run signoff/glodub.toml` in the .ci/run
-of commit 4a9d201 in a clean clone, on the schematic of every block but
+of commit 4a9d201 in a clean clone, before the stack keepers of design
+notes 61, on the schematic of every block but
 stage 2, which is simulated as its drawn layout, extracted with capacitance
 only. model_wake compares the model fitted at each corner with that
 extracted macro. The controller rows come from Icarus and from the stock
@@ -39,6 +40,10 @@ tt, and the goal vout_error_with_mismatch_v, the worst mean error plus
 low and high. The stress rows cover the stage switches, boosters, resets,
 bypasses and bottom plates. The control_stress rows meter every 1.8 V
 device of the power-down block and the comparator (design notes 57 to 59).
+driver_stress (powerdown bench) and pdclk_driver_stress meter every 1.8 V
+device of both stages' plate drivers, each terminal pair held for 1 ns, and
+came with the stack keepers of design notes 61, after that run: their
+figures, from scratch runs of the benches, are in signoff/pending.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
@@ -114,7 +119,7 @@ Other targets are listed below.
 | `make model-records` | Model bench at three corners, then efficiency against load and a duty-cycled record from the fitted model (doc/model_records.rst and the datasheet's curves, needs matplotlib) |
 | `make ctrl-flow` | Controller through the stock OpenROAD flow |
 | `make ctrl` | Controller netlist from its RTL |
-| `make meters` | Device meters of the power-down block and the comparator from their cells (benches/control_stress.spice) |
+| `make meters` | Device meters of the power-down block, the comparator and the stages' plate drivers from their cells (benches/control_stress.spice, benches/driver_stress.spice) |
 | `make layout`, `make layout-png` | Stage 2 GDS in build/layout, and its picture |
 | `make trip-corners` | The trip bench's 30 mismatch samples at slow_cold and fast_hot |
 | `make crossings` | Each block's shortest bench at the six crossing corners (doc/crossings.rst) |
