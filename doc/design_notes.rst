@@ -1260,11 +1260,12 @@ match. In the same scratch runs the rows read:
 Run                              powerdown              pdclk
 ================================ ====================== ======================
 Keepers, first cut               1.0209, 1.0327, 1.0272 1.0165, 1.0283, 1.0126
-Keepers, each pair held                                 1.0164, 1.0284, 1.0127
+Keepers, each pair held         1.0209, 1.0326, 1.0138 1.0164, 1.0284, 1.0127
 ================================ ====================== ======================
 
-In the powerdown bench the first cut's figures came in the wake-ups, in
-regulation, where the meter held sub-ns edges of several devices in turn.
+The last row is from the .ci/run of 065c311. In the powerdown bench the
+first cut's figures came in the wake-ups, in regulation, where the meter
+held sub-ns edges of several devices in turn.
 
 No middle node leaves its rails now. The row is still missed, and what sets
 it was read in scratch runs of pdclk to 3 us and of the powerdown bench to
