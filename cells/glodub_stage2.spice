@@ -118,9 +118,9 @@ XCB4  TB BB sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5   $ 2 pF unit
 *
 * While STOP is high the lower device of each pull-down stack is off, and
 * where the phase was low as the clock stopped the upper one is off too. The
-* middle node (MPA, MNA, MPB, MNB) then had no path to either rail: STOPB's
-* fall coupled it about 80 mV below VSS and the discharge took it to -0.22 V,
-* so the upper NMOS held VDD plus that drop (design notes 61). A minimum
+* middle node (MPA, MNA, MPB, MNB) then had no path to either rail, was
+* coupled below VSS and came back only through leakage, so the upper NMOS
+* held VDD plus that drop (design notes 61). A minimum
 * PMOS on the lower device's gate holds each middle node at VDD while that
 * device is off, as the stack's own pull-up holds the gate node. An NMOS to
 * VSS on STOP would not do: the phase stays frozen for the 1.4 us before

@@ -403,6 +403,15 @@ def window(data, vdd, start):
     return t_start, t_end, bounds
 
 
+def window_levels(times, values, bounds, whole):
+    # The level held for HOLD between each pair of bounds; `whole` is the
+    # level of the whole record, which a single window takes as it is.
+    if len(bounds) == 2:
+        return [whole]
+    return [held_maximum(*clip(times, values, begin, end), HOLD)[0]
+            for begin, end in zip(bounds, bounds[1:])]
+
+
 def measure_control(data, vdd, start):
     # From the first EN edge in the direction of `start` to the end of the
     # record, the largest terminal voltage of the 1.8 V devices of the
@@ -426,11 +435,7 @@ def measure_control(data, vdd, start):
         "control_at_us":      (stress_at - t_start) * 1e6,
     }
 
-    for number, (begin, end) in enumerate(zip(bounds, bounds[1:]), start=1):
-        if (begin, end) == (t_start, t_end):
-            level = stress
-        else:
-            level = held_maximum(*clip(times, both, begin, end), HOLD)[0]
+    for number, level in enumerate(window_levels(times, both, bounds, stress), start=1):
         figures[f"control_stress_{number}"] = level / vdd
     return figures
 
@@ -461,11 +466,7 @@ def measure_driver(data, vdd, start):
             if level > best[stage][0]:
                 best[stage] = (level, at)
             peak = max(peak, max(values))
-            for number, (begin, end) in enumerate(zip(bounds, bounds[1:]), start=1):
-                if (begin, end) == (t_start, t_end):
-                    part = level
-                else:
-                    part = held_maximum(*clip(times, values, begin, end), HOLD)[0]
+            for number, part in enumerate(window_levels(times, values, bounds, level), start=1):
                 parts[number] = max(parts[number], part)
 
     stress, stress_at = max(best.values())

@@ -164,6 +164,14 @@ def pairs(nodes):
     return seen
 
 
+def unique_pairs(found):
+    """Every terminal pair of the devices found, each once."""
+    seen = []
+    for _, nodes in found:
+        seen += [pair for pair in pairs(nodes) if pair not in seen]
+    return seen
+
+
 def voltage(node):
     return "0" if node == "0" else f"v({node})"
 
@@ -206,9 +214,7 @@ def meters(top_text, per_device=False, blocks=None, header=HEADER, section=None)
                 sections.append(source(f"{vector}_{name}", f"{vector}_{name}".lower(),
                                        [difference(pair) for pair in pairs(nodes)]) + "\n")
             continue
-        block_pairs = []
-        for _, nodes in found:
-            block_pairs += [pair for pair in pairs(nodes) if pair not in block_pairs]
+        block_pairs = unique_pairs(found)
         sections.append(source(vector, vector, [difference(pair) for pair in block_pairs]) + "\n")
     return "\n".join(sections)
 
@@ -234,9 +240,7 @@ def driver_meters(top_text):
     for block, vector in DRIVERS.items():
         instance, mapping = instance_nets(top_text, block)
         found = devices(block, instance, mapping, DRIVER_SECTION)
-        block_pairs = []
-        for _, nodes in found:
-            block_pairs += [pair for pair in pairs(nodes) if pair not in block_pairs]
+        block_pairs = unique_pairs(found)
         sections.append(f"* {block}, plate drivers, {len(found)} devices, "
                         f"{len(block_pairs)} terminal pairs\n")
         lines = []

@@ -68,12 +68,16 @@ def test_every_driver_pair_is_metered(block, vector):
             assert sources[pair_vector] == control_meter.difference(pair)[4:-1], (name, pair)
 
 
-def test_a_missing_driver_section_fails(tmp_path, monkeypatch):
+def cell_in(tmp_path, monkeypatch, block, body):
+    """A cells/ folder holding one block of the given body line."""
     cells = tmp_path / "cells"
     cells.mkdir()
-    (cells / "glodub_stage2.spice").write_text(
-        ".subckt glodub_stage2 A B\nXM1 A B A B sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends\n")
+    (cells / f"{block}.spice").write_text(f".subckt {block} A B\n{body}\n.ends\n")
     monkeypatch.setattr(control_meter, "ROOT", tmp_path)
+
+
+def test_a_missing_driver_section_fails(tmp_path, monkeypatch):
+    cell_in(tmp_path, monkeypatch, "glodub_stage2", "XM1 A B A B sky130_fd_pr__nfet_01v8 w=1 l=0.15")
     with pytest.raises(SystemExit, match="0 sections headed 'Plate drivers'"):
         control_meter.devices("glodub_stage2", "xs2", {}, control_meter.DRIVER_SECTION)
 
@@ -101,11 +105,7 @@ def test_largest_holds_every_term_once():
 
 
 def test_a_device_without_four_terminals_fails(tmp_path, monkeypatch):
-    cells = tmp_path / "cells"
-    cells.mkdir()
-    (cells / "glodub_powerdown.spice").write_text(
-        ".subckt glodub_powerdown A B\nXM1 A B sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends\n")
-    monkeypatch.setattr(control_meter, "ROOT", tmp_path)
+    cell_in(tmp_path, monkeypatch, "glodub_powerdown", "XM1 A B sky130_fd_pr__nfet_01v8 w=1 l=0.15")
     with pytest.raises(SystemExit, match="four terminals"):
         control_meter.devices("glodub_powerdown", "xpd", {})
 
